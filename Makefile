@@ -22,7 +22,11 @@ build/rtl/bm_seq.vvp: rtl/bm_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/bm_seq.sv
 
+# pytest comes from requirements.txt when it is missing
 test: rtl
+	@$(PYTHON) -c "import pytest" 2>/dev/null || { \
+	  echo "pytest not found, installing requirements.txt"; \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt; }
 	$(PYTHON) -m pytest -q tests
 
 # power-up on both ramps, step to 1.40 V and fall to 0.9 V

@@ -27,7 +27,7 @@ xclk vdd 0 clk bench_clock pulses=195
 .include bench/whole.spice
 
 .control
-save v(vdd) v(cmp) v(delta) v(cal_done) v(cal_en)
+save v(vdd) v(cmp) v(delta) v(cal_done) v(cal_en) v(vref)
 tran 50n 400u 0 100n
 
 * before calibration: trips of the rising and the falling input, hysteresis off
@@ -41,10 +41,20 @@ meas tran cal_up find v(delta) when v(cmp)=0.8 rise=1 from=300u to=400u
 let offset_mv = (cal_up + cal_down) / 2 * 1e3
 let hyst_in_mv = (cal_up - cal_down) * 1e3
 meas tran done_v find v(cal_done) at=199u
+meas tran vref_v find v(vref) at=399u
 
-echo "offset_raw_mv = $&offset_raw_mv"
-echo "offset_mv = $&offset_mv"
-echo "hyst_in_mv = $&hyst_in_mv"
+* hysteresis at the rail, for the divider ratio that trims the trip to 1.50 V
+let hyst_rail_mv = hyst_in_mv * 1.50 / vref_v
+
+* no figure from a run that never calibrated
 echo "cal_done_v = $&done_v"
+if done_v > 0.8
+  echo "offset_raw_mv = $&offset_raw_mv"
+  echo "offset_mv = $&offset_mv"
+  echo "hyst_in_mv = $&hyst_in_mv"
+  echo "hyst_rail_mv = $&hyst_rail_mv"
+else
+  echo "cal: calibration never finished"
+end
 .endc
 .end

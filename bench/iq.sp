@@ -14,7 +14,11 @@ tran 100n 175u 0 200n
 meas tran done_v find v(cal_done) at=145u
 meas tran idd avg i(vsense) from=150u to=170u
 let idd_ua = idd * 1e6
-echo "idd_ua = $&idd_ua"
 echo "cal_done_v = $&done_v"
+if done_v > 0.8
+  echo "idd_ua = $&idd_ua"
+else
+  echo "iq: calibration never finished"
+end
 .endc
 .end

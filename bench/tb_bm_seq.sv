@@ -9,6 +9,7 @@ module tb_bm_seq;
   localparam int ReleaseToCalEn = 12;
   localparam int CalEnClocks = 32;
   localparam int CalEnToDone = 4;
+  localparam int DoneToCode = 2;
 
   logic clk;
   logic por_ok;
@@ -79,19 +80,27 @@ module tb_bm_seq;
   int cal_en_fall_edge = -1;
   int cal_done_edge = -1;
   int cal_en_rises = 0;
+  int code_edge = -1;
+  logic [4:0] dac_at_done = 'x;
 
   always @(posedge cal_en) begin
     cal_en_rise_edge = edges;
     cal_en_rises++;
   end
   always @(negedge cal_en) if (cal_en_rise_edge >= 0) cal_en_fall_edge = edges;
-  always @(posedge cal_done) cal_done_edge = edges;
+  always @(posedge cal_done) begin
+    cal_done_edge = edges;
+    dac_at_done = dac;
+  end
+  always @(dac) if (cal_done === 1'b1) code_edge = edges;
 
   task automatic clear_records();
     cal_en_rise_edge = -1;
     cal_en_fall_edge = -1;
     cal_done_edge = -1;
     cal_en_rises = 0;
+    code_edge = -1;
+    dac_at_done = 'x;
   endtask
 
   // Unknowns on the outputs, from the first reset on
@@ -131,6 +140,11 @@ module tb_bm_seq;
     if (cal_done_edge - cal_en_fall_edge != CalEnToDone)
       fail($sformatf("%s: cal_done %0d clocks after cal_en fell, expected %0d", name,
                      cal_done_edge - cal_en_fall_edge, CalEnToDone));
+    if (dac_at_done !== 5'd31)
+      fail($sformatf("%s: code %0d as hysteresis came on, expected 31", name, dac_at_done));
+    if (expected != 31 && code_edge - cal_done_edge != DoneToCode)
+      fail($sformatf("%s: found code %0d clocks after cal_done, expected %0d", name,
+                     code_edge - cal_done_edge, DoneToCode));
     if (dac !== 5'(expected))
       fail($sformatf("%s: offset %.2f mV gave code %0d, expected %0d", name, offset, dac,
                      expected));

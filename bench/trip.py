@@ -56,9 +56,9 @@ xdut vdd 0 vdd clk {trim_nodes} rst_n cmp cal_done bm_whole
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(cmp) v(cal_done)
+save v(vdd) v(rst_n) v(cal_done)
 tran 100n {t_end}u 0 200n
-wrdata trip.txt v(vdd) v(cmp) v(cal_done)
+wrdata trip.txt v(vdd) v(rst_n) v(cal_done)
 .endc
 .end
 """
@@ -75,10 +75,10 @@ def run(header, netlist, code, temp, sweep, folder, name):
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
     (folder / "trip.txt").rename(folder / f"{name}.txt")
-    waves = read_wrdata(folder / f"{name}.txt", ["vdd", "cmp", "cal_done"])
+    waves = read_wrdata(folder / f"{name}.txt", ["vdd", "rst_n", "cal_done"])
     if max(waves["cal_done"]) < 0.5 * 1.8:
         raise MeasureError(f"{name}: calibration never finished")
-    return trip_points(waves["time"], waves["vdd"], waves["cmp"], start=CAL_END_US * 1e-6)
+    return trip_points(waves["time"], waves["vdd"], waves["rst_n"], start=CAL_END_US * 1e-6)
 
 
 def main():

@@ -1,20 +1,19 @@
-bm_comp and bm_dac vref-to-current loops, loop gain from the closed-loop follower response; bm_ref stood in by a T/R-tracking 0.5 uA into an nfet_01v8_lvt W=2 L=4 diode and vref (0.80 V, bm_ref's value) through 50k
+bm_comp and bm_dac vref-to-current loops on the real bias, loop gain from the closed-loop follower response
 * Each loop forces its vset node to follow vref (inn in bm_comp) and nothing else feeds
-* vset, so with H = vset/vref the loop gain is T = H/(1 - H).
+* vset, so with H = vset/vref the loop gain is T = H/(1 - H). bm_ref sets nbias and the DC
+* of vref; a large inductor passes that DC on and a large capacitor adds the AC drive.
 
-.param inom=41.54u vrefv=0.80
-* xrs senses the sheet; inom is its current at tt and 27 C
-vrs rs 0 1
-xrs rs 0 0 sky130_fd_pr__res_high_po_0p69 l=50
-bnb 0 nbias i = 0.5u * (temper+273.15)/300.15*(-i(vrs))/inom
-xnd nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cnb nbias 0 1p
-vvr vrs0 0 dc {vrefv} ac 1
-rvr vrs0 vref 50k
-cvr vref 0 2p
-vsup vdd 0 {vdd}
-etap tap 0 vrs0 0 1.05
+vsrc src 0 {vdd}
+rsrc src vdd 10
+xref vdd 0 vref_dc nbias pbias ref_ok bm_ref
+lfeed vref_dc vref 1e9
+cdrive drive vref 1
+vdrive drive 0 dc 0 ac 1
+cw_vref vref 0 20f
+cw_nbias nbias 0 20f
 
+* comparator path as in the top, divider at code 8
+xdiv vdd 0 vdd 0 0 0 tap bm_div
 xsw vdd 0 0 tap vref inp inn bm_calsw
 xcomp vdd 0 nbias inp inn 0 trim_l trim_r cmp bm_comp
 xdac vdd 0 nbias vref 0 0 0 0 0 0 trim_l trim_r bm_dac

@@ -17,3 +17,23 @@ vsrc src vss pulse(0 1.8 0.5u 2n 2n 498n 1u {pulses})
 xbuf src vss vss vdd vdd drive sky130_fd_sc_hd__buf_2
 rsrc drive clk 1k
 .ends bench_clock
+
+* Trim codes that the trip bench picks at 27 C for each corner (signoff sim trip at
+* tt, ss_cold and ff_hot on the schematic), told apart by the corner's rail
+.param trimmed = {vdd < 1.7 ? 8 : (vdd > 1.9 ? 10 : 10)}
+
+* trim pins tied to the rail or ground through 1 kohm, as a static code
+.subckt bench_trim vdd vss trim3 trim2 trim1 trim0 params: code=8
+.param b3 = {code >= 8 ? 1 : 0}
+.param b2 = {code - 8 * b3 >= 4 ? 1 : 0}
+.param b1 = {code - 8 * b3 - 4 * b2 >= 2 ? 1 : 0}
+.param b0 = {code - 8 * b3 - 4 * b2 - 2 * b1}
+rhigh3 vdd trim3 {b3 > 0.5 ? 1k : 1e12}
+rlow3 trim3 vss {b3 > 0.5 ? 1e12 : 1k}
+rhigh2 vdd trim2 {b2 > 0.5 ? 1k : 1e12}
+rlow2 trim2 vss {b2 > 0.5 ? 1e12 : 1k}
+rhigh1 vdd trim1 {b1 > 0.5 ? 1k : 1e12}
+rlow1 trim1 vss {b1 > 0.5 ? 1e12 : 1k}
+rhigh0 vdd trim0 {b0 > 0.5 ? 1k : 1e12}
+rlow0 trim0 vss {b0 > 0.5 ? 1e12 : 1k}
+.ends bench_trim

@@ -2,41 +2,41 @@
 
 .subckt bm_div vdd vss trim3 trim2 trim1 trim0 tap
 
-* Upper leg, 6 units of 80.6k. A res_high_po_0p69 of length l measures about
+* Upper leg, 6 units of 79.4k. A res_high_po_0p69 of length l measures about
 * 471 ohm/um x l + 525 ohm at tt, which sets every length below.
-xrt1 vdd top1 vss sky130_fd_pr__res_high_po_0p69 l=170.01
-xrt2 top1 top2 vss sky130_fd_pr__res_high_po_0p69 l=170.01
-xrt3 top2 top3 vss sky130_fd_pr__res_high_po_0p69 l=170.01
-xrt4 top3 top4 vss sky130_fd_pr__res_high_po_0p69 l=170.01
-xrt5 top4 top5 vss sky130_fd_pr__res_high_po_0p69 l=170.01
-xrt6 top5 step0 vss sky130_fd_pr__res_high_po_0p69 l=170.01
+xrt1 vdd top1 vss sky130_fd_pr__res_high_po_0p69 l=167.35
+xrt2 top1 top2 vss sky130_fd_pr__res_high_po_0p69 l=167.35
+xrt3 top2 top3 vss sky130_fd_pr__res_high_po_0p69 l=167.35
+xrt4 top3 top4 vss sky130_fd_pr__res_high_po_0p69 l=167.35
+xrt5 top4 top5 vss sky130_fd_pr__res_high_po_0p69 l=167.35
+xrt6 top5 step0 vss sky130_fd_pr__res_high_po_0p69 l=167.35
 
 * Trim segments, one device each. Lengths make the trip (vref over the ratio) move by
-* 1/75 of its code 8 value a step, so the ratio steps are unequal.
-xrs0 step0 step1 vss sky130_fd_pr__res_high_po_0p69 l=21.255
-xrs1 step1 step2 vss sky130_fd_pr__res_high_po_0p69 l=20.606
-xrs2 step2 step3 vss sky130_fd_pr__res_high_po_0p69 l=19.986
-xrs3 step3 step4 vss sky130_fd_pr__res_high_po_0p69 l=19.391
-xrs4 step4 step5 vss sky130_fd_pr__res_high_po_0p69 l=18.822
-xrs5 step5 step6 vss sky130_fd_pr__res_high_po_0p69 l=18.276
-xrs6 step6 step7 vss sky130_fd_pr__res_high_po_0p69 l=17.751
-xrs7 step7 step8 vss sky130_fd_pr__res_high_po_0p69 l=17.248
-xrs8 step8 step9 vss sky130_fd_pr__res_high_po_0p69 l=16.765
-xrs9 step9 step10 vss sky130_fd_pr__res_high_po_0p69 l=16.301
-xrs10 step10 step11 vss sky130_fd_pr__res_high_po_0p69 l=15.854
-xrs11 step11 step12 vss sky130_fd_pr__res_high_po_0p69 l=15.425
-xrs12 step12 step13 vss sky130_fd_pr__res_high_po_0p69 l=15.011
-xrs13 step13 step14 vss sky130_fd_pr__res_high_po_0p69 l=14.613
-xrs14 step14 step15 vss sky130_fd_pr__res_high_po_0p69 l=14.229
+* 1/69 of its code 8 value a step, so the ratio steps are unequal.
+xrs0 step0 step1 vss sky130_fd_pr__res_high_po_0p69 l=23.677
+xrs1 step1 step2 vss sky130_fd_pr__res_high_po_0p69 l=22.89
+xrs2 step2 step3 vss sky130_fd_pr__res_high_po_0p69 l=22.14
+xrs3 step3 step4 vss sky130_fd_pr__res_high_po_0p69 l=21.425
+xrs4 step4 step5 vss sky130_fd_pr__res_high_po_0p69 l=20.742
+xrs5 step5 step6 vss sky130_fd_pr__res_high_po_0p69 l=20.089
+xrs6 step6 step7 vss sky130_fd_pr__res_high_po_0p69 l=19.465
+xrs7 step7 step8 vss sky130_fd_pr__res_high_po_0p69 l=18.869
+xrs8 step8 step9 vss sky130_fd_pr__res_high_po_0p69 l=18.298
+xrs9 step9 step10 vss sky130_fd_pr__res_high_po_0p69 l=17.751
+xrs10 step10 step11 vss sky130_fd_pr__res_high_po_0p69 l=17.227
+xrs11 step11 step12 vss sky130_fd_pr__res_high_po_0p69 l=16.725
+xrs12 step12 step13 vss sky130_fd_pr__res_high_po_0p69 l=16.242
+xrs13 step13 step14 vss sky130_fd_pr__res_high_po_0p69 l=15.78
+xrs14 step14 step15 vss sky130_fd_pr__res_high_po_0p69 l=15.335
 
-* lower leg, 7 units of 83.6k
-xrb1 step15 bot1 vss sky130_fd_pr__res_high_po_0p69 l=176.44
-xrb2 bot1 bot2 vss sky130_fd_pr__res_high_po_0p69 l=176.44
-xrb3 bot2 bot3 vss sky130_fd_pr__res_high_po_0p69 l=176.44
-xrb4 bot3 bot4 vss sky130_fd_pr__res_high_po_0p69 l=176.44
-xrb5 bot4 bot5 vss sky130_fd_pr__res_high_po_0p69 l=176.44
-xrb6 bot5 bot6 vss sky130_fd_pr__res_high_po_0p69 l=176.44
-xrb7 bot6 vss vss sky130_fd_pr__res_high_po_0p69 l=176.44
+* lower leg, 7 units of 83.0k
+xrb1 step15 bot1 vss sky130_fd_pr__res_high_po_0p69 l=175.13
+xrb2 bot1 bot2 vss sky130_fd_pr__res_high_po_0p69 l=175.13
+xrb3 bot2 bot3 vss sky130_fd_pr__res_high_po_0p69 l=175.13
+xrb4 bot3 bot4 vss sky130_fd_pr__res_high_po_0p69 l=175.13
+xrb5 bot4 bot5 vss sky130_fd_pr__res_high_po_0p69 l=175.13
+xrb6 bot5 bot6 vss sky130_fd_pr__res_high_po_0p69 l=175.13
+xrb7 bot6 vss vss sky130_fd_pr__res_high_po_0p69 l=175.13
 
 * trim inverters
 xp0 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -49,9 +49,10 @@ xp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1
 xn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Tap selection tree
-* The tree carries no DC current, so its on-resistance is harmless. Both halves of every
-* gate are lvt to pass 0.75 to 0.95 V from a 1.40 V rail, and L=0.5 keeps the leakage of
-* the off gates small against the string at 125 C.
+* The tree carries no DC current, so its on-resistance is harmless. At a 1.40 V rail the tap
+* sits near 0.75 V, and with lvt thresholds of 0.47 V (n) and 0.68 V (p) at ss_cold each half
+* is only a little above threshold, so both are lvt and neither is left out. L=0.5 keeps the
+* leakage of the off gates small against the string at 125 C.
 xtn_s0 step0 trim0_b mux1_0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtp_s0 step0 trim0 mux1_0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtn_s1 step1 trim0 mux1_0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

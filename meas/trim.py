@@ -2,7 +2,7 @@
 
 MID_CODE = 8
 LAST_CODE = 15
-STEP = 0.2 / 15  # share of the trip a code step moves it
+STEP = 1 / 69  # share of the trip a code step moves it
 
 
 def trip_at_code(trip_mid, code):

@@ -1,8 +1,10 @@
 // Calibration sequencer of blurail-monitor. Once the coarse POR has released and the
 // uncalibrated comparator has reported a good rail for 8 clocks, it ties both comparator
 // inputs to the reference (cal_en) and searches the 5-bit offset trim MSB first. A trial bit
-// is kept while the comparator still reads high, and cal_done is raised 4 clocks after the
-// inputs are restored, then held until the next POR.
+// is kept while the comparator still reads high. The inputs are then restored with the code
+// at its top, which reads low for any rail inside the hysteresis band, so cal_done switches
+// the hysteresis on in the state that asks for the rising trip; the found code follows
+// 2 clocks later. cal_done holds until the next POR.
 
 `timescale 1ns / 1ps
 
@@ -20,18 +22,22 @@ module bm_seq (
   localparam int unsigned SettleClocks = 2;
   localparam int unsigned TrialClocks = 6;
   localparam int unsigned RestoreClocks = 4;
+  localparam int unsigned ArmClocks = 2;
   localparam logic [4:0] MidCode = 5'd16;
+  localparam logic [4:0] TopCode = 5'd31;
 
   typedef enum logic [2:0] {
     WAIT,
     SETTLE,
     TRIAL,
     RESTORE,
+    ARM,
     DONE
   } state_t;
 
   state_t state;
   logic [4:0] timer;
+  logic [4:0] code;
   logic [2:0] bit_index;
   logic [1:0] release_sync;
   logic [1:0] cmp_sync;
@@ -69,6 +75,7 @@ module bm_seq (
       bit_index <= 3'd4;
       cal_en <= 1'b0;
       dac <= MidCode;
+      code <= MidCode;
     end else begin
       case (state)
         WAIT: begin
@@ -96,6 +103,8 @@ module bm_seq (
             if (bit_index == 3'd0) begin
               state <= RESTORE;
               cal_en <= 1'b0;
+              code <= {dac[4:1], cmp_high};
+              dac <= TopCode;
             end else begin
               dac[bit_index-1] <= 1'b1;
               bit_index <= bit_index - 3'd1;
@@ -104,8 +113,18 @@ module bm_seq (
         end
 
         RESTORE: begin
-          if (timer == 5'(RestoreClocks - 1)) state <= DONE;
-          else timer <= timer + 5'd1;
+          if (timer == 5'(RestoreClocks - 1)) begin
+            state <= ARM;
+            timer <= '0;
+          end else timer <= timer + 5'd1;
+        end
+
+        // The top code holds cmp low inside the band while the hysteresis comes on
+        ARM: begin
+          if (timer == 5'(ArmClocks - 1)) begin
+            state <= DONE;
+            dac <= code;
+          end else timer <= timer + 5'd1;
         end
 
         default: state <= DONE;

@@ -8,7 +8,7 @@ def test_mid_code_on_target():
 
 
 def test_low_trip_needs_higher_code():
-    # trip 1.44 V at mid code is 4 % low, three steps of 1.33 %
+    # trip 1.44 V at mid code is 4 % low, three steps of 1.45 %
     assert choose_code(1.44, 1.50) == 11
 
 
@@ -22,8 +22,8 @@ def test_code_is_clamped():
 
 
 def test_trip_at_ends_of_range():
-    assert trip_at_code(1.5, 0) == pytest.approx(1.5 * (1 - 8 * 0.2 / 15))
-    assert trip_at_code(1.5, 15) == pytest.approx(1.5 * (1 + 7 * 0.2 / 15))
+    assert trip_at_code(1.5, 0) == pytest.approx(1.5 * (1 - 8 / 69))
+    assert trip_at_code(1.5, 15) == pytest.approx(1.5 * (1 + 7 / 69))
 
 
 def test_pins_msb_first():
