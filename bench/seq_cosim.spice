@@ -16,8 +16,11 @@ ain [clk_b por_ok_b ref_ok_b cmp_b] [clk_d por_ok_d ref_ok_d cmp_d] bm_seq_in
 .model bm_seq_in adc_bridge in_low=0.45 in_high=0.45
 
 * sequencer
+* Outputs leave 100 ns after their cause, the largest time step of most benches. With less,
+* d_cosim cuts the step back to an output, ngspice may then retry earlier still, and
+* the Icarus shim stops on "time reversal" (seen after a dip to 0.8 V with the clock running).
 aseq [clk_d por_ok_d ref_ok_d cmp_d] [cal_en_d dac4_d dac3_d dac2_d dac1_d dac0_d cal_done_d] bm_seq_rtl
-.model bm_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bm_seq.vvp"]
+.model bm_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bm_seq.vvp"] delay=100n
 
 * The bridge only drives gates, so its level may sit at the corner's rail while the rail moves.
 aout [cal_en_d dac4_d dac3_d dac2_d dac1_d dac0_d cal_done_d] [cal_en_a dac4_a dac3_a dac2_a dac1_a dac0_a cal_done_a] bm_seq_out

@@ -46,7 +46,7 @@ def deck(header, netlist, code, temp, sweep):
 .include {netlist}
 .include {ROOT}/ip/blurail_monitor.spice
 .include whole.spice
-.option temp={temp}
+.temp {temp}
 
 vrail rail 0 pwl(0 0 10u 1.8 {CAL_END_US}u 1.8 {t_top}u {high} {t_low:.1f}u {low} {t_end:.1f}u {high})
 rrail rail vdd 10
