@@ -11,7 +11,7 @@ corner_ff := ff_hot
 SIGNOFF_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl test sim mc signoff layout lvs pex model datasheet clean
+.PHONY: all rtl test sim mc crossings drift signoff layout lvs pex model datasheet clean
 
 all: rtl
 
@@ -38,6 +38,23 @@ sim: rtl
 mc: rtl
 	signoff sim $(CONFIG) cal --corner $(SIGNOFF_CORNER) $(AT) --samples 20
 	signoff sim $(CONFIG) ramp_hold --corner $(SIGNOFF_CORNER) $(AT) --samples 16
+
+# each block's shortest bench with temperature and process crossed (ss at 125 C, ff at -40 C)
+CROSS_MAIN  := ref_line ref_start ref_loop por vi_loop
+CROSS_EXTRA := div_block out_block comp_block dac_sweep
+crossings: rtl
+	@status=0; \
+	signoff sim $(CONFIG) $(CROSS_MAIN) --corner ss_cold --at temp=125 --out build/crossings/main_ss_125 || status=1; \
+	signoff sim $(CONFIG) $(CROSS_MAIN) --corner ff_hot --at temp=-40 --out build/crossings/main_ff_m40 || status=1; \
+	signoff sim $(EXTRA) $(CROSS_EXTRA) --corner ss_cold --at temp=125 --out build/crossings/extra_ss_125 || status=1; \
+	signoff sim $(EXTRA) $(CROSS_EXTRA) --corner ff_hot --at temp=-40 --out build/crossings/extra_ff_m40 || status=1; \
+	signoff sim $(EXTRA) por_mc --corner ss_cold --at temp=125 --samples 16 --out build/crossings/por_ss_125 || status=1; \
+	signoff sim $(EXTRA) por_mc --corner ff_hot --at temp=-40 --samples 16 --out build/crossings/por_ff_m40 || status=1; \
+	exit $$status
+
+# trip after a change of temperature with the offset code held (8 samples, ss and ff)
+drift: rtl
+	signoff sim $(EXTRA) cal_drift --corner ss_cold,ff_hot --samples 8
 
 signoff: rtl
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -3,9 +3,10 @@
 .subckt bm_out vdd vss por_ok ref_ok cmp cal_done rst_n
 
 * NAND4
-* Long nfets against short lvt pfets put the input threshold near 0.6 of the rail, so an
-* input at 0.3 of the rail still reads low at 1.98 V and ff_hot. The lvt pull-ups keep
-* the gate output at the rail down to a 0.9 V rail at ss_cold.
+* The series stack of long nfets against lvt pfets puts the input threshold at 0.47 to 0.52
+* of the rail (out_block over the corners), so an input at 0.3 of the rail still reads low at
+* 1.98 V and ff_hot. The lvt pull-ups keep the gate output at the rail down to a 0.9 V rail
+* at ss_cold.
 xpn1 all_b por_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpn2 all_b ref_ok vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpn3 all_b cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
