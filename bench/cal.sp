@@ -14,34 +14,34 @@ cw_vref vref 0 20f
 cw_tap tap 0 15f
 
 * tap = vref + delta through the divider's own impedance
-* raw sweep 20-120 us, calibration from 120 us, calibrated sweep 200-400 us
+* raw sweep 20-84 us, calibration from 86 us, calibrated sweep 150-238 us
 etap tapx 0 vref 0 1
-vdelta tapsrc tapx pwl(0 0 20u -25m 70u 25m 120u -25m 121u 50m 200u 50m 201u 25m 300u -25m 400u 25m)
+vdelta tapsrc tapx pwl(0 0 20u -16m 52u 16m 84u -16m 85u 50m 149u 50m 150u 22m 194u -22m 238u 22m 240u 22m)
 rtap tapsrc tap 300k
-vprobe delta 0 pwl(0 0 20u -25m 70u 25m 120u -25m 121u 50m 200u 50m 201u 25m 300u -25m 400u 25m)
+vprobe delta 0 pwl(0 0 20u -16m 52u 16m 84u -16m 85u 50m 149u 50m 150u 22m 194u -22m 238u 22m 240u 22m)
 
-* sequencer held in reset until 120 us
-vpor porsrc 0 pwl(0 0 120u 0 120.1u {vdd})
+* sequencer held in reset until 86 us
+vpor porsrc 0 pwl(0 0 86u 0 86.1u {vdd})
 rpor porsrc por_ok 1k
-xclk vdd 0 clk bench_clock pulses=195
+xclk vdd 0 clk bench_clock pulses=150
 .include bench/whole.spice
 
 .control
 save v(vdd) v(cmp) v(delta) v(cal_done) v(cal_en) v(vref)
-tran 50n 400u 0 100n
+tran 50n 240u 0 100n
 
 * before calibration: trips of the rising and the falling input, hysteresis off
-meas tran raw_up find v(delta) when v(cmp)=0.8 rise=1 from=20u to=70u
-meas tran raw_down find v(delta) when v(cmp)=0.8 fall=1 from=70u to=120u
+meas tran raw_up find v(delta) when v(cmp)=0.8 rise=1 from=20u to=52u
+meas tran raw_down find v(delta) when v(cmp)=0.8 fall=1 from=52u to=84u
 let offset_raw_mv = (raw_up + raw_down) / 2 * 1e3
 
 * after calibration, hysteresis on
-meas tran cal_down find v(delta) when v(cmp)=0.8 fall=1 from=201u to=300u
-meas tran cal_up find v(delta) when v(cmp)=0.8 rise=1 from=300u to=400u
+meas tran cal_down find v(delta) when v(cmp)=0.8 fall=1 from=150u to=194u
+meas tran cal_up find v(delta) when v(cmp)=0.8 rise=1 from=194u to=238u
 let offset_mv = (cal_up + cal_down) / 2 * 1e3
 let hyst_in_mv = (cal_up - cal_down) * 1e3
-meas tran done_v find v(cal_done) at=199u
-meas tran vref_v find v(vref) at=399u
+meas tran done_v find v(cal_done) at=149u
+meas tran vref_v find v(vref) at=239u
 
 * hysteresis at the rail, for the divider ratio that trims the trip to 1.50 V
 let hyst_rail_mv = hyst_in_mv * 1.50 / vref_v

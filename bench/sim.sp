@@ -26,11 +26,12 @@ let assert_us = (t_assert - 150e-6) * 1e6
 let t_hold = t_assert + 1e-6
 meas tran m_hold_max_v max v(rst_n) from=$&t_hold to=280u
 
-* vref against the tap from the end of the step through the 20 us at 1.40 V
+* vref against the tap from 1 us after assertion through the 20 us at 1.40 V
+* The tap lags the rail by the divider's own time constant, so the margin starts there.
 let margin = v(xdut.xtop.vref) - v(xdut.xtop.tap)
-meas tran m_margin min margin from=150.2u to=170u
+meas tran m_margin min margin from=$&t_hold to=170u
 let vref_margin_mv = m_margin * 1e3
-meas tran m_vref_step_min_v min v(xdut.xtop.vref) from=150.2u to=170u
+meas tran m_vref_step_min_v min v(xdut.xtop.vref) from=150u to=170u
 
 echo "release_fast_us = $&release_fast_us"
 echo "assert_us = $&assert_us"
