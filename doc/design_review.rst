@@ -85,3 +85,87 @@ first whole circuit. A finding marked *open* has its test listed in ``signoff/pe
      - serious
      - ``ref_ok`` filters low pulses shorter than about 2 us with a poly resistor into a MOS capacitor
      - ``events`` at every corner (in CI, row ``range_step_no_reset``)
+
+Review of the first whole circuit
+---------------------------------
+
+One reader who had no part in the first whole circuit read its netlists, benches, notes and CI
+figures, and ran some cases on the schematic. Each finding names its test. "Shown to fail" means
+that the row was run once outside CI on a copy of the project with the fix taken out by the
+patch named (``tests/faults/``), and the figure it gave is quoted. All figures in this table are
+from the schematic, from ``signoff sim`` runs of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R12
+     - ``sim`` and ``events`` took their hold from fixed times that missed the step and the dip, and at tt and ff_hot the 1.28 V dip starves nothing
+     - serious
+     - Hold windows start 1 us after ``rst_n`` falls and run to the end. The dip stays at 1.28 V, which lies between the POR's fall (1.248 V) and ref_ok's trip (1.296 V) at ss_cold (``fall``). At tt and ff_hot ref_ok trips at or below the POR, so no such rail exists there, and the dip there shows only the hold inside the band
+     - Rows ``brownout_hold`` and ``dip_release_hold`` at every corner (in CI). ``fall`` prints both levels per corner. Shown to fail: see R12 in ``doc/notes_whole_circuit.md``
+   * - R13
+     - At 1.30 V the tap lies below vref, so the starved-reference pause passed with or without the restart
+     - serious
+     - The pause is now at 1.35 V, where ``cmp`` rises during the reference's start at ss_cold and ff_hot (``pause_cmp_max_v``). A dip into a running search is a circuit bench (``search_dip``), to 1.28 V at ss_cold and 1.10 V elsewhere
+     - Rows ``no_search_on_starved_ref``, ``starved_pause_mismatch`` (8 samples, ss_cold) and ``dip_search_*`` (in CI). Shown to fail with ``seq_no_ref_restart.patch``: ``search_dip`` at ss_cold started no new search, so ``dip_search_restart`` had no value
+   * - R14
+     - The reset hold on the 100 us ramp was met by the sequencer's timing alone
+     - serious
+     - ``ramp_hold`` goes on after calibration: a fall to 1.28 V that keeps ``cal_done`` at ss_cold, then a re-ramp at the same rate, printing ``por_ok``, ``ref_ok``, ``cmp`` and ``rst_n``; ``rst_max_v`` covers both ramps
+     - Row ``reset_hold_on_ramp`` (16 samples, ss_cold, in CI)
+   * - R15
+     - No bench showed a normal recovery
+     - serious
+     - None needed in the circuit
+     - ``recover`` at every corner with the clock running (in CI): a brown-out to 1.40 V and back (rows ``brownout_recovery_*``, ``brownout_no_recalibration``) and a 20 us dip to 0.8 V (rows ``dip_recovery_hold``, ``dip_recalibrates``, ``dip_recovery_release``)
+   * - R16
+     - Whole-circuit benches ran at mid code, not at the trimmed code
+     - moderate
+     - ``bench/whole.spice`` ties the trim pins to the code that ``trip`` picks for the corner (10, 8 and 10 at tt, ss_cold and ff_hot). ``trim`` and ``trip`` set their own codes
+     - Row ``step_vref_margin`` (8 samples, ff_hot, in CI)
+   * - R17
+     - Figures could come from a run that never calibrated, and trips came from ``cmp``
+     - moderate
+     - ``cal``, ``iq`` and every new whole-circuit bench print their figures only when ``cal_done`` is high. ``trip`` takes both trips from ``rst_n``
+     - The rows as they stand (in CI)
+   * - R18
+     - Codes 0 and 15 moved the trip by -11.3 % and +9.8 %
+     - serious
+     - Trim segments sized for steps of 1/69 of the code 8 trip
+     - Rows ``trim_span_high`` and ``trim_span_low`` at every corner (in CI). Planted fault ``div_short_span.patch`` (the lengths of 1/75 steps) gave +9.82 % at tt and is a ``[[fault]]`` in CI
+   * - R19
+     - A change of temperature after calibration is untested
+     - moderate
+     - Measured first, as planned
+     - ``make drift`` (``bench/cal_drift.py``, 8 samples at ss and ff), results in ``doc/notes_whole_circuit.md``
+   * - R20
+     - Hysteresis over mismatch spread from 34 to 54 mV at the rail at ss_cold
+     - serious
+     - See ``doc/notes_comp_dac.md``
+     - Row ``hyst_mismatch`` on the 20 samples of ``cal`` at every corner (in CI)
+   * - R21
+     - Sizing comments that the numbers contradicted
+     - minor
+     - Comments in ``bm_div``, ``bm_out`` and ``bm_ref`` rewritten to what the runs show
+     - Read
+   * - R22
+     - ``make test`` stopped on a missing pytest
+     - minor
+     - The target installs ``requirements.txt`` when pytest is missing, and says so
+     - ``.ci/run`` and ``make test`` on a fresh clone with an empty HOME
+   * - R23
+     - ``sim_slow`` printed a negative release time
+     - minor
+     - The release is measured from the rail's crossing of the rising trip, found on the same run, at the trimmed code
+     - ``make sim`` at the three corners
+   * - R24
+     - On a slow ramp reset was released inside the hysteresis band
+     - serious
+     - After the search the sequencer puts the DAC at code 31 while ``cal_done`` switches the hysteresis on, which holds ``cmp`` low anywhere inside the band, and restores the found code 2 clocks later. ``cmp`` must then rise through the rising trip
+     - Rows ``slow_ramp_release`` and ``slow_ramp_single_release`` at tt and ss_cold (in CI): -1.2 mV and -1.3 mV from the rising trip. Shown to fail with ``seq_no_arm.patch``: -16.2 mV at tt

@@ -3,40 +3,97 @@
 The top `ip/blurail_monitor.spice` joins the seven blocks and brings the sequencer's pins out.
 The benches wrap it in `bench/whole.spice`, which adds the sequencer through d_cosim
 (`bench/seq_cosim.spice`) and loads `rst_n` with a kit buffer and 50 fF of wire. The clock is a
-kit buffer on the rail, driven through 1 kohm, and it stops after a set number of pulses once
-calibration is due to be over. The figures below are schematic, from the CI run of 2026-12-25
-on commit 1ee584e that the README's table names.
+kit buffer on the rail, driven through 1 kohm. Most benches stop it once calibration is due to be
+over; `recover`, `search_dip`, `pause` and `slow_ramp` keep it running. The trim pins are tied
+to the rail or to ground through 1 kohm at the code that the trip bench picks for the corner
+(`bench_trim` in `bench/whole.spice`). Every figure below is from the schematic, from
+`signoff sim` runs of 2026-12-25 named with each table.
 
 ## Trim and trip
 
 The trip bench picks the divider code at 27 C from one run at mid code and then confirms it at
-the corner's temperature. The search target is 1.50 V at 27 C for every corner.
+the corner's temperature. The target is 1.50 V at 27 C for every corner. Trips are taken from
+`rst_n`. Run: `signoff sim signoff/blurail_monitor.toml trip --corner tt,ss_cold,ff_hot`.
 
 | Corner | Falling trip at code 8, 27 C | Code | Falling trip | Rising trip |
 |---|---|---|---|---|
-| tt | 1.4674 V | 10 | 1.5093 V | 1.5501 V |
-| ss_cold | 1.4965 V | 8 | 1.4973 V | 1.5406 V |
-| ff_hot | 1.4678 V | 10 | 1.5091 V | 1.5486 V |
+| tt | 1.4671 V | 10 | 1.5129 V | 1.5535 V |
+| ss_cold | 1.4918 V | 8 | 1.4973 V | 1.5406 V |
+| ff_hot | 1.4548 V | 10 | 1.5126 V | 1.5522 V |
 
-Note that the trip at mid code sits 33 mV low at tt, which the trim absorbs. The spread of the
-trip at mid code over the corners is only 30 mV, well inside the +-10 % range of the trim.
+The trim steps are 1/69 of the code 8 trip, so a step moves the trip by about 22 mV and the
+quantisation leaves up to 11 mV. The `trim` bench calibrates once and then falls through the
+trip at codes 15, 8 and 0 in turn (4 mV/us, trips from `cmp`, since the code 0 trip lies next
+to ref_ok's at ss_cold). Run: `signoff sim ... trim` at the three corners.
+
+| Corner | Code 15 | Code 8 | Code 0 | Span |
+|---|---|---|---|---|
+| tt | 1.6222 V | 1.4656 V | 1.2863 V | +10.69 % / -12.23 % |
+| ss_cold | 1.6553 V | 1.4952 V | 1.3080 V | +10.71 % / -12.51 % |
+| ff_hot | 1.6220 V | 1.4659 V | 1.2879 V | +10.66 % / -12.14 % |
+
+## Falling rail and brown-out
+
+The `fall` bench calibrates and then lets the rail fall from 1.5 to 0.9 V at 4 mV/us, printing
+the rail at which each flag falls. Run: `signoff sim ... fall --corner ss_cold,ff_hot --samples 0`
+(the row itself runs at ss_cold, at -40 C and 27 C).
+
+| Corner, temperature | rst_n | cmp | ref_ok | por_ok | vref at ref_ok's fall |
+|---|---|---|---|---|---|
+| ss, -40 C | 1.4956 V | 1.4957 V | 1.2961 V | 1.2479 V | 0.7982 V |
+| ss, 27 C | 1.4941 V | 1.4942 V | 1.2124 V | 1.2419 V | 0.7929 V |
+| ff, -40 C | 1.4958 V | 1.4958 V | 1.2950 V | 1.1990 V | 0.7734 V |
+| ff, 27 C | 1.4964 V | 1.4965 V | 1.2167 V | 1.1914 V | 0.7724 V |
+
+So a rail that starves the reference while the POR still holds `por_ok` high exists only at
+ss_cold (1.248 to 1.296 V). The `events` dip goes to 1.28 V, inside that window. At ss_cold
+ref_ok fell to -12 mV during the dip while por_ok stayed at 1.276 V, and `rst_n` stayed below
+0.41 mV from 1 us after assertion to the end. At tt and ff_hot the same dip leaves ref_ok high.
+
+## Recovery
+
+`recover` runs with the clock going. A brown-out to 1.40 V for 10 us asserts reset, and reset
+comes back 0.16 to 0.19 us after the rail returns, with no new search (cal_en stayed below
+0.11 mV). A 20 us dip to 0.8 V holds reset, runs a new search and releases 75.8 to 85.8 us after
+the rail is back at 1.62 V. `search_dip` dips the rail 5 us into a running search. At ss_cold
+(1.28 V) ref_ok restarts the search, at tt and ff_hot (1.10 V) the POR does, and reset is
+released 75.2 to 83.3 us after the rail is back.
+
+## Slow ramps
+
+Before the hysteresis was armed low, a rail rising at 0.18 V/ms through the band let reset go
+inside it. The uncalibrated comparator, with hysteresis off, goes high near the middle of the
+band, calibration then ends with the rail still in the band, and `cal_done` switched the
+hysteresis on in the state that holds `cmp` high. The sequencer now puts the DAC at code 31 while
+`cal_done` rises. Code 31 moves the input trip up by the whole positive half of the DAC range, so
+`cmp` reads low anywhere inside the band and the hysteresis comes on in the low state. Two clocks
+later the found code returns, and `cmp` rises only at the rising trip. On a rail well above the
+band nothing changes, since `cmp` stays high through code 31.
+
+`slow_ramp` rises at 0.18 V/ms from 1.47 V, then falls through the trip and rises again to
+measure the trips of the same part.
+
+| Run | Calibration ends at | First release at | Rising trip | Margin |
+|---|---|---|---|---|
+| tt | 1.5383 V | 1.5531 V | 1.5543 V | -1.2 mV |
+| ss_cold | 1.5242 V | 1.5399 V | 1.5412 V | -1.3 mV |
+| tt, `seq_no_arm.patch` on a copy | 1.5381 V | 1.5381 V | 1.5543 V | -16.2 mV |
+
+The small negative margin is the comparator's delay at 0.18 V/ms against 2 mV/us on the
+measuring sweep.
 
 ## Observations
 
-Through the 100 ns step from 1.8 to 1.40 V, vref dips before the comparator decides. The lowest
-vref in the first 10 us was 0.7520 V at tt, 0.7699 V at ss_cold and 0.7495 V at ff_hot, against
-a tap of about 0.7466 V. At ff_hot the margin is only 3 mV, so the dip must be understood before
-the step row is taken as robust over mismatch.
+On the 1.35 V pause `cmp` rose to the rail while the reference started, at ss_cold and at ff_hot
+(`pause_cmp_max_v` of 1.35 and 1.37 V). Only ref_ok keeps the sequencer from starting its search
+there.
 
-On the 100 us ramp, cmp goes high at rails between 0.94 and 1.38 V in some mismatch samples,
-while the reference is still starting (an earlier `signoff sim` run of ramp_hold at tt with 16
-samples, outside CI). Reset
-stays low there, because por_ok and ref_ok are still low and the sequencer has not calibrated.
-
-The hysteresis sits high in its window over mismatch. `make mc CORNER=ss TEMP=-40` (20 samples
-of the cal bench, schematic) gave a calibrated input hysteresis of 18.4 to 29.0 mV, which is
-about 34 to 54 mV at the rail with the tap ratio of 0.533. The nominal figure at ss_cold is
-43.3 mV at the rail, so the hysteresis current should come down by about a fifth.
+Through the 100 ns step from 1.8 to 1.40 V vref dips before the comparator decides. The lowest
+vref was 0.7524 V at tt, 0.7699 V at ss_cold and 0.7499 V at ff_hot. At the trimmed codes the tap
+settles at 0.727 V (code 10) and 0.747 V (code 8), but it lags the rail by the divider's own time
+constant, so the dip of vref is over before the tap has come down. From 1 us after assertion
+vref stayed at least 59 mV (ss_cold) and 65 mV (ff_hot) above the tap (`sim`, `vref_margin_mv`).
+The 3 mV quoted for the first circuit set the lowest vref against the settled tap at mid code.
 
 ## Problems met
 
@@ -45,4 +102,19 @@ now 8 clocks, because the delayed release of ref_ok already covers the reference
 
 **The tap ratio had to follow vref.** The divider was first sized for a reference of 0.89 V, the
 zero-TC Vgs of a bare diode. The reference came out at 0.80 V, so the tap ratio at code 8 is
-now 0.5333, and the trim bench found codes within two steps of mid code at every corner.
+now 0.5333.
+
+**The trim search ran at the corner's temperature.** The trip bench wrote `.option temp=27` after
+the corner's header, which holds `.temp`, and ngspice keeps `.temp` in that case. A one-resistor
+deck confirmed it. The search therefore ran at -40 C and 125 C at the extreme corners. The bench
+now writes `.temp`, the last of which wins. The codes came out the same (10, 8 and 10).
+
+**d_cosim stopped on "time reversal".** `recover` failed at 163.6 us, 2.6 us into the dip to
+0.8 V with the clock running, when the POR cleared the sequencer. d_cosim cut the time step back
+to the new output, ngspice then retried at an earlier time, and the Icarus shim refused to go
+back. A smaller time step (20 ns) failed the same way. With the sequencer's outputs delayed by
+100 ns, which is the largest step of most benches, d_cosim passes each output on without cutting
+the step, and every bench runs through.
+
+**The trim span fell short of +10 %.** The steps were 1/75 of the trip, so code 15 reached only
++9.8 % (+9.82 % in `trim` at tt with `div_short_span.patch`). They are now 1/69.
