@@ -113,7 +113,7 @@ from the schematic, from ``signoff sim`` runs of 2026-12-25.
      - At 1.30 V the tap lies below vref, so the starved-reference pause passed with or without the restart
      - serious
      - The pause is now at 1.35 V, where ``cmp`` rises during the reference's start at ss_cold and ff_hot (``pause_cmp_max_v``). A dip into a running search is a circuit bench (``search_dip``), to 1.28 V at ss_cold and 1.10 V elsewhere
-     - Rows ``no_search_on_starved_ref``, ``starved_pause_mismatch`` (8 samples, ss_cold) and ``dip_search_*`` (in CI). Shown to fail with ``seq_no_ref_restart.patch``: ``search_dip`` at ss_cold started no new search, so ``dip_search_restart`` had no value
+     - Rows ``no_search_on_starved_ref``, ``starved_pause_mismatch`` (8 samples, ss_cold) and ``dip_search_*`` (in CI). Shown to fail with ``seq_no_ref_restart.patch``: at ss_cold the search ran at a 1.3495 V rail during the pause (``no_search_on_starved_ref`` missed), and ``search_dip`` started no new search, so ``dip_search_restart`` had no value
    * - R14
      - The reset hold on the 100 us ramp was met by the sequencer's timing alone
      - serious
