@@ -26,7 +26,7 @@ let t_hold = t_assert + 1e-6
 meas tran m_dip_rst_max_v max v(rst_n) from=$&t_hold to=260u
 meas tran m_dip_por_min_v min v(xdut.por_ok) from=191u to=212u
 meas tran m_dip_ref_ok_min_v min v(xdut.ref_ok) from=191u to=212u
-meas tran m_dip_cmp_max_v max v(cmp) from=191u to=212u
+meas tran m_dip_cmp_max_v max v(cmp) from=$&t_hold to=212u
 echo "cal_done_v = $&done_v"
 if done_v > 0.8
   echo "step_rst_min_v = $&m_step_rst_min_v"

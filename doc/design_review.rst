@@ -143,7 +143,7 @@ from the schematic, from ``signoff sim`` runs of 2026-12-25.
      - A change of temperature after calibration is untested
      - moderate
      - Measured first, as planned
-     - ``make drift`` (``bench/cal_drift.py``, 8 samples at ss and ff), results in ``doc/notes_whole_circuit.md``
+     - ``make drift`` (``bench/cal_drift.py``, 8 samples at ss and ff, outside CI): falling trip 1.4543 to 1.5329 V, within 1.45 to 1.55 V in every sample, so the comparator was not changed for it. Results in ``doc/notes_whole_circuit.md``
    * - R20
      - Hysteresis over mismatch spread from 34 to 54 mV at the rail at ss_cold
      - serious

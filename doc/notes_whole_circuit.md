@@ -82,6 +82,27 @@ measure the trips of the same part.
 The small negative margin is the comparator's delay at 0.18 V/ms against 2 mV/us on the
 measuring sweep.
 
+## Temperature after calibration
+
+The offset code is found at power-up and then held, so a part that warms up or cools down after
+calibration keeps the part of its offset that moved with temperature. `bench/cal_drift.py`
+calibrates the whole circuit at the corner's temperature, reads the code, and then holds that
+code with a stand-in sequencer (`bench/seq_hold.sv`) while the rail falls through the trip at the
+other end of the range. Both runs use the same netlist, so each mismatch sample draws the same
+devices twice. The trim code is the corner's (8 at ss, 10 at ff), not one chosen per sample.
+Run: `make drift`, that is `signoff sim bench/extra.toml cal_drift --corner ss_cold,ff_hot
+--samples 8`, on the schematic.
+
+| Corner | Calibrated at | Held at | Codes found | Falling trip | Rising trip |
+|---|---|---|---|---|---|
+| ss, 1.62 V | -40 C | 125 C | 14 to 22 | 1.4626 to 1.5324 V | 1.5106 to 1.5727 V |
+| ff, 1.98 V | 125 C | -40 C | 14 to 20 | 1.4543 to 1.5329 V | 1.5059 to 1.5715 V |
+
+Every sample stays within 1.45 to 1.55 V, but the lowest at ff comes within 4.3 mV of the edge.
+Most of that spread is the trip's own mismatch at a fixed trim code (sigma 22 to 25 mV), not the
+change of offset with temperature, which the review put at up to 6.4 mV at the rail. This is
+not in CI (32 runs of the whole circuit).
+
 ## Observations
 
 On the 1.35 V pause `cmp` rose to the rail while the reference started, at ss_cold and at ff_hot
