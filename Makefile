@@ -56,11 +56,30 @@ crossings: rtl
 drift: rtl
 	signoff sim $(EXTRA) cal_drift --corner ss_cold,ff_hot --samples 8
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; exit $$status
 
-layout lvs pex model datasheet:
+# drawn core: Magic scripts into build/layout, then signoff's DRC and LVS, then the extracted rows
+DRAWN := bm_ref bm_comp bm_dac
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+
+lvs: layout
+	@status=0; for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml --only drc,lvs || status=1; done; exit $$status
+
+pex: layout rtl
+	@status=0; for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml --only pex,spec || status=1; done; exit $$status
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

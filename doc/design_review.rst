@@ -108,7 +108,7 @@ from the schematic, from ``signoff sim`` runs of 2026-12-25.
      - ``sim`` and ``events`` took their hold from fixed times that missed the step and the dip, and at tt and ff_hot the 1.28 V dip starves nothing
      - serious
      - Hold windows start 1 us after ``rst_n`` falls and run to the end. The dip stays at 1.28 V, which lies between the POR's fall (1.248 V) and ref_ok's trip (1.296 V) at ss_cold (``fall``). At tt and ff_hot ref_ok trips at or below the POR, so no such rail exists there, and the dip there shows only the hold inside the band
-     - Rows ``brownout_hold`` and ``dip_release_hold`` at every corner (in CI). ``fall`` prints both levels per corner. Shown to fail: see R12 in ``doc/notes_whole_circuit.md``
+     - Rows ``brownout_hold`` and ``dip_release_hold`` at every corner (in CI). ``fall`` prints both levels per corner. Not shown to fail: with ``out_no_ref_ok.patch``, which takes ``ref_ok`` out of the reset gate altogether, ``dip_release_hold`` was still met at ss_cold (11 uV), because ``cmp`` stayed low through the starving dip and after the return to 1.48 V. At the nominal corner the row therefore rests on the comparator as much as on ``ref_ok``, and the patch that removes only ``ref_ok``'s release delay was not run
    * - R13
      - At 1.30 V the tap lies below vref, so the starved-reference pause passed with or without the restart
      - serious
@@ -118,7 +118,7 @@ from the schematic, from ``signoff sim`` runs of 2026-12-25.
      - The reset hold on the 100 us ramp was met by the sequencer's timing alone
      - serious
      - ``ramp_hold`` goes on after calibration: a fall to 1.28 V that keeps ``cal_done`` at ss_cold, then a re-ramp at the same rate, printing ``por_ok``, ``ref_ok``, ``cmp`` and ``rst_n``; ``rst_max_v`` covers both ramps
-     - Row ``reset_hold_on_ramp`` (16 samples, ss_cold, in CI)
+     - Row ``reset_hold_on_ramp`` (16 samples, ss_cold, in CI): at most 0.25 mV. In 14 samples ``cal_done`` was kept through the fall, and in 2 the POR fell at 1.28 V. On the re-ramp ``cmp`` stayed below 21 uV and ``ref_ok`` below 82 uV in every sample, so either alone holds reset there. No patch was run against this row, because taking out one of the two would not make it fail
    * - R15
      - No bench showed a normal recovery
      - serious
