@@ -1,0 +1,356 @@
+# bm_ref layout: kit generators in two rows, wired through two m3 channels
+
+# Devices sit in a bottom row (nfets, resistors, MOS capacitors) and a top row
+# (pfets, MIM capacitors). Every terminal drops a vertical m2 stub into the m3
+# channel next to its row, one track per net. Channel A serves the bottom row and
+# channel B the top row, so stubs of the two rows never cross, and one m2 riser
+# per net at the left end joins its two tracks.
+
+snap internal
+load bm_ref
+cellname rename bm_ref bm_ref
+
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# m1 to m2 at (x, y)
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# li to m2 at (x, y), on a guard bar or a resistor head
+proc via0 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+}
+
+# m2 to m3 at (x, y)
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# m3 to m4 at (x, y)
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.22}] [expr {$x + 0.19}] [expr {$y + 0.22}]
+    rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# a stub from a via at (x, y) into the channel of its row
+set stubs {}
+proc stub {net x y} {
+    lappend ::stubs [list $net $x $y $::side]
+}
+
+# place a generated cell with its origin, the device centre, at (cx, cy)
+proc place {name device params cx cy {orient 0}} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$params
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def $orient child 0 0 parent [g $cx]um [g $cy]um
+    identify $name
+    select clear
+}
+
+# MOSFET of nf fingers: strips lists the nets of the nf+1 diffusion strips from
+# left to right. Gate and guard are reached on the side that faces the channel.
+proc mos {name device w l nf strips gate body} {
+    set w [expr {double($w)}]
+    set l [expr {double($l)}]
+    set pfet [string match *pfet* $device]
+    set s $::side
+    set span [expr {$nf * $l + ($nf - 1) * 0.29}]
+    set hw [expr {$span / 2 + ($pfet ? 0.98 : 0.925)}]
+    set cx [expr {$::cursor + $hw}]
+    set cy $::rowy
+    place $name $device [list w $w l $l nf $nf guard 1] $cx $cy
+
+    # source and drain strips
+    set x0 [expr {$cx - $span / 2 - 0.145}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * ($l + 0.29)}]
+        via1 $x $cy
+        stub [lindex $strips $k] $x $cy
+    }
+
+    # gate pads joined on the channel side; short gates step out past the first strip
+    set pad [expr {$cy + $s * ($w / 2 + ($pfet ? 0.205 : 0.16))}]
+    set yv [expr {$pad + $s * 0.13}]
+    set half [expr {max($l / 2 - 0.02, 0.145)}]
+    if {$l >= 1} {
+        set xg [expr {$cx - $span / 2 + $l / 2}]
+        set left [expr {$cx - $span / 2 + $l / 2 - $half}]
+    } else {
+        set xg [expr {$x0 - 0.5}]
+        set left [expr {$xg - 0.16}]
+    }
+    set right [expr {$cx + $span / 2 - $l / 2 + $half}]
+    rect metal1 $left [expr {min($pad, $pad + $s * 0.26)}] $right [expr {max($pad, $pad + $s * 0.26)}]
+    via1 $xg $yv
+    stub $gate $xg $yv
+
+    # the unused far pad of a short gate is below the m1 area rule
+    if {$half < 0.18} {
+        set far [expr {$cy - $s * ($w / 2 + ($pfet ? 0.205 : 0.16))}]
+        set xf [expr {$cx - $span / 2 + $l / 2}]
+        rect metal1 [expr {$xf - 0.2}] [expr {min($far, $far - $s * 0.23)}] [expr {$xf + 0.2}] [expr {max($far, $far - $s * 0.23)}]
+    }
+
+    # guard ring
+    set yb [expr {$cy + $s * ($w / 2 + ($pfet ? 0.83 : 0.785))}]
+    set xb [expr {$cx + $span / 2 + 0.6}]
+    via0 $xb $yb
+    stub $body $xb $yb
+
+    set ::cursor [expr {$cx + $hw}]
+    return $hw
+}
+
+# snake resistor of nx segments, both heads turned towards channel A
+proc res {name device w l nx a b} {
+    set w [expr {double($w)}]
+    set l [expr {double($l)}]
+    set pitch [expr {$w + 0.48}]
+    set hw [expr {($nx - 1) * $pitch / 2 + $w / 2 + 0.775}]
+    set cx [expr {$::cursor + $hw}]
+    set hh [expr {$l / 2 + ($w < 0.5 ? 0.775 : 2.115)}]
+    set cy [expr {$::rowtop - $hh}]
+    place $name $device [list w $w l $l nx $nx snake 1 guard 1] $cx $cy 180
+    set yh [expr {$cy + $hh - 1.855}]
+    set xa [expr {$cx - ($nx - 1) * $pitch / 2}]
+    set xb [expr {$cx + ($nx - 1) * $pitch / 2}]
+    via0 $xa $yh
+    stub $a $xa $yh
+    via0 $xb $yh
+    stub $b $xb $yh
+    via0 $cx [expr {$cy + $hh - 0.21}]
+    stub vss $cx [expr {$cy + $hh - 0.21}]
+    set ::cursor [expr {$cx + $hw}]
+}
+
+# MIM capacitor in the top row: top plate to m4, bottom plate to m3
+proc mim {name w l top bottom} {
+    set w [expr {double($w)}]
+    set l [expr {double($l)}]
+    set hw [expr {$w / 2 + 0.93}]
+    set hh [expr {$l / 2 + 0.2}]
+    set cx [expr {$::cursor + $hw}]
+    set cy [expr {$::rowbottom + 2.2 + $hh}]
+    place $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] $cx $cy
+
+    # the top plate leaves on m4 and drops well clear of the bottom plate
+    set xt [expr {$cx - $w / 2 + 1.0}]
+    set yt [expr {$cy - $l / 2 - 1.9}]
+    rect metal4 [expr {$xt - 0.3}] $yt [expr {$xt + 0.3}] [expr {$cy - $l / 2 + 0.5}]
+    rect metal3 [expr {$xt - 0.25}] [expr {$yt - 0.25}] [expr {$xt + 0.25}] [expr {$yt + 0.25}]
+    via3 $xt $yt
+    via2 $xt $yt
+    stub $top $xt $yt
+
+    set xp [expr {$cx + $w / 2 + 0.5}]
+    set yp [expr {$cy - $l / 2 + 0.3}]
+    via2 $xp $yp
+    stub $bottom $xp $yp
+    set ::cursor [expr {$cx + $hw}]
+}
+
+# row heights
+set gap 0.8
+set pgap 1.5
+set rowtop -1.5
+
+# bottom row
+set side 1
+set cursor 0
+
+# source degeneration and output resistors, side by side in one direction
+res xrs sky130_fd_pr__res_high_po_0p69 0.69 25.07 10 src vss
+set cursor [expr {$cursor + $gap}]
+res xcrs sky130_fd_pr__res_high_po_0p69 0.69 25.07 10 csrc vss
+set cursor [expr {$cursor + $gap}]
+res xrsr sky130_fd_pr__res_high_po_0p69 0.69 25.705 14 srep vss
+set cursor [expr {$cursor + $gap}]
+res xro sky130_fd_pr__res_high_po_0p69 0.69 23.755 16 vref vgd
+set cursor [expr {$cursor + $gap}]
+res xcrx sky130_fd_pr__res_high_po_0p69 0.69 25.14 20 canary cdrain
+set cursor [expr {$cursor + $gap}]
+res xrf sky130_fd_pr__res_high_po_0p35 0.35 24.27 26 fres vss
+set cursor [expr {$cursor + $gap}]
+
+# K device around the unit diode, on shared guard bars with a dummy at each end
+proc nrow {w} { set ::rowy [expr {$::rowtop - $w / 2.0 - 0.995}] }
+nrow 2
+set pitch [expr {4 + 1.43}]
+foreach {name strips gate} {
+    xdn1 {vss vss} vss
+    xm2a {src pbias} nbias
+    xm2b {src pbias} nbias
+    xm1 {vss nbias} nbias
+    xm2c {src pbias} nbias
+    xm2d {src pbias} nbias
+    xdn2 {vss vss} vss
+} {
+    set start $cursor
+    mos $name sky130_fd_pr__nfet_01v8_lvt 2 4 1 $strips $gate vss
+    set cursor [expr {$start + $pitch}]
+}
+set cursor [expr {$cursor + 2 * 0.925 - 1.43 + 0.5 + $gap}]
+mos xcm2 sky130_fd_pr__nfet_01v8_lvt 2 4 4 {csrc cdrain csrc cdrain csrc} nbias vss
+set cursor [expr {$cursor + $gap}]
+mos xsn sky130_fd_pr__nfet_01v8_lvt 2 4 4 {srep sense srep sense srep} nbias vss
+set cursor [expr {$cursor + $gap}]
+
+# start-up and output diode
+nrow 1
+mos xms2 sky130_fd_pr__nfet_01v8_lvt 1 2 1 {vss start} nbias vss
+set cursor [expr {$cursor + $gap}]
+mos xms3 sky130_fd_pr__nfet_01v8_lvt 1 1 1 {nbias pbias} start vss
+set cursor [expr {$cursor + $gap}]
+mos xmd sky130_fd_pr__nfet_01v8 1 6 1 {vss vgd} vgd vss
+set cursor [expr {$cursor + $gap}]
+
+# MOS capacitors
+foreach {name w l node} {xcv 10 10 vref xcf 20 20 filt xcd 12 15 dly} {
+    nrow $w
+    mos $name sky130_fd_pr__nfet_01v8 $w $l 1 {vss vss} $node vss
+    set cursor [expr {$cursor + $gap}]
+}
+
+# sense, filter and trigger nfets
+foreach {name device w l strips gate} {
+    xi1n nfet_01v8_lvt 0.42 1 {vss bad} sense
+    xfan nfet_01v8_lvt 1 0.5 {fres filt} bad
+    xs1n nfet_01v8_lvt 0.42 0.5 {vss sn1} filt
+    xs2n nfet_01v8_lvt 0.42 0.5 {sn1 fbad} filt
+    xs3n nfet_01v8_lvt 0.42 0.5 {vdd sn1} fbad
+    xdan nfet_01v8 0.42 0.5 {vss dly} fbad
+    xdst nfet_01v8_lvt 0.42 0.5 {vss dly} start
+    xt1n nfet_01v8_lvt 0.42 0.5 {vss tn1} dly
+    xt2n nfet_01v8_lvt 0.42 0.5 {tn1 okb} dly
+    xt3n nfet_01v8_lvt 0.42 0.5 {vdd tn1} okb
+    xon nfet_01v8_lvt 0.5 0.15 {vss ref_ok} okb
+} {
+    nrow $w
+    mos $name sky130_fd_pr__$device $w $l 1 $strips $gate vss
+    set cursor [expr {$cursor + $gap}]
+}
+set bottomend $cursor
+
+# top row above both channels
+set tracks_a [lsort -unique [lmap st $stubs {lindex $st 0}]]
+set tracks_b 17
+set pitch 0.8
+set ya0 [expr {$rowtop + 1.5}]
+set yb0 [expr {$ya0 + [llength $tracks_a] * $pitch + 1.0}]
+set rowbottom [expr {$yb0 + $tracks_b * $pitch + 1.0}]
+proc prow {w} { set ::rowy [expr {$::rowbottom + $w / 2.0 + 1.095}] }
+set side -1
+set cursor 0
+
+# bias bypass and canary capacitors
+mim xcp 16 16 pbias vdd
+set cursor [expr {$cursor + 1.5}]
+mim xcn 16 16 nbias vss
+set cursor [expr {$cursor + 1.5}]
+mim xcc 6 6 canary vdd
+set cursor [expr {$cursor + $pgap}]
+
+# pbias and canary mirrors, halves interleaved on shared guard bars between dummies
+prow 5
+set pitch5 [expr {4 + 1.43}]
+foreach {name strips gate} {
+    xdp1 {vdd vdd} vdd
+    xcm3a {vdd canary} canary
+    xspa {vdd sense} canary
+    xm3a {vdd pbias} pbias
+    xm4a {vdd nbias} pbias
+    xmoa {vdd vref} pbias
+    xmob {vdd vref} pbias
+    xm4b {vdd nbias} pbias
+    xm3b {vdd pbias} pbias
+    xspb {vdd sense} canary
+    xcm3b {vdd canary} canary
+    xdp2 {vdd vdd} vdd
+} {
+    set start $cursor
+    mos $name sky130_fd_pr__pfet_01v8 5 4 1 $strips $gate vdd
+    set cursor [expr {$start + $pitch5}]
+}
+set cursor [expr {$cursor + 2 * 0.98 - 1.43 + $pgap}]
+
+# start-up pull-up, delay source and logic pfets
+foreach {name device w l strips gate} {
+    xms1 pfet_01v8 0.42 20 {vdd start} vref
+    xdcs pfet_01v8 2 20 {vdd dsrc} pbias
+    xi1p pfet_01v8_lvt 0.42 1 {vdd bad} sense
+    xfap pfet_01v8_lvt 0.42 0.5 {vdd filt} bad
+    xs1p pfet_01v8_lvt 0.42 0.5 {vdd sp1} filt
+    xs2p pfet_01v8_lvt 0.42 0.5 {sp1 fbad} filt
+    xs3p pfet_01v8_lvt 0.42 0.5 {vss sp1} fbad
+    xdap pfet_01v8_lvt 0.42 0.5 {dsrc dly} fbad
+    xt1p pfet_01v8_lvt 0.42 0.5 {vdd tp1} dly
+    xt2p pfet_01v8_lvt 0.42 0.5 {tp1 okb} dly
+    xt3p pfet_01v8_lvt 0.42 0.5 {vss tp1} okb
+    xop pfet_01v8_lvt 1 0.35 {vdd ref_ok} okb
+} {
+    prow $w
+    mos $name sky130_fd_pr__$device $w $l 1 $strips $gate vdd
+    set cursor [expr {$cursor + $pgap}]
+}
+
+# tracks, A from the bottom row up and B from the top row down
+set nets_b [lsort -unique [lmap st $stubs {if {[lindex $st 3] < 0} {lindex $st 0} else continue}]]
+if {[llength $nets_b] > $tracks_b} { error "channel B needs [llength $nets_b] tracks" }
+set i 0
+foreach net $tracks_a { set ytrack(A,$net) [expr {$ya0 + $i * $pitch}]; incr i }
+set i 0
+foreach net $nets_b { set ytrack(B,$net) [expr {$rowbottom - 1.0 - $i * $pitch}]; incr i }
+
+# risers join the two tracks of a net at the left end
+set i 0
+foreach net $tracks_a {
+    if {[lsearch $nets_b $net] < 0} continue
+    set x [expr {-1.5 - $i * $pitch}]
+    lappend stubs [list $net $x $ytrack(A,$net) 1] [list $net $x $ytrack(B,$net) -1]
+    rect metal2 [expr {$x - 0.1}] $ytrack(A,$net) [expr {$x + 0.1}] $ytrack(B,$net)
+    incr i
+}
+
+foreach st $stubs {
+    lassign $st net x y s
+    set ch [expr {$s > 0 ? "A" : "B"}]
+    set yt $ytrack($ch,$net)
+    rect metal2 [expr {$x - 0.1}] [expr {min($y, $yt)}] [expr {$x + 0.1}] [expr {max($y, $yt)}]
+    via2 $x $yt
+    lappend span($ch,$net) $x
+}
+foreach key [array names span] {
+    lassign [split $key ,] ch net
+    set xs [lsort -real $span($key)]
+    set yt $ytrack($ch,$net)
+    rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$yt + 0.2}]
+}
+
+# ports on their tracks
+foreach net {vdd vss vref nbias pbias ref_ok} {
+    set x [lindex [lsort -real $span(A,$net)] 0]
+    box [g $x]um [g [expr {$ytrack(A,$net) - 0.2}]]um [g [expr {$x + 0.2}]]um [g [expr {$ytrack(A,$net) + 0.2}]]um
+    label $net c metal3
+    port make
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/bm_ref.gds
+quit -noprompt
