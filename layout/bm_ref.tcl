@@ -220,14 +220,8 @@ set cursor [expr {$cursor + $gap}]
 mos xmd sky130_fd_pr__nfet_01v8 1 6 1 {vss vgd} vgd vss
 set cursor [expr {$cursor + $gap}]
 
-# MOS capacitors
-foreach {name w l node} {xcv 10 10 vref xcf 20 20 filt xcd 12 15 dly} {
-    nrow $w
-    mos $name sky130_fd_pr__nfet_01v8 $w $l 1 {vss vss} $node vss
-    set cursor [expr {$cursor + $gap}]
-}
-
 # sense, filter and trigger nfets
+set logicx $cursor
 foreach {name device w l strips gate} {
     xi1n nfet_01v8_lvt 0.42 1 {vss bad} sense
     xfan nfet_01v8_lvt 1 0.5 {fres filt} bad
@@ -289,10 +283,22 @@ foreach {name strips gate} {
 }
 set cursor [expr {$cursor + 2 * 0.98 - 1.43 + $pgap}]
 
-# start-up pull-up, delay source and logic pfets
+# start-up pull-up and delay source
+foreach {name w strips gate} {xms1 0.42 {vdd start} vref xdcs 2 {vdd dsrc} pbias} {
+    prow $w
+    mos $name sky130_fd_pr__pfet_01v8 $w 20 1 $strips $gate vdd
+    set cursor [expr {$cursor + $pgap}]
+}
+
+# MOS capacitors
+foreach {name w l node} {xcv 10 10 vref xcf 20 20 filt xcd 12 15 dly} {
+    set rowy [expr {$rowbottom + $w / 2.0 + 0.995}]
+    mos $name sky130_fd_pr__nfet_01v8 $w $l 1 {vss vss} $node vss
+    set cursor [expr {$cursor + $pgap}]
+}
+
+# logic pfets above their nfets
 foreach {name device w l strips gate} {
-    xms1 pfet_01v8 0.42 20 {vdd start} vref
-    xdcs pfet_01v8 2 20 {vdd dsrc} pbias
     xi1p pfet_01v8_lvt 0.42 1 {vdd bad} sense
     xfap pfet_01v8_lvt 0.42 0.5 {vdd filt} bad
     xs1p pfet_01v8_lvt 0.42 0.5 {vdd sp1} filt
@@ -304,27 +310,45 @@ foreach {name device w l strips gate} {
     xt3p pfet_01v8_lvt 0.42 0.5 {vss tp1} okb
     xop pfet_01v8_lvt 1 0.35 {vdd ref_ok} okb
 } {
+    if {$name eq "xi1p"} { set cursor [expr {max($cursor, $logicx)}] }
     prow $w
     mos $name sky130_fd_pr__$device $w $l 1 $strips $gate vdd
     set cursor [expr {$cursor + $pgap}]
 }
 
 # tracks, A from the bottom row up and B from the top row down
-set nets_b [lsort -unique [lmap st $stubs {if {[lindex $st 3] < 0} {lindex $st 0} else continue}]]
-if {[llength $nets_b] > $tracks_b} { error "channel B needs [llength $nets_b] tracks" }
-set i 0
-foreach net $tracks_a { set ytrack(A,$net) [expr {$ya0 + $i * $pitch}]; incr i }
-set i 0
-foreach net $nets_b { set ytrack(B,$net) [expr {$rowbottom - 1.0 - $i * $pitch}]; incr i }
+# Logic nets sit on the row side of each channel and the bias nets on the far
+# side, with a supply track between the two groups as a shield.
+set order(A) {sn1 tn1 okb ref_ok fbad bad filt dly fres sense vss srep csrc cdrain src vgd start canary vref nbias pbias vdd}
+set order(B) {sp1 tp1 dsrc okb ref_ok fbad bad filt dly sense vdd canary start vref pbias nbias vss}
+set nets(A) $tracks_a
+set nets(B) [lsort -unique [lmap st $stubs {if {[lindex $st 3] < 0} {lindex $st 0} else continue}]]
+foreach ch {A B} {
+    foreach net $nets($ch) {
+        set i [lsearch $order($ch) $net]
+        if {$i < 0} { error "no track for $net in channel $ch" }
+        set ytrack($ch,$net) [expr {$ch eq "A" ? $ya0 + $i * $pitch : $rowbottom - 1.0 - $i * $pitch}]
+    }
+}
+if {[llength $order(B)] > $tracks_b} { error "channel B needs [llength $order(B)] tracks" }
 
-# risers join the two tracks of a net at the left end
-set i 0
-foreach net $tracks_a {
-    if {[lsearch $nets_b $net] < 0} continue
-    set x [expr {-1.5 - $i * $pitch}]
+# risers join the two tracks of a net, at the end of the block nearer its devices
+set right [expr {max($bottomend, $cursor) + 1.0}]
+set nleft 0
+set nright 0
+foreach net $nets(A) {
+    if {[lsearch $nets(B) $net] < 0} continue
+    set xs [lmap st $stubs {if {[lindex $st 0] eq $net} {lindex $st 1} else continue}]
+    set mean [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    if {$mean > $right / 2} {
+        set x [expr {$right + $nright * $pitch}]
+        incr nright
+    } else {
+        set x [expr {-1.5 - $nleft * $pitch}]
+        incr nleft
+    }
     lappend stubs [list $net $x $ytrack(A,$net) 1] [list $net $x $ytrack(B,$net) -1]
     rect metal2 [expr {$x - 0.1}] $ytrack(A,$net) [expr {$x + 0.1}] $ytrack(B,$net)
-    incr i
 }
 
 foreach st $stubs {
