@@ -39,7 +39,8 @@ xcv vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 
 * headroom canary, a copy of the xm3-xm2 branch with extra drop in the drain
 * It leaves saturation about 0.12 V of rail before the loop does, so ref_ok falls
-* where vref starts to sag rather than after the loop current has halved.
+* 10 mV (ss_cold) to 110 mV (ff_hot) of rail below the point where vref is 2 % low,
+* rather than after the loop current has halved.
 xcm3a canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcm3b canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcrx canary cdrain vss sky130_fd_pr__res_high_po_0p69 l=500
@@ -73,7 +74,8 @@ xs2n fbad filt sn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 
 xs3n sn1 fbad vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release delay, about 30 us, charged from a pbias copy and cleared at once
-* Narrow pfets copy pbias badly and vary over corners, so the source is 2/20.
+* Narrow pfets copy pbias badly and vary over corners, so the source is 2/20. It
+* carries about 34 nA (30 to 41 nA over corners), not the 20 nA of its W/L share.
 xdcs dsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdap dly fbad dsrc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdan dly fbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -241,13 +241,18 @@ foreach {name device w l strips gate} {
 }
 set bottomend $cursor
 
-# top row above both channels
+# channel tracks
+# Each bias net runs next to the rail it is referred to, and the logic nets run
+# between the two rails, so a rail step or a logic edge moves no bias through
+# the wiring. The two channels share their last track, pbias.
+set order(A) {srep csrc src vgd start vref nbias vss sn1 tn1 okb ref_ok fbad bad filt dly fres sense vdd cdrain canary pbias}
+set order(B) {start vref nbias vss sp1 tp1 dsrc okb ref_ok fbad bad filt dly sense vdd canary pbias}
 set tracks_a [lsort -unique [lmap st $stubs {lindex $st 0}]]
-set tracks_b 17
 set pitch 0.8
+
+# top row above both channels
 set ya0 [expr {$rowtop + 1.5}]
-set yb0 [expr {$ya0 + [llength $tracks_a] * $pitch + 1.0}]
-set rowbottom [expr {$yb0 + $tracks_b * $pitch + 1.0}]
+set rowbottom [expr {$ya0 + ([llength $order(A)] + [llength $order(B)] - 2) * $pitch + 1.0}]
 proc prow {w} { set ::rowy [expr {$::rowbottom + $w / 2.0 + 1.095}] }
 set side -1
 set cursor 0
@@ -317,10 +322,6 @@ foreach {name device w l strips gate} {
 }
 
 # tracks, A from the bottom row up and B from the top row down
-# Logic nets sit on the row side of each channel and the bias nets on the far
-# side, with a supply track between the two groups as a shield.
-set order(A) {sn1 tn1 okb ref_ok fbad bad filt dly fres sense vss srep csrc cdrain src vgd start canary vref nbias pbias vdd}
-set order(B) {sp1 tp1 dsrc okb ref_ok fbad bad filt dly sense vdd canary start vref pbias nbias vss}
 set nets(A) $tracks_a
 set nets(B) [lsort -unique [lmap st $stubs {if {[lindex $st 3] < 0} {lindex $st 0} else continue}]]
 foreach ch {A B} {
@@ -330,14 +331,13 @@ foreach ch {A B} {
         set ytrack($ch,$net) [expr {$ch eq "A" ? $ya0 + $i * $pitch : $rowbottom - 1.0 - $i * $pitch}]
     }
 }
-if {[llength $order(B)] > $tracks_b} { error "channel B needs [llength $order(B)] tracks" }
 
 # risers join the two tracks of a net, at the end of the block nearer its devices
 set right [expr {max($bottomend, $cursor) + 1.0}]
 set nleft 0
 set nright 0
 foreach net $nets(A) {
-    if {[lsearch $nets(B) $net] < 0} continue
+    if {[lsearch $nets(B) $net] < 0 || abs($ytrack(A,$net) - $ytrack(B,$net)) < 0.01} continue
     set xs [lmap st $stubs {if {[lindex $st 0] eq $net} {lindex $st 1} else continue}]
     set mean [expr {[::tcl::mathop::+ {*}$xs] / [llength $xs]}]
     if {$mean > $right / 2} {
