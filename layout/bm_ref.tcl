@@ -1,14 +1,7 @@
-# bm_ref layout: kit generators in two rows, wired through two m3 channels
-
-# Devices sit in a bottom row (nfets, resistors, MOS capacitors) and a top row
-# (pfets, MIM capacitors). Every terminal drops a vertical m2 stub into the m3
-# channel next to its row, one track per net. Channel A serves the bottom row and
-# channel B the top row, so stubs of the two rows never cross, and one m2 riser
-# per net at the left end joins its two tracks.
+# bm_ref layout from the kit's generators
 
 snap internal
 load bm_ref
-cellname rename bm_ref bm_ref
 
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
@@ -45,7 +38,9 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# a stub from a via at (x, y) into the channel of its row
+# Every terminal drops a vertical m2 stub from its via into the m3 channel next
+# to its row, where each net has one track. Channel A serves the bottom row and
+# channel B the top row, so stubs of the two rows never cross.
 set stubs {}
 proc stub {net x y} {
     lappend ::stubs [list $net $x $y $::side]
@@ -114,7 +109,6 @@ proc mos {name device w l nf strips gate body} {
     stub $body $xb $yb
 
     set ::cursor [expr {$cx + $hw}]
-    return $hw
 }
 
 # snake resistor of nx segments, both heads turned towards channel A
@@ -165,7 +159,7 @@ proc mim {name w l top bottom} {
     set ::cursor [expr {$cx + $hw}]
 }
 
-# row heights
+# spacing
 set gap 0.8
 set pgap 1.5
 set rowtop -1.5
@@ -303,6 +297,7 @@ foreach {name w l node} {xcv 10 10 vref xcf 20 20 filt xcd 12 15 dly} {
 }
 
 # logic pfets above their nfets
+set cursor [expr {max($cursor, $logicx)}]
 foreach {name device w l strips gate} {
     xi1p pfet_01v8_lvt 0.42 1 {vdd bad} sense
     xfap pfet_01v8_lvt 0.42 0.5 {vdd filt} bad
@@ -315,7 +310,6 @@ foreach {name device w l strips gate} {
     xt3p pfet_01v8_lvt 0.42 0.5 {vss tp1} okb
     xop pfet_01v8_lvt 1 0.35 {vdd ref_ok} okb
 } {
-    if {$name eq "xi1p"} { set cursor [expr {max($cursor, $logicx)}] }
     prow $w
     mos $name sky130_fd_pr__$device $w $l 1 $strips $gate vdd
     set cursor [expr {$cursor + $pgap}]
