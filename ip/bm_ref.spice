@@ -4,17 +4,15 @@
 
 * core loop, K = 4
 * xm1 and the pfets are sized as the consumers on nbias and pbias (2/4 and 10/4
-* at 0.5 uA), and xrs sets that current. xm2 is four copies of the xm1 unit, and
-* each 10/4 pfet is two 5/4 halves, as drawn.
+* at 0.5 uA), and xrs sets that current. xm2 is four copies of the xm1 unit, as
+* drawn.
 xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2a pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2c pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2d pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3a pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3b pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4a nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm4b nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrs src vss vss sky130_fd_pr__res_high_po_0p69 l=250
 
 * bias bypass, pfet gates to vdd and nfet gates to vss, about 0.5 pF each
@@ -31,28 +29,31 @@ xms3 pbias start nbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 p
 * reference output
 * The loop current rises with temperature, so the diode runs below its fixed-current
 * zero-TC density and a resistor in series adds the small PTAT part that nulls the slope.
-xmoa vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmob vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmo vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xro vref vgd vss sky130_fd_pr__res_high_po_0p69 l=380
 xmd vgd vgd vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcv vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * headroom canary, a copy of the xm3-xm2 branch with extra drop in the drain
 * It leaves saturation about 0.12 V of rail before the loop does, so ref_ok falls
-* 10 mV (ss_cold) to 110 mV (ff_hot) of rail below the point where vref is 2 % low,
+* 15 mV (ss_cold) to 105 mV (ff_hot) of rail below the point where vref is 2 % low,
 * rather than after the loop current has halved.
-xcm3a canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcm3b canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcm3 canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcrx canary cdrain vss sky130_fd_pr__res_high_po_0p69 l=500
-xcm2 cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=0.87 as=1.16 pd=11.48 ps=14.32
+xcm2a cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm2b cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm2c cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm2d cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcrs csrc vss vss sky130_fd_pr__res_high_po_0p69 l=250
 xcc canary vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * current sense, canary copy against a replica of xm2 with more degeneration
 * The replica sinks about 0.8 I0 and follows the loop current only weakly.
-xspa sense canary vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xspb sense canary vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsn sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=0.87 as=1.16 pd=11.48 ps=14.32
+xsp sense canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsna sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnb sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnc sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnd sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsr srep vss vss sky130_fd_pr__res_high_po_0p69 l=360
 xi1p bad sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1n bad sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -259,26 +259,23 @@ set cursor [expr {$cursor + 1.5}]
 mim xcc 6 6 canary vdd
 set cursor [expr {$cursor + $pgap}]
 
-# pbias and canary mirrors, halves interleaved on shared guard bars between dummies
-prow 5
-set pitch5 [expr {4 + 1.43}]
+# pbias and canary mirrors on shared guard bars between dummies
+# They stay whole 10/4 devices like the pbias consumers, because 5/4 halves fall
+# in another model bin and moved the release delay by 17 %.
+prow 10
+set pitch10 [expr {4 + 1.43}]
 foreach {name strips gate} {
     xdp1 {vdd vdd} vdd
-    xcm3a {vdd canary} canary
-    xspa {vdd sense} canary
-    xm3a {vdd pbias} pbias
-    xm4a {vdd nbias} pbias
-    xmoa {vdd vref} pbias
-    xmob {vdd vref} pbias
-    xm4b {vdd nbias} pbias
-    xm3b {vdd pbias} pbias
-    xspb {vdd sense} canary
-    xcm3b {vdd canary} canary
+    xsp {vdd sense} canary
+    xcm3 {vdd canary} canary
+    xm4 {vdd nbias} pbias
+    xm3 {vdd pbias} pbias
+    xmo {vdd vref} pbias
     xdp2 {vdd vdd} vdd
 } {
     set start $cursor
-    mos $name sky130_fd_pr__pfet_01v8 5 4 1 $strips $gate vdd
-    set cursor [expr {$start + $pitch5}]
+    mos $name sky130_fd_pr__pfet_01v8 10 4 1 $strips $gate vdd
+    set cursor [expr {$start + $pitch10}]
 }
 set cursor [expr {$cursor + 2 * 0.98 - 1.43 + $pgap}]
 
@@ -351,6 +348,7 @@ foreach st $stubs {
     set yt $ytrack($ch,$net)
     rect metal2 [expr {$x - 0.1}] [expr {min($y, $yt)}] [expr {$x + 0.1}] [expr {max($y, $yt)}]
     via2 $x $yt
+    if {[info exists ytrack(A,$net)] && abs($ytrack(A,$net) - $yt) < 0.01} { set ch A }
     lappend span($ch,$net) $x
 }
 foreach key [array names span] {
