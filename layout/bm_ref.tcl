@@ -206,11 +206,20 @@ mos xsn sky130_fd_pr__nfet_01v8_lvt 2 4 4 {srep sense srep sense srep} nbias vss
 set cursor [expr {$cursor + $gap}]
 
 # start-up and output diode
+# The pull-up and the delay clear sit here with the start nfets to keep the start
+# node short, because it moves on nA and its wiring delayed a slow-ramp start-up.
+set rowy [expr {$rowtop - 0.21 - 1.095}]
+mos xms1 sky130_fd_pr__pfet_01v8 0.42 20 1 {vdd start} vref vdd
+set cursor [expr {$cursor + 1.5}]
 nrow 1
 mos xms2 sky130_fd_pr__nfet_01v8_lvt 1 2 1 {vss start} nbias vss
 set cursor [expr {$cursor + $gap}]
 mos xms3 sky130_fd_pr__nfet_01v8_lvt 1 1 1 {nbias pbias} start vss
 set cursor [expr {$cursor + $gap}]
+nrow 0.42
+mos xdst sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 1 {vss dly} start vss
+set cursor [expr {$cursor + $gap}]
+nrow 1
 mos xmd sky130_fd_pr__nfet_01v8 1 6 1 {vss vgd} vgd vss
 set cursor [expr {$cursor + $gap}]
 
@@ -223,7 +232,6 @@ foreach {name device w l strips gate} {
     xs2n nfet_01v8_lvt 0.42 0.5 {sn1 fbad} filt
     xs3n nfet_01v8_lvt 0.42 0.5 {vdd sn1} fbad
     xdan nfet_01v8 0.42 0.5 {vss dly} fbad
-    xdst nfet_01v8_lvt 0.42 0.5 {vss dly} start
     xt1n nfet_01v8_lvt 0.42 0.5 {vss tn1} dly
     xt2n nfet_01v8_lvt 0.42 0.5 {tn1 okb} dly
     xt3n nfet_01v8_lvt 0.42 0.5 {vdd tn1} okb
@@ -240,7 +248,7 @@ set bottomend $cursor
 # between the two rails, so a rail step or a logic edge moves no bias through
 # the wiring. The two channels share their last track, pbias.
 set order(A) {srep csrc src vgd start vref nbias vss sn1 tn1 okb ref_ok fbad bad filt dly fres sense vdd cdrain canary pbias}
-set order(B) {start vref nbias vss sp1 tp1 dsrc okb ref_ok fbad bad filt dly sense vdd canary pbias}
+set order(B) {vref nbias vss sp1 tp1 dsrc okb ref_ok fbad bad filt dly sense vdd canary pbias}
 set tracks_a [lsort -unique [lmap st $stubs {lindex $st 0}]]
 set pitch 0.8
 
@@ -279,12 +287,10 @@ foreach {name strips gate} {
 }
 set cursor [expr {$cursor + 2 * 0.98 - 1.43 + $pgap}]
 
-# start-up pull-up and delay source
-foreach {name w strips gate} {xms1 0.42 {vdd start} vref xdcs 2 {vdd dsrc} pbias} {
-    prow $w
-    mos $name sky130_fd_pr__pfet_01v8 $w 20 1 $strips $gate vdd
-    set cursor [expr {$cursor + $pgap}]
-}
+# delay source
+prow 2
+mos xdcs sky130_fd_pr__pfet_01v8 2 20 1 {vdd dsrc} pbias vdd
+set cursor [expr {$cursor + $pgap}]
 
 # MOS capacitors
 foreach {name w l node} {xcv 10 10 vref xcf 20 20 filt xcd 12 15 dly} {
