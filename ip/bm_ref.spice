@@ -4,9 +4,13 @@
 
 * core loop, K = 4
 * xm1 and the pfets are sized as the consumers on nbias and pbias (2/4 and 10/4
-* at 0.5 uA), and xrs sets that current. xm2 is four unit fingers.
+* at 0.5 uA), and xrs sets that current. xm2 is four copies of the xm1 unit, as
+* drawn.
 xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=0.87 as=1.16 pd=11.48 ps=14.32
+xm2a pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2c pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2d pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrs src vss vss sky130_fd_pr__res_high_po_0p69 l=250
@@ -32,17 +36,24 @@ xcv vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 
 * headroom canary, a copy of the xm3-xm2 branch with extra drop in the drain
 * It leaves saturation about 0.12 V of rail before the loop does, so ref_ok falls
-* where vref starts to sag rather than after the loop current has halved.
+* 15 mV (ss_cold) to 105 mV (ff_hot) of rail below the point where vref is 2 % low,
+* rather than after the loop current has halved.
 xcm3 canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcrx canary cdrain vss sky130_fd_pr__res_high_po_0p69 l=500
-xcm2 cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=0.87 as=1.16 pd=11.48 ps=14.32
+xcm2a cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm2b cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm2c cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm2d cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcrs csrc vss vss sky130_fd_pr__res_high_po_0p69 l=250
 xcc canary vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * current sense, canary copy against a replica of xm2 with more degeneration
 * The replica sinks about 0.8 I0 and follows the loop current only weakly.
 xsp sense canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsn sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=4 ad=0.87 as=1.16 pd=11.48 ps=14.32
+xsna sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnb sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnc sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnd sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrsr srep vss vss sky130_fd_pr__res_high_po_0p69 l=360
 xi1p bad sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1n bad sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -64,7 +75,8 @@ xs2n fbad filt sn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 
 xs3n sn1 fbad vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release delay, about 30 us, charged from a pbias copy and cleared at once
-* Narrow pfets copy pbias badly and vary over corners, so the source is 2/20.
+* Narrow pfets copy pbias badly and vary over corners, so the source is 2/20. It
+* carries about 34 nA (30 to 41 nA over corners), not the 20 nA of its W/L share.
 xdcs dsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdap dly fbad dsrc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdan dly fbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
