@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Trips and hysteresis at the rail, whole circuit around the extracted bm_comp."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas.trim import MID_CODE, choose_code, code_pins  # noqa: E402
+from meas.waves import MeasureError, read_wrdata, trip_points  # noqa: E402
+
+TARGET_27C = 1.50
+FIXTURE = ["bm_ref", "bm_div", "bm_calsw", "bm_dac", "bm_por", "bm_out", "blurail_monitor"]
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+# rail: power up and calibrate, then a slow fall through the trip and back
+SWEEPS = {
+    "search": {"high": 1.70, "low": 1.30, "rate_mv_us": 2.0},
+    "confirm": {"high": 1.62, "low": 1.40, "rate_mv_us": 1.0},
+}
+CAL_END_US = 120.0
+
+
+def deck(header, netlist, code, temp, sweep):
+    high, low, rate = sweep["high"], sweep["low"], sweep["rate_mv_us"]
+    fall_us = (high - low) * 1e3 / rate
+    t_top = CAL_END_US + 10
+    t_low = t_top + fall_us
+    t_end = t_low + fall_us
+    trim_nodes = " ".join("vdd" if pin else "0" for pin in code_pins(code))
+    fixture = "\n".join(f".include {ROOT}/ip/{name}.spice" for name in FIXTURE)
+    return f"""comp trip at trim code {code}, {temp} C
+.include {header}
+.include {netlist}
+{fixture}
+.include whole.spice
+.option temp={temp}
+
+vrail rail 0 pwl(0 0 10u 1.8 {CAL_END_US}u 1.8 {t_top}u {high} {t_low:.1f}u {low} {t_end:.1f}u {high})
+rrail rail vdd 10
+xclk vdd 0 clk bench_clock
+xdut vdd 0 vdd clk {trim_nodes} rst_n cmp cal_done bm_whole
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(rst_n) v(cal_done)
+tran 100n {t_end}u 0 200n
+wrdata trip.txt v(vdd) v(rst_n) v(cal_done)
+.endc
+.end
+"""
+
+
+def run(header, netlist, code, temp, sweep, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck(header, netlist, code, temp, sweep))
+    (folder / "trip.txt").unlink(missing_ok=True)
+    result = subprocess.run(
+        ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True
+    )
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
+    (folder / "trip.txt").rename(folder / f"{name}.txt")
+    waves = read_wrdata(folder / f"{name}.txt", ["vdd", "rst_n", "cal_done"])
+    if max(waves["cal_done"]) < 0.5 * 1.8:
+        raise MeasureError(f"{name}: calibration never finished")
+    return trip_points(waves["time"], waves["vdd"], waves["rst_n"], start=CAL_END_US * 1e-6)
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+
+    # whole.spice and the sequencer name the project's root as signoff's decks do
+    for name in ("whole.spice", "seq_cosim.spice"):
+        text = (ROOT / "bench" / name).read_text().replace("$ROOT", str(ROOT))
+        text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+        text = text.replace(f"{ROOT}/bench/seq_cosim.spice", "seq_cosim.spice")
+        (folder / name).write_text(text)
+
+    try:
+        fall_mid, _ = run(header, netlist, MID_CODE, 27, SWEEPS["search"], folder, "search")
+        code = choose_code(fall_mid, TARGET_27C)
+        fall, rise = run(header, netlist, code, temp, SWEEPS["confirm"], folder, "confirm")
+    except MeasureError as error:
+        print(f"trip: {error}", file=sys.stderr)
+        return 1
+
+    print(f"fall_mid_v = {fall_mid:.4f}")
+    print(f"code = {code}")
+    print(f"fall_v = {fall:.4f}")
+    print(f"rise_v = {rise:.4f}")
+    print(f"hyst_mv = {(rise - fall) * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

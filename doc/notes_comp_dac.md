@@ -3,13 +3,14 @@
 ## Comparator (bm_comp)
 
 The first stage is an nfet_01v8_lvt pair (10/2 a side, 20 um2, two fingers) on a 1 uA tail made
-of two 2/4 copies of `nbias`. Its loads are pfet_01v8_lvt diodes (8/4) on `trim_l` and `trim_r`,
+of two 2/4 copies of `nbias`. Its loads are pfet_01v8_lvt diodes (8/4 in four fingers) on `trim_l` and `trim_r`,
 so both load nodes stay low-impedance, and the DAC and the hysteresis act on them as currents.
 The first stage has a gain near one. It never saturates hard, which is what makes overload
 recovery quick.
 
-The second stage compares the two load currents. Half-size copies of the loads (4/4) feed an
-nfet mirror (4/8) whose output `out2` falls when `inp` rises above `inn`. Three inverters follow,
+The second stage compares the two load currents. Half-size copies of the loads (4/4 in two
+fingers) feed an nfet mirror (4/8 in four fingers) whose output `out2` falls when `inp` rises
+above `inn`. Three inverters follow,
 the first one long (0.42/4 lvt) to limit the crowbar current while `out2` sits near the trip, so
 `cmp` is a rail-level signal that is high when `inp > inn`.
 
@@ -19,13 +20,15 @@ inversion, where gm is its current over n kT/q. With a constant-gm reference the
 scales as T/R, so gm scales as 1/R. Every correction current is therefore made as vref/R with
 a res_high_po, and the ratio of two resistors of the same kind is left.
 
-For hysteresis, a small error amplifier forces `inn` across 1.8 Mohm of res_high_po_0p35
-(xrh1 to xrh6) through four pfet units, which gives 0.44 uA at tt. Note that `inn` is vref in
-every mode of bm_calsw, so the block needs no vref pin. One unit in four is turned into an nfet
-sink of about 110 nA. The sink is steered to `trim_l` while `cmp` is high and to `trim_r` while
-it is low, which is positive feedback of twice I/gm. While `hyst_en` is low the sink is dumped to
-vdd and both load nodes see nothing of it. The result is about 20 mV at the input, or 37 mV at
-the rail with the divider ratio of 0.534 that a vref of 0.80 V needs.
+For hysteresis, a small error amplifier forces `inn` across 2.27 Mohm of res_high_po_0p35
+(xrh1 to xrh30, 75 um each) through four pfet units, which gives 0.35 uA at tt. Note that `inn`
+is vref in every mode of bm_calsw, so the block needs no vref pin. Two more units feed a diode
+of two nfet units, and a single nfet unit sinks a quarter of the source current, 95 nA at tt
+(88 nA at ss_cold, 103 nA at ff_hot). All of these units are 2/20. The sink is steered to
+`trim_l` while `cmp` is high and to `trim_r` while it is low, which is positive feedback of
+twice I/gm. While `hyst_en` is low the sink is dumped to vdd and both load nodes see nothing of
+it. The result is about 18 mV at the input, or 34 mV at the rail with the divider ratio of 0.534
+that a vref of 0.80 V needs.
 
 Without bias every node of the comparator floats, and the DAC and hysteresis loops (whose error
 amplifiers are off) may still sink current from the load nodes. A bias detect therefore watches
@@ -35,6 +38,51 @@ from 20 pA at ss_cold to 70 nA at ff_hot. Without bias it pulls `bias_ok` low, a
 `out2` to the rail, so `cmp` is low. Note that this is a static guarantee. At ss_cold the native
 device needs milliseconds to discharge `bias_ok` after a sudden loss of bias, so a dynamic loss
 of bias must be covered by `ref_ok`.
+
+### Hysteresis over mismatch
+
+The hysteresis must stay within 20 to 50 mV at the rail in every mismatch sample, not only at
+nominal. With the first sizing (1.8 Mohm, 2/8 units, one copy unit into a one-unit diode) it sat
+high and wide, and at ss_cold the worst sample reached 54 mV at the rail. The spread came mostly
+from the current mirrors of the hysteresis path. The kit gives pfet_01v8_lvt a Vt mismatch of
+13.9 mV um (nfet_01v8_lvt 5.5 mV um), and at 2/8 and 110 nA the units ran near weak inversion,
+so we estimate about 6 % of current error for each pfet unit. We made every unit 2/20, which
+moves them towards strong inversion and gives them 2.5 times the gate area, and we copy two
+units into a two-unit diode. With the gm/Id of the operating point at ss_cold (10.9 /V for the
+pfets, 19.7 /V for the nfets) the sink's error comes to about 2 % from each side. The resistor went from 6 segments of 300 um to
+30 of 75 um (2.27 Mohm), which takes the centre down by about a fifth. The long units put about
+2 pF on `hgate`, which took the loop's phase margin at ff_hot from 66 to 50 degrees (`vi_loop`),
+so the Miller capacitor went from 0.29 to 1.35 pF (26 by 26 um). That gives 72, 79 and 63
+degrees at tt, ss_cold and ff_hot, with a unity-gain frequency of 47 to 94 kHz, still fast
+next to the 100 us that calibration takes. Longer error-amplifier loads (2/8) would have cut
+its offset but cost another 4 to 6 degrees, so they stay 2/2.
+
+What is left is mostly the bias. gm follows the tail current, and the tail copies bm_ref's 2/4
+nbias diode, whose own mismatch, with that of the beta-multiplier behind it, we estimate to move
+the tail by 6 to 7 % per sample. Those devices are bm_ref's. We tried a 4/8 tail (two copies of
+the same W/L). At ss_cold its spread was 9.4 % of the mean over the first 8 samples, against
+9.9 % over 20 samples without it, and it lowered the hysteresis by about a fifth because the longer copies carry more
+current, so the tail stays 2/4, drawn as the diode it copies. The steering switches carry the sink current as
+cascodes and set none of it, so they were left at 1/0.5.
+
+The figures below are the calibrated input hysteresis `hyst_in_mv` of the `cal` bench over its
+20 fixed-seed mismatch samples (schematic), each from a run of
+`signoff sim signoff/blurail_monitor.toml cal --corner CORNER --samples 20 -j 2`. The rail
+figure is the input figure over 0.534.
+
+| Corner | Before: input (mV) | Before: rail (mV) | After: input (mV) | After: rail (mV) | Sigma before / after (mV) |
+|---|---|---|---|---|---|
+| tt | 17.6 to 25.5, mean 20.6 | 32.9 to 47.7 | 13.3 to 19.0, mean 16.2 | 24.9 to 35.6 | 2.04 / 1.38 |
+| ss_cold | 18.4 to 29.0, mean 22.4 | 34.4 to 54.3 | 13.8 to 21.6, mean 17.7 | 25.8 to 40.5 | 2.75 / 1.90 |
+| ff_hot | 17.5 to 23.1, mean 19.6 | 32.7 to 43.2 | 13.3 to 17.4, mean 15.4 | 24.9 to 32.6 | 1.48 / 1.01 |
+
+"Before" is commit 055003b, "after" the sizes above. The same runs gave a calibrated offset of
+-1.40 to +1.49 mV after the change (ss_cold, the widest), inside the +-2 mV row. The trip bench,
+which measures at the rail on a 1 mV/us ramp around the trimmed trip, reads higher than the
+static figure. On the extracted layout it gives 36.3 mV at tt and 39.0 mV at ss_cold (runs of
+`signoff sim signoff/bm_comp.toml trip`). Part of the difference is the comparator's delay on
+both edges of the slow ramp, and part is the tap ratio at the trimmed code (0.520 at code 10
+rather than 0.534). We have not separated the two.
 
 ## Trim DAC (bm_dac)
 
@@ -57,7 +105,7 @@ not the 1 % the plan asked for. With 8.6 nA units a 1 % unit needs hundreds of u
 `ip/gen_bm_dac.py` types out the unit array.
 
 Both vref-to-current loops are two-stage Miller loops (error amplifier, pfet source into the
-resistor) with MIM capacitors of 0.29 pF (bm_comp) and 0.65 pF (bm_dac) from the pfet gate to
+resistor) with MIM capacitors of 1.35 pF (bm_comp) and 0.65 pF (bm_dac) from the pfet gate to
 the resistor node.
 
 ## Calibration switches (bm_calsw)
@@ -105,7 +153,7 @@ Trips and offsets are at the comparator input, and positive means that `inp` mus
 | shift while `cal_en` is high (LSB) | -0.51 | -0.48 | -0.51 |
 | bm_comp current (uA) | 2.84 | 2.22 | 4.29 |
 | bm_dac current (uA) | 0.37 | 0.32 | 0.56 |
-| hysteresis loop phase margin (deg) | 73 | 79 | 66 |
+| hysteresis loop phase margin (deg) | 72 | 79 | 63 |
 | DAC loop phase margin (deg) | 72 | 79 | 64 |
 
 The hysteresis comes from a triangle of 0.4 mV/us, so the comparator's delay adds a few tenths
