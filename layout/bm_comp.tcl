@@ -1,9 +1,4 @@
-# bm_comp layout: kit device generators in tiers, routed in channels and trunks
-
-# Every device row is one kit generator cell with its gate contacts on top. Source and
-# drain columns drop in metal1 to horizontal metal2 tracks in the channel below their
-# tier, gates rise in metal1 to tracks in the channel above, and every net that sits in
-# more than one channel gets a vertical metal3 trunk on the left.
+# bm_comp layout from the kit's device generators
 
 set out build/layout
 file mkdir $out
@@ -12,7 +7,9 @@ units microns
 cellname create bm_comp
 load bm_comp
 
-# kit device rules behind the tap positions (gate contact on top only)
+# Offsets of the generators' own geometry with the gate contact on top only (the core moves
+# down by half a contact), measured from their output: diffusion shift, gate contact, guard
+# ring and outline.
 set rule(n)   {shift 0.155 gate 0.275 ring_x 0.425 ring_y 0.475 box_x 0.635 box_lo 0.685 box_hi 0.72}
 set rule(p)   {shift 0.18  gate 0.32  ring_x 0.425 ring_y 0.475 box_x 0.69  box_lo 0.74  box_hi 0.78}
 set rule(nvt) {shift 0.155 gate 0.275 ring_x 0.525 ring_y 0.655 box_x 0.855 box_lo 0.985 box_hi 1.02}
@@ -265,7 +262,8 @@ for {set t 0} {$t < $tier_count} {incr t} {
     }
 }
 
-# taps, and the span of every track
+# Source and drain columns drop in metal1 to metal2 tracks in the channel below their tier,
+# gates rise to tracks in the channel above, and metal3 trunks on the left join the channels.
 proc extend {key x} {
     global span
     if {[info exists span($key)]} {
