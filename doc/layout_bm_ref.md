@@ -9,7 +9,7 @@ draws the wiring itself. Run it from the project root:
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bm_ref.tcl
 
 It writes `build/layout/bm_ref.gds`. The picture above comes from
-`$PYTHON_EXE layout/png.py build/layout/bm_ref.gds doc/layout_bm_ref.png`.
+`$PYTHON_EXE layout/png.py bm_ref`.
 
 ## Floorplan
 
