@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed once before design work, by reviewers who had no part in it and who
 worked concrete cases through it by hand. A second reading of the plan added three cases
-(S1 to S3). Each finding below names the test or run that covers it and its status at the
-first whole circuit. A finding marked *open* has its test listed in ``signoff/pending``.
+(S1 to S3). Each finding below names the test or run that covers it and its status. A finding marked *open* has its test listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +23,7 @@ first whole circuit. A finding marked *open* has its test listed in ``signoff/pe
      - Below about 1.33 V at ss_cold the reference starves, vref falls under the tap and ``cmp`` reports a good rail while ``por_ok`` is still high
      - serious
      - ``ref_ok``, a current sense of the loop with a canary branch that leaves saturation first, is ANDed into ``rst_n``. ``cmp`` is forced low whenever ``nbias`` is missing
-     - ``sim`` at every corner (in CI); ``events`` holds ``rst_n`` after a dip to 1.28 V. The slow fall from 1.5 to 0.9 V printing every flag is not run yet (open)
+     - ``sim`` at every corner (in CI); ``events`` holds ``rst_n`` after a dip to 1.28 V. ``fall`` runs the slow fall from 1.5 to 0.9 V at every corner and prints the rail at which ``cmp``, ``ref_ok``, ``por_ok`` and ``rst_n`` fall (row ``slow_fall_hold`` at ss_cold, -40 C and 27 C, in CI)
    * - R3
      - At 1.40 V and ss_cold a pfet_01v8 diode load leaves the pair no Vds, and pass gates at 0.75 to 0.96 V barely conduct
      - serious
@@ -54,7 +53,7 @@ first whole circuit. A finding marked *open* has its test listed in ``signoff/pe
      - Hysteresis on before calibration can lift the uncalibrated rising trip above 1.62 V
      - serious
      - Hysteresis enabled by ``cal_done`` only
-     - ``cal`` measures the raw trips with hysteresis off; ``trip`` prints the rising trip. The 1.62 V ramp over the mismatch samples is not run yet (open)
+     - ``cal`` measures the raw trips with hysteresis off; ``trip`` prints the rising trip. Row ``ramp_1v62_release`` ramps to 1.62 V at ss_cold over 16 mismatch samples (in CI)
    * - R9
      - Hysteresis that tracks kT/q spends its window over the corners
      - serious
@@ -64,7 +63,7 @@ first whole circuit. A finding marked *open* has its test listed in ``signoff/pe
      - With the pfet gate bypass to vss, a 0.4 V step starves the bias and vref falls under the tap
      - serious
      - ``pbias`` bypassed to vdd, ``nbias`` and vref to vss
-     - ``sim`` prints ``vref_step_min_v`` and ``tap_step_v`` through the step at every corner (in CI). At ff_hot vref stays only 3 mV above the tap (open)
+     - ``sim`` prints ``vref_step_min_v`` and ``tap_step_v`` through the step at every corner (in CI). Row ``step_vref_margin`` takes the margin of vref over the tap from 1 us after assertion, over 8 samples at ff_hot (in CI)
    * - R11
      - CI needs 110 to 140 CPU minutes, about an hour on 2 cores
      - minor
@@ -93,7 +92,9 @@ One reader who had no part in the first whole circuit read its netlists, benches
 figures, and ran some cases on the schematic. Each finding names its test. "Shown to fail" means
 that the row was run once outside CI on a copy of the project with the fix taken out by the
 patch named (``tests/faults/``), and the figure it gave is quoted. All figures in this table are
-from the schematic, from ``signoff sim`` runs of 2026-12-25.
+from the schematic, from ``signoff sim`` runs of 2026-12-25 on the sources of commit c3b1d12,
+before the comparator's hysteresis path was resized for R20. The README's results give the
+same rows on the current sources.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +128,7 @@ from the schematic, from ``signoff sim`` runs of 2026-12-25.
    * - R16
      - Whole-circuit benches ran at mid code, not at the trimmed code
      - moderate
-     - ``bench/whole.spice`` ties the trim pins to the code that ``trip`` picks for the corner (10, 8 and 10 at tt, ss_cold and ff_hot). ``trim`` and ``trip`` set their own codes
+     - ``bench/whole.spice`` ties the trim pins to the code that ``trip`` picks for the corner (10, 9 and 10 at tt, ss_cold and ff_hot with bm_ref and bm_comp extracted; 10, 8 and 10 on the schematic). ``trim`` and ``trip`` set their own codes
      - Row ``step_vref_margin`` (8 samples, ff_hot, in CI)
    * - R17
      - Figures could come from a run that never calibrated, and trips came from ``cmp``
@@ -147,7 +148,7 @@ from the schematic, from ``signoff sim`` runs of 2026-12-25.
    * - R20
      - Hysteresis over mismatch spread from 34 to 54 mV at the rail at ss_cold
      - serious
-     - See ``doc/notes_comp_dac.md``
+     - Every unit of the hysteresis current path is 2/20 instead of 2/8, two source units feed a two-unit diode, and the resistor is 30 segments of 75 um (2.27 Mohm). Over 20 samples at ss_cold the rail-referred hysteresis went from 34 to 54 mV to 26 to 41 mV (``doc/notes_comp_dac.md``)
      - Row ``hyst_mismatch`` on the 20 samples of ``cal`` at every corner (in CI)
    * - R21
      - Sizing comments that the numbers contradicted

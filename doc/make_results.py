@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Write the README's table of results from a signoff run's values.csv.
+"""Write the README's results and CI-time tables from the run folders of signoff run.
 
-Usage: python3 doc/make_results.py "RUN NAME" [values.csv]
+Usage: python3 doc/make_results.py "RUN NAME" [BUILD_SIGNOFF_FOLDER]
 """
 
 import csv
@@ -13,15 +13,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
-BEGIN = "<!-- results: typed out by doc/make_results.py -->"
-END = "<!-- end of results -->"
+MARKS = {
+    "results": ("<!-- results: typed out by doc/make_results.py -->", "<!-- end of results -->"),
+    "time": ("<!-- bench time: typed out by doc/make_results.py -->", "<!-- end of bench time -->"),
+}
 
 
-def rows():
+def configurations():
+    return sorted(p for p in (ROOT / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
+
+
+def rows(config):
+    own = tomllib.loads(config.read_text())
     found = []
-    for name in ("signoff/blurail_monitor.limits.toml", "signoff/blurail_monitor.toml"):
-        found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    return found
+    if "include" in own:
+        found += tomllib.loads((ROOT / own["include"]).read_text()).get("spec", [])
+    return found + own.get("spec", [])
 
 
 def limit(row):
@@ -50,44 +57,79 @@ def cell(values):
     return f"{number(min(values))} to {number(max(values))} ({len(values)} samples)"
 
 
-def table(values_csv):
+def results(config, folder):
+    values_csv = folder / config.stem / "spec" / "values.csv"
+    if not values_csv.exists():
+        sys.exit(f"{values_csv} is missing")
     measured = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = re.sub(r"\s.*", "", record["where"])
             if record["value"] == "":
                 continue
+            corner = re.sub(r"\s.*", "", record["where"])
             measured[record["row"]][corner].append(float(record["value"]))
             netlist = record["netlist"]
             netlists[record["row"]].add("Icarus" if netlist in ("", "configured") else netlist)
 
     lines = [
+        f"Configuration `signoff/{config.name}`:",
+        "",
         "| Row | Figure | Limit | tt | ss_cold | ff_hot | From |",
         "|---|---|---|---|---|---|---|",
     ]
-    for row in rows():
+    for row in rows(config):
         name = row["name"]
         corners = [cell(measured[name].get(corner, [])) for corner in CORNERS]
         source = ", ".join(sorted(netlists[name])) or "not measured"
-        lines.append(
-            f"| {name} | {row['figure']} | {limit(row)} | " + " | ".join(corners) + f" | {source} |"
-        )
+        lines.append(f"| {name} | {row['figure']} | {limit(row)} | " + " | ".join(corners) + f" | {source} |")
     return "\n".join(lines)
+
+
+def bench_time(folder):
+    """Wall time of every simulator run, from its deck's and its log's file times."""
+    seconds = defaultdict(float)
+    runs = defaultdict(int)
+    for spec in sorted(folder.glob("*/spec")):
+        for run_folder in spec.glob("*/*"):
+            if not run_folder.is_dir():
+                continue
+            decks = list(run_folder.glob("*.sp")) + list(run_folder.glob("*.cmd"))
+            logs = list(run_folder.glob("*.log"))
+            if not decks or not logs:
+                continue
+            start = min(p.stat().st_mtime for p in decks)
+            end = max(p.stat().st_mtime for p in logs)
+            key = f"{spec.parent.name}: {run_folder.parent.name}"
+            seconds[key] += max(0.0, end - start)
+            runs[key] += 1
+    lines = ["| Configuration: bench | Runs | Seconds |", "|---|---|---|"]
+    for key in sorted(seconds, key=seconds.get, reverse=True):
+        lines.append(f"| {key} | {runs[key]} | {seconds[key]:.0f} |")
+    total = sum(seconds.values())
+    lines.append(f"| total | {sum(runs.values())} | {total:.0f} |")
+    return "\n".join(lines)
+
+
+def replace(text, key, body):
+    begin, end = MARKS[key]
+    if begin not in text or end not in text:
+        sys.exit(f"README.md has no {key} markers")
+    head, rest = text.split(begin, 1)
+    return head + begin + "\n" + body + "\n" + end + rest.split(end, 1)[1]
 
 
 def main():
     if len(sys.argv) not in (2, 3):
         sys.exit(__doc__)
     run = sys.argv[1]
-    values_csv = Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / "build/signoff/blurail_monitor/spec/values.csv"
+    folder = Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / "build/signoff"
+    tables = "\n\n".join(results(config, folder) for config in configurations())
     readme = ROOT / "README.md"
     text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("README.md has no results markers")
-    body = f"{BEGIN}\nFigures from {run}. A blank cell was not measured there.\n\n{table(values_csv)}\n"
-    head, rest = text.split(BEGIN, 1)
-    readme.write_text(head + body + END + rest.split(END, 1)[1])
+    text = replace(text, "results", f"Figures from {run}. A blank cell was not measured there.\n\n{tables}\n")
+    text = replace(text, "time", f"Run folders of {run}.\n\n{bench_time(folder)}\n")
+    readme.write_text(text)
 
 
 if __name__ == "__main__":

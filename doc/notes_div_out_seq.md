@@ -4,7 +4,7 @@
 
 The divider is a res_high_po_0p69 string of about 1.2 Mohm from the rail to vss. Six equal
 units form the upper leg and seven the lower leg, and fifteen trim segments lie between them.
-The segment lengths are chosen so that the trip (vref over the tap ratio) moves by exactly 1/75
+The segment lengths are chosen so that the trip (vref over the tap ratio) moves by exactly 1/69
 of its code 8 value a step, which makes the ratio steps themselves unequal. A res_high_po_0p69
 of length l measures 471 ohm/um times l plus 525 ohm at tt, and every length follows from that.
 The sixteen string nodes go to a binary tree of transmission gates (trim0 at the leaves, trim3
@@ -12,25 +12,30 @@ at the tap). The tree carries no DC current because the tap drives only gates, s
 on-resistance adds no error, and no switch sits in series with the string. Every gate is an
 nfet_01v8_lvt beside a pfet_01v8_lvt, both at L = 0.5 to keep the off leakage small at 125 C.
 
-Code 8 gives tap/rail = 0.5333, a 1.50 V trip with vref at 0.80 V. The steps are 1.333 % of that
-trip, so code 0 sits 10.67 % below it and code 15 sits 9.33 % above it. That span is +-10 %
-about the middle of the code range (7.5).
+Code 8 gives tap/rail = 0.5333, a 1.50 V trip with vref at 0.80 V. The steps are 1.449 % of that
+trip, so code 0 sits 11.6 % below it and code 15 sits 10.1 % above it. The first cut had steps
+of 1/75, which gave code 15 only +9.3 % (+9.8 % on the whole circuit), short of the +10 % that
+the trim must reach at every corner. The steps are a little coarser than the calibrated spread
+needs, because the trip at the trimmed code must still land within 1.45 to 1.55 V. Half a step
+is 11 mV.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tap/rail | 0.59702 | 0.58824 | 0.57971 | 0.57143 | 0.56338 | 0.55556 | 0.54795 | 0.54054 |
+| tap/rail | 0.60328 | 0.59355 | 0.58413 | 0.57500 | 0.56616 | 0.55758 | 0.54926 | 0.54118 |
 
 | Code | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|
-| tap/rail | 0.53334 | 0.52632 | 0.51948 | 0.51282 | 0.50633 | 0.50000 | 0.49383 | 0.48780 |
+| tap/rail | 0.53333 | 0.52571 | 0.51831 | 0.51111 | 0.50411 | 0.49729 | 0.49066 | 0.48421 |
 
 These ratios come from `bench/div_block.sp` at tt (schematic, one divider per code, each tap
-loaded by a switch gate and 20 fF), run with `signoff sim bench/extra.toml div_block`. The steps
-measured 1.3333 to 1.3335 %, and the string draws 1.50 uA at 1.8 V. The first cut, sized for a
-0.89 V reference, had the same structure. Its ratios differed by under 60 ppm between the three
-corners and by at most 43 ppm between a 1.40 V rail and the corner rail (at ff_hot, where the
-off gates leak), and eight mismatch samples at tt gave a sigma of 0.6 mV on the code 8 trip. The
-present lengths have been run at tt only.
+loaded by a switch gate and 20 fF), run with `signoff sim bench/extra.toml div_block --corner
+tt` on 2026-12-25. The steps measured 1.4493 to 1.4495 %, and the string draws 1.50 uA at
+1.8 V. An earlier cut with the same structure had ratios that differed by under 60 ppm between
+the three corners and by at most 43 ppm between a 1.40 V rail and the corner rail (at ff_hot,
+where the off gates leak), and eight mismatch samples at tt gave a sigma of 0.6 mV on the code 8
+trip. The present lengths have been run at tt only in this bench. The whole circuit's `trim`
+bench gives the trip at codes 0 and 15 at every corner (rows `trim_span_low` and
+`trim_span_high`).
 
 ## Reset output (bm_out)
 
@@ -69,13 +74,22 @@ and cmp by another two.
 | Wait | 8 | cmp high on 8 consecutive edges, else the count restarts |
 | Settle | 2 | cal_en high, dac at 16 |
 | Trials | 5 x 6 | per bit: 4 clocks of settling, then 2 of synchroniser |
-| Restore | 4 | cal_en low, code final, then cal_done |
+| Restore | 4 | cal_en low, then cal_done with the DAC at code 31 |
+| Arm | 2 | the found code back on the DAC |
 
 A trial bit is kept when the synchronised cmp is still high (the code is too low) and cleared when
 it is low. In a trial the code leaves the flops on its first edge, the first synchroniser flop
 samples cmp four clocks later, and the decision is taken two clocks after that. Every decision
 therefore rests on 4 us of comparator settling at 1 MHz. From the por_ok release to cal_done the
 sequence takes 48 clocks when cmp is already high. cal_en is high for exactly 32 clocks.
+
+When cal_done rises, the hysteresis switches on. If the rail sits inside the hysteresis band at
+that moment (a slow ramp that ends its search just above the falling trip), cmp would stay high
+and reset would be released below the rising trip. The sequencer therefore puts the DAC at code
+31 for the first two clocks after cal_done, which moves the comparator's trip up by about 20 mV
+at its input and pulls cmp low anywhere inside the band. With the found code back, cmp must then
+rise through the rising trip like on any later power-up. On a fast ramp the tap is far above vref
+by then, and code 31 leaves cmp high.
 
 The testbench `bench/tb_bm_seq.sv` runs in Icarus through `bench/run_logic.py`. Its comparator
 model shows the wrong answer for 3.8 us after each change of code or cal_en, so a search that
