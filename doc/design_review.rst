@@ -18,7 +18,7 @@ worked concrete cases through it by hand. A second reading of the plan added thr
      - The POR had nothing to set its level; a Vt-based threshold moves from 1.50 V (ss_cold) to 0.77 V (ff_hot)
      - serious
      - A res_high_po tap of the rail against an nfet_01v8 diode near its zero-TC density, then a Schmitt trigger, with the MOS-capacitor delay on release only
-     - ``por`` at the three corners (in CI). The crossings with 16 samples are not run yet (open)
+     - ``por`` at the three corners (in CI). ``make crossings`` runs it at ss 125 C and ff -40 C, with 16 samples: 1.181 to 1.247 V (``doc/crossings.md``)
    * - R2
      - Below about 1.33 V at ss_cold the reference starves, vref falls under the tap and ``cmp`` reports a good rail while ``por_ok`` is still high
      - serious
