@@ -2,8 +2,12 @@
 """Falling trip and hysteresis at the rail, after divider trim and calibration.
 
 The divider code is searched at 27 C with one run at mid code, and then held for a
-confirming run at the corner's temperature.
+confirming run at the corner's temperature. Blocks named after --schematic come from ip/
+and the others from signoff's netlist, so a configuration that lists one drawn block can
+run the whole circuit around it.
 """
+
+import argparse
 
 import os
 import subprocess
@@ -33,7 +37,7 @@ SWEEPS = {
 CAL_END_US = 120.0
 
 
-def deck(header, netlist, code, temp, sweep):
+def deck(header, netlist, code, temp, sweep, schematics):
     high, low, rate = sweep["high"], sweep["low"], sweep["rate_mv_us"]
     fall_us = (high - low) * 1e3 / rate
     t_top = CAL_END_US + 10
@@ -41,10 +45,11 @@ def deck(header, netlist, code, temp, sweep):
     t_end = t_low + fall_us
     pins = code_pins(code)
     trim_nodes = " ".join("vdd" if pin else "0" for pin in pins)
+    fixture = "".join(f".include {ROOT}/ip/{name}.spice\n" for name in schematics)
     return f"""trip at trim code {code}, {temp} C
 .include {header}
 .include {netlist}
-.include {ROOT}/ip/blurail_monitor.spice
+{fixture}.include {ROOT}/ip/blurail_monitor.spice
 .include whole.spice
 .temp {temp}
 
@@ -64,9 +69,9 @@ wrdata trip.txt v(vdd) v(rst_n) v(cal_done)
 """
 
 
-def run(header, netlist, code, temp, sweep, folder, name):
+def run(header, netlist, code, temp, sweep, folder, name, schematics):
     path = folder / f"{name}.sp"
-    path.write_text(deck(header, netlist, code, temp, sweep))
+    path.write_text(deck(header, netlist, code, temp, sweep, schematics))
     (folder / f"{name}.txt").unlink(missing_ok=True)
     result = subprocess.run(
         ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True
@@ -82,6 +87,9 @@ def run(header, netlist, code, temp, sweep, folder, name):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic", nargs="*", default=[], help="blocks taken from ip/")
+    schematics = parser.parse_args().schematic
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -95,9 +103,9 @@ def main():
         (folder / name).write_text(text.replace(f"{ROOT}/bench/seq_cosim.spice", "seq_cosim.spice"))
 
     try:
-        fall_mid, _ = run(header, netlist, MID_CODE, 27, SWEEPS["search"], folder, "search")
+        fall_mid, _ = run(header, netlist, MID_CODE, 27, SWEEPS["search"], folder, "search", schematics)
         code = choose_code(fall_mid, TARGET_27C)
-        fall, rise = run(header, netlist, code, temp, SWEEPS["confirm"], folder, "confirm")
+        fall, rise = run(header, netlist, code, temp, SWEEPS["confirm"], folder, "confirm", schematics)
     except MeasureError as error:
         print(f"trip: {error}", file=sys.stderr)
         return 1

@@ -70,7 +70,8 @@ def results(config, folder):
             corner = re.sub(r"\s.*", "", record["where"])
             measured[record["row"]][corner].append(float(record["value"]))
             netlist = record["netlist"]
-            netlists[record["row"]].add("Icarus" if netlist in ("", "configured") else netlist)
+            netlist = {"": "Icarus", "configured": "Icarus", "layout": "extracted"}.get(netlist, netlist)
+            netlists[record["row"]].add(netlist)
 
     lines = [
         f"Configuration `signoff/{config.name}`:",

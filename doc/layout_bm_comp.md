@@ -53,35 +53,37 @@ They stay in the extracted netlist as capacitance on `trim_l`, `trim_r`, `hsw`, 
 ## Sign-off
 
 `signoff/bm_comp.toml` is the analog configuration of the block. It lists bm_comp alone and
-defines the bench `trip` as the command `bench/comp_trip.py`. That script runs the whole
-supervisor with the extracted bm_comp from `$SIGNOFF_NETLIST` and the other blocks'
-schematics (`ip/bm_ref.spice`, `ip/bm_div.spice`, `ip/bm_calsw.spice`, `ip/bm_dac.spice`,
-`ip/bm_por.spice`, `ip/bm_out.spice`, `ip/blurail_monitor.spice`), with the sequencer in d_cosim
-through `bench/whole.spice`. As in `bench/trip.py`, the divider code is picked at 27 C from one
-run at mid code and then held for a confirming run at the corner's temperature. The trips are
-taken from `rst_n` after `cal_done`, and the figure is the rising minus the falling trip.
+defines the bench `trip` as `bench/trip.py --schematic bm_ref bm_div bm_calsw bm_dac bm_por
+bm_out`, the models configuration's trip bench with every block but the extracted bm_comp
+taken from its schematic in `ip/`. The sequencer runs in d_cosim through `bench/whole.spice`.
+The divider code is picked at 27 C from one run at mid code and then held for a confirming run
+at the corner's temperature. The trips are taken from `rst_n` after `cal_done`, and the figure
+is the rising minus the falling trip.
 
-Results of `signoff run signoff/bm_comp.toml -j 2 --out build/signoff_bm_comp` (signoff 1.6c,
-2026-12-25, on the sources of the commit that adds this note), verdict SIGNOFF PASS:
+Results of `signoff run signoff/bm_comp.toml -j 3` (signoff 1.6c, 2026-12-25, on the sources
+of commit ead9864 with the trip bench as above), run folder `build/signoff/bm_comp`, verdict
+SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors (antenna and density rules not run) |
 | LVS | match |
-| Area (`bm_comp.area_um2`) | 18,391 um2 |
-| Extracted wiring capacitance (`bm_comp.wiring_fF`) | 1143 fF |
+| Area (`bm_comp.area_um2`) | 18,737 um2 |
+| Extracted wiring capacitance (`bm_comp.wiring_fF`) | 1174 fF |
+| Lock | the copied limits match the locked ones |
 
 | Figure (extracted bm_comp) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip.hyst_mv (20 to 50 mV) | 36.34 | 39.03 | 34.17 |
-| trip.fall_v (V) | 1.5115 | 1.4997 | 1.5114 |
-| trip.rise_v (V) | 1.5478 | 1.5387 | 1.5455 |
-| trim code | 10 | 8 | 10 |
-| CPU time of the bench (s) | 160 | 163 | 119 |
+| trip.hyst_mv (20 to 50 mV) | 36.03 | 39.58 | 33.38 |
+| trip.fall_v (V) | 1.5152 | 1.5171 | 1.5215 |
+| trip.rise_v (V) | 1.5513 | 1.5567 | 1.5549 |
+| trim code | 10 | 9 | 10 |
+| wall time of the two runs (s) | 100 | 94 | 95 |
 
-The CPU time is the wall time of the two single-threaded ngspice runs of each corner, which ran
-two at a time on two cores. The lock check reported N/A because a worktree has no `../shared`
-beside it.
+The two single-threaded ngspice runs of a corner run one after the other, and the three
+corners ran side by side on three cores. The first results, from an earlier script that this
+bench replaced, set the temperature with `.option temp`, which the corner header's `.temp`
+overrides, so its code search did not run at 27 C. They are not quoted here.
 
 Not run here: mismatch on the extracted block (the row is nominal, and the hysteresis over
 mismatch was run on the schematic with the `cal` bench, see `notes_comp_dac.md`), the models

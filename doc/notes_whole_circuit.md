@@ -7,7 +7,15 @@ kit buffer on the rail, driven through 1 kohm. Most benches stop it once calibra
 over; `recover`, `search_dip`, `pause` and `slow_ramp` keep it running. The trim pins are tied
 to the rail or to ground through 1 kohm at the code that the trip bench picks for the corner
 (`bench_trim` in `bench/whole.spice`). Every figure below is from the schematic, from
-`signoff sim` runs of 2026-12-25 named with each table.
+`signoff sim` runs of 2026-12-25 named with each table, on the sources of commit c3b1d12. Those
+sources predate the comparator's resized hysteresis path and the drawn blocks. The README's
+results give the same rows on the present sources, with bm_ref, bm_comp and bm_dac extracted.
+
+With bm_ref and bm_comp extracted (run `signoff sim signoff/blurail_monitor.toml trip --corner
+tt,ss_cold,ff_hot` of 2026-12-25 on commit ead9864, the DAC still schematic) the trip bench
+picked codes 10, 9 and 10 and gave falling trips of 1.5151, 1.5170 and 1.5214 V with 36.2, 39.7
+and 33.6 mV of hysteresis at tt, ss_cold and ff_hot. `bench/whole.spice` ties the trim pins to
+those codes.
 
 ## Trim and trip
 
