@@ -16,27 +16,36 @@ xsrc1 vset pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=
 xsrc2 vset pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrc3 vset pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcc pgate vset sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xrd1 vset rd1 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd10 rd9 rd10 vss sky130_fd_pr__res_high_po_0p35 l=300
-xrd11 rd10 vss vss sky130_fd_pr__res_high_po_0p35 l=300
+xrd1 vset rd1 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd10 rd9 rd10 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd11 rd10 rd11 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd12 rd11 rd12 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd13 rd12 rd13 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd14 rd13 rd14 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd15 rd14 rd15 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd16 rd15 rd16 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd17 rd16 rd17 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd18 rd17 rd18 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd19 rd18 rd19 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrd20 rd19 vss vss sky130_fd_pr__res_high_po_0p35 l=150
 
 * one source unit of four into the unit diode
 xcopy ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode0 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode2 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode3 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode4 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode5 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiode6 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode0 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode2 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode3 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode4 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode5 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode6 ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit inverses
 xi_dac0_p dacb0 dac0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -53,67 +62,63 @@ xi_cal_en_p cal_enb cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xi_cal_en_n cal_enb cal_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bit 0: 1 unit, right when set
-xu0_0 bit0 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu0_0 bit0 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs0_l trim_l dacb0 bit0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs0_r trim_r dac0 bit0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1: 2 units, right when set
-xu1_0 bit1 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu1_1 bit1 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu1_0 bit1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu1_1 bit1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs1_l trim_l dacb1 bit1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1_r trim_r dac1 bit1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 2: 4 units, right when set
-xu2_0 bit2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu2_1 bit2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu2_2 bit2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu2_3 bit2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu2_0 bit2 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu2_1 bit2 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu2_2 bit2 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu2_3 bit2 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2_l trim_l dacb2 bit2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2_r trim_r dac2 bit2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 3: 8 units, right when set
-xu3_0 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3_1 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3_2 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3_3 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3_4 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3_5 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3_6 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3_7 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu3_0 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu3_1 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu3_2 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu3_3 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu3_4 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu3_5 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu3_6 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu3_7 bit3 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs3_l trim_l dacb3 bit3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3_r trim_r dac3 bit3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 4: 16 units, right when set
-xu4_0 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_1 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_2 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_3 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_4 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_5 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_6 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_7 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_8 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_9 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_10 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_11 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_12 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_13 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_14 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu4_15 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu4_0 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_1 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_2 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_3 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_4 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_5 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_6 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_7 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_8 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_9 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_10 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_11 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_12 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_13 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_14 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xu4_15 bit4 ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs4_l trim_l dacb4 bit4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs4_r trim_r dac4 bit4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * zero unit, always left, so that code 16 balances
-xuzero zero ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuzero zero ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xszero trim_l vdd zero vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * half-LSB unit, left while cal_en is high and dumped to vdd otherwise
-xuhalf half ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuhalf half ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshalf_l trim_l cal_en half vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshalf_d vdd cal_enb half vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimate, DAC array to the comparator's loads
-cw_trim_l trim_l vss 10f
-cw_trim_r trim_r vss 10f
 
 .ends bm_dac

@@ -3,16 +3,17 @@
 
 import pathlib
 
-UNIT = ("nfet_01v8", 1, 8)          # unit sink, long for matching
+UNIT = ("nfet_01v8", 4, 8)          # unit sink, 32 um2 for matching
 SWITCH = ("nfet_01v8_lvt", 1, 0.5)  # steering switch
 DIODE_UNITS = 7                     # unit diode width, sets the LSB
-RDAC_SEGMENTS = 11                  # 0p35 segments of l=300, about 3.3 Mohm
+RDAC_SEGMENTS = 20                  # 0p35 segments of l=150, about 3 Mohm
+RDAC_LENGTH = 150
 
 
 def dev(name, d, g, s, b, model, w, l):
     area = round(0.29 * w, 3)
     perim = round(2 * (w + 0.29), 3)
-    return (f"x{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w} l={l} "
+    return (f"x{name} {d} {g} {s} {b} sky130_fd_pr__{model} w={w:g} l={l:g} "
             f"ad={area} as={area} pd={perim} ps={perim}")
 
 
@@ -44,7 +45,7 @@ def netlist():
     prev = "vset"
     for i in range(1, RDAC_SEGMENTS + 1):
         nxt = "vss" if i == RDAC_SEGMENTS else f"rd{i}"
-        out.append(f"xrd{i} {prev} {nxt} vss sky130_fd_pr__res_high_po_0p35 l=300")
+        out.append(f"xrd{i} {prev} {nxt} vss sky130_fd_pr__res_high_po_0p35 l={RDAC_LENGTH:g}")
         prev = nxt
 
     out += ["", "* one source unit of four into the unit diode",
@@ -72,9 +73,6 @@ def netlist():
             unit("uhalf", "half"),
             switch("shalf_l", "trim_l", "cal_en", "half"),
             switch("shalf_d", "vdd", "cal_enb", "half"),
-            "", "* wire estimate, DAC array to the comparator's loads",
-            "cw_trim_l trim_l vss 10f",
-            "cw_trim_r trim_r vss 10f",
             "", ".ends bm_dac"]
     return "\n".join(out) + "\n"
 
