@@ -39,12 +39,13 @@ of bias must be covered by `ref_ok`.
 ## Trim DAC (bm_dac)
 
 The DAC has the same kind of vref-to-current loop as the hysteresis. It forces `vref` across
-3.3 Mohm (11 segments of res_high_po_0p35, l = 300) through four 2/8 pfet units, about 0.24 uA.
-One unit copies into a diode of seven nfet_01v8 1/8 units, so each unit sink carries about 8.6 nA
+3.3 Mohm (30 segments of res_high_po_0p35, l = 110) through four 2/8 pfet units, about 0.24 uA.
+One unit copies into a diode of seven nfet_01v8 4/8 units, so each unit sink carries about 9 nA
 at tt. The binary array holds 1, 2, 4, 8 and 16 units for `dac0` to `dac4`. Each group goes
 through an lvt switch to `trim_r` when its bit is set and to `trim_l` when it is clear. A zero unit
 always sinks from `trim_l`, so code 16 is balanced. A half-LSB unit sinks from `trim_l` while
-`cal_en` is high and is dumped to vdd otherwise.
+`cal_en` is high and is dumped to vdd otherwise. `ip/gen_bm_dac.py` types out the netlist, and the
+subcircuit carries no wire-estimate capacitors, since the block is drawn.
 
 The LSB at the input is 2 Iunit/gm. Raising the code moves current from `trim_l` to `trim_r`,
 which lowers the comparator's effective `inp - inn`, so the trip of `inp` rises by one LSB a
@@ -52,13 +53,69 @@ code. With both inputs at vref, code 31 drives `cmp` low and code 0 drives it hi
 `cal_en` is high the trip is half an LSB lower, so the search ends at most half an LSB from
 zero once `cal_en` falls.
 
-The unit sinks are weak-inversion devices of 8 um2, so their own mismatch is several percent,
-not the 1 % the plan asked for. With 8.6 nA units a 1 % unit needs hundreds of um2 of gate.
-`ip/gen_bm_dac.py` types out the unit array.
+The unit sinks are weak-inversion nfet_01v8 devices of 32 um2 (4/8). The first units were 1/8
+(8 um2), whose step errors reached 0.36 LSB over 20 samples at tt. Four times the gate area at
+the same length brings that to 0.26 LSB. The unit current, and so the LSB, is the same as before.
+We tried 10 % more unit current (3.0 Mohm) to widen the span, but the calibrated offset grew with
+the LSB at ss_cold (up to 1.84 mV in six samples), so we kept 3.3 Mohm.
+
+Note that the gate node `ngate` now carries about 40 units of 32 um2 against a diode of 60 nA,
+so it settles with a time constant near 3 us at ss_cold. It is disturbed only at power-up, and
+the search starts well after that.
 
 Both vref-to-current loops are two-stage Miller loops (error amplifier, pfet source into the
 resistor) with MIM capacitors of 0.29 pF (bm_comp) and 0.65 pF (bm_dac) from the pfet gate to
 the resistor node.
+
+### DAC steps over mismatch
+
+`bench/dac_steps.sp` (in `bench/extra.toml`, outside CI) runs bm_dac with bm_comp, bm_calsw and
+bm_ref in one 364 us transient of about 6 s. The code counts from 0 to 31 in 4 us slots, then
+code 16 with `cal_en`, and each slot's differential current is averaged through ammeters between
+the DAC and the comparator's load nodes. That gives the step errors (`dnl_max_lsb`, against the
+average step) and the half-LSB shift. The spans are the shifts of the comparator's trip at codes 0
+and 31 against code 16 (`span_neg_mv`, `span_pos_mv`), taken on 1 mV/us ramps with hysteresis off.
+The transient uses gear integration, because trapezoidal ringing in the ammeter currents gave
+false steps of up to 40 nA.
+
+The figures below are schematic, from `signoff sim bench/extra.toml dac_steps --corner C
+--samples 20 -j 2` at each corner. The raw offset sigma is the spread of the code-16 trip in
+the same samples.
+
+| Figure (20 samples) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest step error (LSB) | 0.26 | 0.27 | 0.23 |
+| LSB (mV) | 1.33 to 2.08 | 1.38 to 2.51 | 1.33 to 1.84 |
+| span at code 31 against code 16 (mV) | +19.9 to +29.7 | +20.6 to +34.2 | +20.0 to +27.1 |
+| span at code 0 against code 16 (mV) | -21.4 to -34.7 | -22.2 to -43.6 | -21.3 to -30.0 |
+| shift while `cal_en` is high (LSB) | -0.52 to -0.49 | -0.52 to -0.48 | -0.52 to -0.49 |
+| raw offset at code 16, sigma (mV) | 3.81 | 4.41 | 3.24 |
+
+The step errors meet the 0.5 LSB aim everywhere. The spans do not quite: the lowest positive
+span is 19.9 mV at tt and 20.0 mV at ff_hot, and at ss_cold it is 20.6 mV against five sigma of
+22.1 mV. The LSB spreads by a factor of 1.6 to 1.8 over the samples, mostly from the
+comparator's gm (the DAC's own step current spreads by only 3 to 4 % sigma), so a wider span
+needs a larger LSB, which the calibrated offset cannot afford at ss_cold.
+
+### Calibrated offset with bm_dac drawn
+
+`bench/cal_dac.sp` is the `cal` bench of `signoff/bm_dac.toml`. It is `bench/cal.sp` with bm_dac
+as the only listed cell, the other blocks included as schematics, the raw sweep at 2 mV/us and
+the calibrated sweep at 1 mV/us, and the sequencer released at 70 us, so the transient is 241 us
+instead of 400 us. A run without `cal_done` prints no calibrated figure.
+
+The figures below are from the extracted bm_dac, 20 samples at each corner, from
+`signoff sim signoff/bm_dac.toml cal --corner C -j 2`.
+
+| Figure (20 samples, extracted bm_dac) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset after calibration (mV) | -1.24 to +1.23 | SS_AFTER | FF_AFTER |
+| offset before calibration (mV) | -9.58 to +6.24 | SS_RAW | FF_RAW |
+| input hysteresis after calibration (mV) | 18.2 to 26.3 | SS_HYST | FF_HYST |
+| CPU time a run (s) | 42 | SS_CPU | FF_CPU |
+
+Note that the rows about the DAC in the results table below predate the 4/8 units and came
+from the stand-in bias.
 
 ## Calibration switches (bm_calsw)
 
