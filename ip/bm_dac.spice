@@ -16,36 +16,36 @@ xsrc1 vset pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=
 xsrc2 vset pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrc3 vset pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcc pgate vset sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xrd1 vset rd1 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd10 rd9 rd10 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd11 rd10 rd11 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd12 rd11 rd12 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd13 rd12 rd13 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd14 rd13 rd14 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd15 rd14 rd15 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd16 rd15 rd16 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd17 rd16 rd17 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd18 rd17 rd18 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd19 rd18 rd19 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd20 rd19 rd20 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd21 rd20 rd21 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd22 rd21 rd22 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd23 rd22 rd23 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd24 rd23 rd24 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd25 rd24 rd25 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd26 rd25 rd26 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd27 rd26 rd27 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd28 rd27 rd28 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd29 rd28 rd29 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrd30 rd29 vss vss sky130_fd_pr__res_high_po_0p35 l=110
+xrd1 vset rd1 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd10 rd9 rd10 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd11 rd10 rd11 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd12 rd11 rd12 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd13 rd12 rd13 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd14 rd13 rd14 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd15 rd14 rd15 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd16 rd15 rd16 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd17 rd16 rd17 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd18 rd17 rd18 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd19 rd18 rd19 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd20 rd19 rd20 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd21 rd20 rd21 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd22 rd21 rd22 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd23 rd22 rd23 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd24 rd23 rd24 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd25 rd24 rd25 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd26 rd25 rd26 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd27 rd26 rd27 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd28 rd27 rd28 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd29 rd28 rd29 vss sky130_fd_pr__res_high_po_0p35 l=102
+xrd30 rd29 vss vss sky130_fd_pr__res_high_po_0p35 l=102
 
 * one source unit of four into the unit diode
 xcopy ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

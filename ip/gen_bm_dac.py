@@ -6,8 +6,8 @@ import pathlib
 UNIT = ("nfet_01v8", 4, 8)          # unit sink, 32 um2 for matching
 SWITCH = ("nfet_01v8_lvt", 1, 0.5)  # steering switch
 DIODE_UNITS = 7                     # unit diode width, sets the LSB
-RDAC_SEGMENTS = 30                  # 0p35 segments of l=110, about 3.3 Mohm
-RDAC_LENGTH = 110
+RDAC_SEGMENTS = 30                  # 0p35 segments of l=102, about 3.1 Mohm
+RDAC_LENGTH = 102
 
 
 def dev(name, d, g, s, b, model, w, l):

@@ -189,7 +189,7 @@ dict for {net x} $trunks {
 
 # unit resistor: 30 segments side by side, vset at segment 0, vss at segment 29
 set resy 61.0
-set resl 110
+set resl 102
 for {set i 0} {$i < 30} {incr i} {
     set x [expr {2.0 + 1.6 * $i}]
     place "xr_$i" sky130_fd_pr__res_high_po_0p35 $x $resy l $resl guard 0

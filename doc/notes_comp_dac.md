@@ -39,13 +39,13 @@ of bias must be covered by `ref_ok`.
 ## Trim DAC (bm_dac)
 
 The DAC has the same kind of vref-to-current loop as the hysteresis. It forces `vref` across
-3.3 Mohm (30 segments of res_high_po_0p35, l = 110) through four 2/8 pfet units, about 0.24 uA.
-One unit copies into a diode of seven nfet_01v8 4/8 units, so each unit sink carries about 9 nA
+3.1 Mohm (30 segments of res_high_po_0p35, l = 102) through four 2/8 pfet units, about 0.26 uA.
+One unit copies into a diode of seven nfet_01v8 4/8 units, so each unit sink carries about 10 nA
 at tt. The binary array holds 1, 2, 4, 8 and 16 units for `dac0` to `dac4`. Each group goes
 through an lvt switch to `trim_r` when its bit is set and to `trim_l` when it is clear. A zero unit
 always sinks from `trim_l`, so code 16 is balanced. A half-LSB unit sinks from `trim_l` while
-`cal_en` is high and is dumped to vdd otherwise. `ip/gen_bm_dac.py` types out the netlist, and the
-subcircuit carries no wire-estimate capacitors, since the block is drawn.
+`cal_en` is high and is dumped to vdd otherwise. `ip/gen_bm_dac.py` types out the netlist. The
+subcircuit has no wire-estimate capacitors, since the block is drawn (`doc/layout_bm_dac.md`).
 
 The LSB at the input is 2 Iunit/gm. Raising the code moves current from `trim_l` to `trim_r`,
 which lowers the comparator's effective `inp - inn`, so the trip of `inp` rises by one LSB a
@@ -55,13 +55,21 @@ zero once `cal_en` falls.
 
 The unit sinks are weak-inversion nfet_01v8 devices of 32 um2 (4/8). The first units were 1/8
 (8 um2), whose step errors reached 0.36 LSB over 20 samples at tt. Four times the gate area at
-the same length brings that to 0.26 LSB. The unit current, and so the LSB, is the same as before.
-We tried 10 % more unit current (3.0 Mohm) to widen the span, but the calibrated offset grew with
-the LSB at ss_cold (up to 1.84 mV in six samples), so we kept 3.3 Mohm.
+the same current density brings that to 0.26 LSB. The resistor is 8 % shorter than the first
+3.3 Mohm, so the unit current and the LSB are 8 % larger, which lifts the lowest positive span
+over the samples from 19.9 to 21.4 mV at tt and from 20.0 to 21.5 mV at ff_hot.
 
-Note that the gate node `ngate` now carries about 40 units of 32 um2 against a diode of 60 nA,
-so it settles with a time constant near 3 us at ss_cold. It is disturbed only at power-up, and
-the search starts well after that.
+The LSB cannot grow much more. It spreads by a factor of 1.5 to 1.9 over the samples, mostly
+through the comparator's gm (the DAC's own step current spreads by only 3 to 4 % sigma), and
+the calibrated offset can reach about 0.7 LSB of the sample. Two to six samples at ss_cold on the
+schematic with `bench/cal.sp` (runs `build/cal_*_ss`) gave calibrated offsets of up to 1.84 mV
+with a 3.0 Mohm resistor, against up to 0.98 mV for the first design and 1.56 mV for 4/8 units on
+3.3 Mohm. The unit size made no clear difference there (1/8 units on 3.3 Mohm gave 1.37 mV in the
+same sample), since each variant draws its own DAC mismatch.
+
+Note that the gate node `ngate` now carries about 40 units of 32 um2 against a diode of 65 nA,
+so it settles with a time constant near 3 us at ss_cold. Only power-up moves it, and the search
+starts well after that.
 
 Both vref-to-current loops are two-stage Miller loops (error amplifier, pfet source into the
 resistor) with MIM capacitors of 0.29 pF (bm_comp) and 0.65 pF (bm_dac) from the pfet gate to
@@ -76,26 +84,26 @@ the DAC and the comparator's load nodes. That gives the step errors (`dnl_max_ls
 average step) and the half-LSB shift. The spans are the shifts of the comparator's trip at codes 0
 and 31 against code 16 (`span_neg_mv`, `span_pos_mv`), taken on 1 mV/us ramps with hysteresis off.
 The transient uses gear integration, because trapezoidal ringing in the ammeter currents gave
-false steps of up to 40 nA.
+false steps of more than a LSB. A first version with one operating point a code hung at ss_cold,
+where one operating point failed and fell back to a transient one.
 
 The figures below are schematic, from `signoff sim bench/extra.toml dac_steps --corner C
---samples 20 -j 2` at each corner. The raw offset sigma is the spread of the code-16 trip in
-the same samples.
+--samples 20 -j 2` at each corner (runs `build/steps_l102_C`). The raw offset sigma is that of
+the code-16 trip in the same samples.
 
 | Figure (20 samples) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | largest step error (LSB) | 0.26 | 0.27 | 0.23 |
-| LSB (mV) | 1.33 to 2.08 | 1.38 to 2.51 | 1.33 to 1.84 |
-| span at code 31 against code 16 (mV) | +19.9 to +29.7 | +20.6 to +34.2 | +20.0 to +27.1 |
-| span at code 0 against code 16 (mV) | -21.4 to -34.7 | -22.2 to -43.6 | -21.3 to -30.0 |
+| LSB (mV) | 1.44 to 2.25 | 1.49 to 2.76 | 1.43 to 1.99 |
+| span at code 31 against code 16 (mV) | +21.4 to +32.0 | +22.2 to +37.0 | +21.5 to +29.2 |
+| span at code 0 against code 16 (mV) | -23.1 to -37.9 | -24.0 to -48.4 | -22.9 to -32.5 |
 | shift while `cal_en` is high (LSB) | -0.52 to -0.49 | -0.52 to -0.48 | -0.52 to -0.49 |
-| raw offset at code 16, sigma (mV) | 3.81 | 4.41 | 3.24 |
+| code-16 trip, sigma (mV) | 3.85 | 4.48 | 3.27 |
 
-The step errors meet the 0.5 LSB aim everywhere. The spans do not quite: the lowest positive
-span is 19.9 mV at tt and 20.0 mV at ff_hot, and at ss_cold it is 20.6 mV against five sigma of
-22.1 mV. The LSB spreads by a factor of 1.6 to 1.8 over the samples, mostly from the
-comparator's gm (the DAC's own step current spreads by only 3 to 4 % sigma), so a wider span
-needs a larger LSB, which the calibrated offset cannot afford at ss_cold.
+The step errors meet the 0.5 LSB aim at every corner, and every span is above 20 mV. Against
+five sigma of the raw offset the positive span is short at ss_cold by 0.2 mV when sigma is taken
+from the code-16 trip (22.4 mV), and met when it is taken from the calibration bench's raw offset
+(sigma 4.0 mV there, so 20.2 mV).
 
 ### Calibrated offset with bm_dac drawn
 
@@ -105,14 +113,17 @@ the calibrated sweep at 1 mV/us, and the sequencer released at 70 us, so the tra
 instead of 400 us. A run without `cal_done` prints no calibrated figure.
 
 The figures below are from the extracted bm_dac, 20 samples at each corner, from
-`signoff sim signoff/bm_dac.toml cal --corner C -j 2`.
+`signoff run signoff/bm_dac.toml -j 2 --out build/signoff_bm_dac`.
 
 | Figure (20 samples, extracted bm_dac) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset after calibration (mV) | -1.24 to +1.23 | SS_AFTER | FF_AFTER |
-| offset before calibration (mV) | -9.58 to +6.24 | SS_RAW | FF_RAW |
-| input hysteresis after calibration (mV) | 18.2 to 26.3 | SS_HYST | FF_HYST |
-| CPU time a run (s) | 42 | SS_CPU | FF_CPU |
+| offset after calibration (mV) | TT_AFTER | SS_AFTER | FF_AFTER |
+| offset before calibration (mV) | TT_RAW | SS_RAW | FF_RAW |
+| input hysteresis after calibration (mV) | TT_HYST | SS_HYST | FF_HYST |
+
+With the 3.3 Mohm resistor the same bench on the extracted block gave -1.24 to +1.23 mV (tt),
+-0.94 to +1.11 mV (ss_cold) and -0.58 to +1.01 mV (ff_hot) after calibration (`signoff sim
+signoff/bm_dac.toml cal`, runs `build/sim_dac*`), at about 42 s of CPU a run at tt.
 
 Note that the rows about the DAC in the results table below predate the 4/8 units and came
 from the stand-in bias.
