@@ -1,44 +1,40 @@
-"""Render build/layout/BLOCK.gds to doc/layout_BLOCK.png."""
+"""Small PNG of a drawn block: python layout/png.py BLOCK (run with $PYTHON_EXE)."""
 
+import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
-COLOURS = {
-    (64, 20): 0xa0d0a0,   # nwell
-    (65, 20): 0x40a040,   # diffusion
-    (65, 44): 0x40a040,   # tap
-    (66, 20): 0xd04040,   # poly
-    (67, 20): 0x9060c0,   # li
-    (68, 20): 0x4070d0,   # metal1
-    (69, 20): 0xd09030,   # metal2
-    (70, 20): 0x30b0b0,   # metal3
-    (71, 20): 0xb0b030,   # metal4
-    (89, 44): 0x808080,   # mim
-}
+ROOT = Path(__file__).resolve().parents[1]
+SHOWN = {"64/20", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "89/44"}
 
 
 def main():
     block = sys.argv[1]
-    layout = db.Layout()
-    layout.read(f"build/layout/{block}.gds")
+    gds = ROOT / "build" / "layout" / f"{block}.gds"
+    png = ROOT / "doc" / f"layout_{block}.png"
+    props = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
     view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(props))
+    view.max_hier()
+
+    # only wells, diffusion, poly and the metals, so the picture stays small
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        node.visible = f"{node.source_layer}/{node.source_datatype}" in SHOWN
+        layers.next()
+
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    index = view.show_layout(layout, False)
-    view.max_hier()
-    for (layer, datatype), colour in COLOURS.items():
-        props = lay.LayerPropertiesNode()
-        props.source = f"{layer}/{datatype}@{index + 1}"
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = 5
-        props.transparent = True
-        view.insert_layer(view.end_layers(), props)
+    view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(f"doc/layout_{block}.png", 1000, 780)
+    view.save_image_with_options(str(png), 1000, 560, 0, 0, 0, db.DBox(), True)
+    print(f"{png}: {png.stat().st_size} bytes")
 
 
 if __name__ == "__main__":
