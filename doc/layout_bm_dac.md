@@ -12,7 +12,7 @@ which writes `build/layout/bm_dac.gds`. The picture `doc/layout_bm_dac.png` come
 
 ## Floorplan
 
-The block is 175.6 um by 131.7 um (23,100 um2).
+The block is 175.6 um by 131.7 um (23,131 um2 in the same run).
 
 | Region | Content |
 |---|---|
@@ -56,20 +56,22 @@ by vref over its offset, well under 1 % of the LSB for a few mV, and it moves ev
 
 ## Sign-off
 
-`signoff run signoff/bm_dac.toml -j 2 --out build/signoff_bm_dac`, started 2026-12-25 14:20 UTC:
+The figures below are from `signoff run signoff/bm_dac.toml -j 3 --out build/signoff_bm_dac`,
+started 2026-12-25 14:51 UTC. The offset rows are on the extracted bm_dac.
 
 | Check | Result |
 |---|---|
-| DRC (KLayout deck and Magic) | SIGNOFF_DRC |
-| LVS | SIGNOFF_LVS |
-| extraction (capacitance only) | SIGNOFF_PEX |
-| offset_after_cal at tt, 20 samples (extracted bm_dac) | SIGNOFF_TT |
-| same at ss_cold | SIGNOFF_SS |
-| same at ff_hot | SIGNOFF_FF |
-| verdict | SIGNOFF_VERDICT |
+| DRC (KLayout deck and Magic) | pass, no violation |
+| LVS | pass, 106 devices and 12 ports match |
+| extraction (capacitance only) | pass, 1024 fF of wiring |
+| offset_after_cal at tt, 20 samples (extracted bm_dac) | -0.58 to +1.27 mV, pass |
+| same at ss_cold | -1.49 to +1.38 mV, pass |
+| same at ff_hot | -0.43 to +0.98 mV, pass |
+| verdict | SIGNOFF PASS |
 
 The row's bench is `bench/cal_dac.sp`, which holds bm_dac as its only listed cell and includes
-bm_ref, bm_calsw and bm_comp as schematics. Density and antenna rules were not run (the tool
+bm_ref, bm_calsw and bm_comp as schematics. It runs the sequencer in co-simulation, so
+`make rtl` must have built `build/rtl/bm_seq.vvp` first, or the row gives no value. Density and antenna rules were not run (the tool
 runs neither on a block like this). The lock comparison had nothing to compare in this
 worktree, which has no `../shared/lock` beside it.
 

@@ -136,22 +136,33 @@ false steps of more than a LSB. A first version with one operating point a code 
 where one operating point failed and fell back to a transient one.
 
 The figures below are schematic, from `signoff sim bench/extra.toml dac_steps --corner C
---samples 20 -j 2` at each corner (runs `build/steps_l102_C`). The raw offset sigma is that of
-the code-16 trip in the same samples.
+--samples 20 -j 2 --out build/steps_C` at each corner, with the comparator of the hysteresis
+resizing above. The raw offset sigma is that of the code-16 trip in the same samples.
 
 | Figure (20 samples) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| largest step error (LSB) | 0.26 | 0.27 | 0.23 |
-| LSB (mV) | 1.44 to 2.25 | 1.49 to 2.76 | 1.43 to 1.99 |
-| span at code 31 against code 16 (mV) | +21.4 to +32.0 | +22.2 to +37.0 | +21.5 to +29.2 |
-| span at code 0 against code 16 (mV) | -23.1 to -37.9 | -24.0 to -48.4 | -22.9 to -32.5 |
-| shift while `cal_en` is high (LSB) | -0.52 to -0.49 | -0.52 to -0.48 | -0.52 to -0.49 |
-| code-16 trip, sigma (mV) | 3.85 | 4.48 | 3.27 |
+| largest step error (LSB) | 0.18 | 0.27 | 0.13 |
+| LSB (mV) | 1.43 to 2.07 | 1.50 to 2.46 | 1.41 to 1.86 |
+| span at code 31 against code 16 (mV) | +21.2 to +31.1 | +22.2 to +37.6 | +21.1 to +28.0 |
+| span at code 0 against code 16 (mV) | -23.2 to -33.1 | -24.4 to -40.0 | -22.7 to -29.7 |
+| shift while `cal_en` is high (LSB) | -0.51 to -0.49 | -0.51 to -0.49 | -0.51 to -0.50 |
+| code-16 trip, sigma (mV) | 3.34 | 3.89 | 2.94 |
+| five sigma (mV) | 16.7 | 19.5 | 14.7 |
 
-The step errors meet the 0.5 LSB aim at every corner, and every span is above 20 mV. Against
-five sigma of the raw offset the positive span is short at ss_cold by 0.2 mV when sigma is taken
-from the code-16 trip (22.4 mV), and met when it is taken from the calibration bench's raw offset
-(sigma 4.0 mV there, so 20.2 mV).
+The step errors meet the 0.5 LSB aim at every corner, and every span is above 20 mV and above
+five sigma of the raw offset. The tightest case is still the positive span at ss_cold, 22.2 mV
+against 19.5 mV.
+
+We first ran the bench with the previous comparator (2/8 hysteresis units on 1.8 Mohm, runs
+`build/steps_l102_C`). With the same resistor it gave a lowest positive span of +21.4, +22.2 and
++21.5 mV, step errors up to 0.26, 0.27 and 0.23 LSB and a code-16 sigma of 3.85, 4.48 and
+3.27 mV at tt, ss_cold and ff_hot. At ss_cold that made five sigma 22.4 mV, so the span was
+0.2 mV short. With the resized comparator the spans are about the same and the sigma is lower at
+every corner, so we kept l = 102 and made no further resistor change. bm_dac itself did not
+change, yet its step errors moved too. We take it that the same seeds now draw other mismatch
+values because the netlist holds other devices, and part of the change in sigma is likely the
+same effect. With 20 samples a sigma is known to about 16 %, and the 14 % margin at ss_cold is
+about that size, so the span is met by this estimate and no more.
 
 ### Calibrated offset with bm_dac drawn
 
@@ -161,13 +172,21 @@ the calibrated sweep at 1 mV/us, and the sequencer released at 70 us, so the tra
 instead of 400 us. A run without `cal_done` prints no calibrated figure.
 
 The figures below are from the extracted bm_dac, 20 samples at each corner, from
-`signoff run signoff/bm_dac.toml -j 2 --out build/signoff_bm_dac`.
+`signoff run signoff/bm_dac.toml -j 3 --out build/signoff_bm_dac` (SIGNOFF PASS). The first
+row is the locked row. The others are the same runs' `offset_raw_mv` and `hyst_in_mv`, and the
+sigma is the sample standard deviation of `offset_raw_mv` over the 20 runs.
 
 | Figure (20 samples, extracted bm_dac) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset after calibration (mV) | TT_AFTER | SS_AFTER | FF_AFTER |
-| offset before calibration (mV) | TT_RAW | SS_RAW | FF_RAW |
-| input hysteresis after calibration (mV) | TT_HYST | SS_HYST | FF_HYST |
+| offset after calibration (mV) | -0.58 to +1.27 | -1.49 to +1.38 | -0.43 to +0.98 |
+| offset before calibration (mV) | -7.55 to +3.95 | -6.64 to +6.17 | -6.33 to +4.86 |
+| offset before calibration, sigma (mV) | 3.32 | 3.63 | 2.98 |
+| input hysteresis after calibration (mV) | 14.2 to 19.3 | 15.0 to 22.0 | 13.8 to 17.6 |
+
+The worst calibrated offset is -1.49 mV (ss_cold, sample 16), 0.51 mV inside the +-2 mV row.
+The raw offset of this bench gives five sigma of 16.6, 18.2 and 14.9 mV, below the lowest
+positive span of `dac_steps` at every corner, so both estimates of sigma agree that the span
+is wide enough.
 
 With the 3.3 Mohm resistor the same bench on the extracted block gave -1.24 to +1.23 mV (tt),
 -0.94 to +1.11 mV (ss_cold) and -0.58 to +1.01 mV (ff_hot) after calibration (`signoff sim
