@@ -87,12 +87,13 @@ rather than 0.534). We have not separated the two.
 ## Trim DAC (bm_dac)
 
 The DAC has the same kind of vref-to-current loop as the hysteresis. It forces `vref` across
-3.3 Mohm (11 segments of res_high_po_0p35, l = 300) through four 2/8 pfet units, about 0.24 uA.
-One unit copies into a diode of seven nfet_01v8 1/8 units, so each unit sink carries about 8.6 nA
+3.1 Mohm (30 segments of res_high_po_0p35, l = 102) through four 2/8 pfet units, about 0.26 uA.
+One unit copies into a diode of seven nfet_01v8 4/8 units, so each unit sink carries about 10 nA
 at tt. The binary array holds 1, 2, 4, 8 and 16 units for `dac0` to `dac4`. Each group goes
 through an lvt switch to `trim_r` when its bit is set and to `trim_l` when it is clear. A zero unit
 always sinks from `trim_l`, so code 16 is balanced. A half-LSB unit sinks from `trim_l` while
-`cal_en` is high and is dumped to vdd otherwise.
+`cal_en` is high and is dumped to vdd otherwise. `ip/gen_bm_dac.py` types out the netlist. The
+subcircuit has no wire-estimate capacitors, since the block is drawn (`doc/layout_bm_dac.md`).
 
 The LSB at the input is 2 Iunit/gm. Raising the code moves current from `trim_l` to `trim_r`,
 which lowers the comparator's effective `inp - inn`, so the trip of `inp` rises by one LSB a
@@ -100,13 +101,99 @@ code. With both inputs at vref, code 31 drives `cmp` low and code 0 drives it hi
 `cal_en` is high the trip is half an LSB lower, so the search ends at most half an LSB from
 zero once `cal_en` falls.
 
-The unit sinks are weak-inversion devices of 8 um2, so their own mismatch is several percent,
-not the 1 % the plan asked for. With 8.6 nA units a 1 % unit needs hundreds of um2 of gate.
-`ip/gen_bm_dac.py` types out the unit array.
+The unit sinks are weak-inversion nfet_01v8 devices of 32 um2 (4/8). The first units were 1/8
+(8 um2), whose step errors reached 0.36 LSB over 20 samples at tt. Four times the gate area at
+the same current density brings that to 0.26 LSB. The resistor is 8 % shorter than the first
+3.3 Mohm, so the unit current and the LSB are 8 % larger, which lifts the lowest positive span
+over the samples from 19.9 to 21.4 mV at tt and from 20.0 to 21.5 mV at ff_hot.
+
+The LSB cannot grow much more. It spreads by a factor of 1.5 to 1.9 over the samples, mostly
+through the comparator's gm (the DAC's own step current spreads by only 3 to 4 % sigma), and
+the calibrated offset can reach about 0.7 LSB of the sample. Two to six samples at ss_cold on the
+schematic with `bench/cal.sp` (runs `build/cal_*_ss`) gave calibrated offsets of up to 1.84 mV
+with a 3.0 Mohm resistor, against up to 0.98 mV for the first design and 1.56 mV for 4/8 units on
+3.3 Mohm. The unit size made no clear difference there (1/8 units on 3.3 Mohm gave 1.37 mV in the
+same sample), since each variant draws its own DAC mismatch.
+
+Note that the gate node `ngate` now carries about 40 units of 32 um2 against a diode of 65 nA,
+so it settles with a time constant near 3 us at ss_cold. Only power-up moves it, and the search
+starts well after that.
 
 Both vref-to-current loops are two-stage Miller loops (error amplifier, pfet source into the
 resistor) with MIM capacitors of 1.35 pF (bm_comp) and 0.65 pF (bm_dac) from the pfet gate to
 the resistor node.
+
+### DAC steps over mismatch
+
+`bench/dac_steps.sp` (in `bench/extra.toml`, outside CI) runs bm_dac with bm_comp, bm_calsw and
+bm_ref in one 364 us transient of about 6 s. The code counts from 0 to 31 in 4 us slots, then
+code 16 with `cal_en`, and each slot's differential current is averaged through ammeters between
+the DAC and the comparator's load nodes. That gives the step errors (`dnl_max_lsb`, against the
+average step) and the half-LSB shift. The spans are the shifts of the comparator's trip at codes 0
+and 31 against code 16 (`span_neg_mv`, `span_pos_mv`), taken on 1 mV/us ramps with hysteresis off.
+The transient uses gear integration, because trapezoidal ringing in the ammeter currents gave
+false steps of more than a LSB. A first version with one operating point a code hung at ss_cold,
+where one operating point failed and fell back to a transient one.
+
+The figures below are schematic, from `signoff sim bench/extra.toml dac_steps --corner C
+--samples 20 -j 2 --out build/steps_C` at each corner, with the comparator of the hysteresis
+resizing above. The raw offset sigma is that of the code-16 trip in the same samples.
+
+| Figure (20 samples) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest step error (LSB) | 0.18 | 0.27 | 0.13 |
+| LSB (mV) | 1.43 to 2.07 | 1.50 to 2.46 | 1.41 to 1.86 |
+| span at code 31 against code 16 (mV) | +21.2 to +31.1 | +22.2 to +37.6 | +21.1 to +28.0 |
+| span at code 0 against code 16 (mV) | -23.2 to -33.1 | -24.4 to -40.0 | -22.7 to -29.7 |
+| shift while `cal_en` is high (LSB) | -0.51 to -0.49 | -0.51 to -0.49 | -0.51 to -0.50 |
+| code-16 trip, sigma (mV) | 3.34 | 3.89 | 2.94 |
+| five sigma (mV) | 16.7 | 19.5 | 14.7 |
+
+The step errors meet the 0.5 LSB aim at every corner, and every span is above 20 mV and above
+five sigma of the raw offset. The tightest case is still the positive span at ss_cold, 22.2 mV
+against 19.5 mV.
+
+We first ran the bench with the previous comparator (2/8 hysteresis units on 1.8 Mohm, runs
+`build/steps_l102_C`). With the same resistor it gave a lowest positive span of +21.4, +22.2 and
++21.5 mV, step errors up to 0.26, 0.27 and 0.23 LSB and a code-16 sigma of 3.85, 4.48 and
+3.27 mV at tt, ss_cold and ff_hot. At ss_cold that made five sigma 22.4 mV, so the span was
+0.2 mV short. With the resized comparator the spans are about the same and the sigma is lower at
+every corner, so we kept l = 102 and made no further resistor change. bm_dac itself did not
+change, yet its step errors moved too. We take it that the same seeds now draw other mismatch
+values because the netlist holds other devices, and part of the change in sigma is likely the
+same effect. With 20 samples a sigma is known to about 16 %, and the 14 % margin at ss_cold is
+about that size, so the span is met by this estimate and no more.
+
+### Calibrated offset with bm_dac drawn
+
+`bench/cal_dac.sp` is the `cal` bench of `signoff/bm_dac.toml`. It is `bench/cal.sp` with bm_dac
+as the only listed cell, the other blocks included as schematics, the raw sweep at 2 mV/us and
+the calibrated sweep at 1 mV/us, and the sequencer released at 70 us, so the transient is 241 us
+instead of 400 us. A run without `cal_done` prints no calibrated figure.
+
+The figures below are from the extracted bm_dac, 20 samples at each corner, from
+`signoff run signoff/bm_dac.toml -j 3 --out build/signoff_bm_dac` (SIGNOFF PASS). The first
+row is the locked row. The others are the same runs' `offset_raw_mv` and `hyst_in_mv`, and the
+sigma is the sample standard deviation of `offset_raw_mv` over the 20 runs.
+
+| Figure (20 samples, extracted bm_dac) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset after calibration (mV) | -0.58 to +1.27 | -1.49 to +1.38 | -0.43 to +0.98 |
+| offset before calibration (mV) | -7.55 to +3.95 | -6.64 to +6.17 | -6.33 to +4.86 |
+| offset before calibration, sigma (mV) | 3.32 | 3.63 | 2.98 |
+| input hysteresis after calibration (mV) | 14.2 to 19.3 | 15.0 to 22.0 | 13.8 to 17.6 |
+
+The worst calibrated offset is -1.49 mV (ss_cold, sample 16), 0.51 mV inside the +-2 mV row.
+The raw offset of this bench gives five sigma of 16.6, 18.2 and 14.9 mV, below the lowest
+positive span of `dac_steps` at every corner, so both estimates of sigma agree that the span
+is wide enough.
+
+With the 3.3 Mohm resistor the same bench on the extracted block gave -1.24 to +1.23 mV (tt),
+-0.94 to +1.11 mV (ss_cold) and -0.58 to +1.01 mV (ff_hot) after calibration (`signoff sim
+signoff/bm_dac.toml cal`, runs `build/sim_dac*`), at about 42 s of CPU a run at tt.
+
+Note that the rows about the DAC in the results table below predate the 4/8 units and came
+from the stand-in bias.
 
 ## Calibration switches (bm_calsw)
 
