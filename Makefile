@@ -61,7 +61,7 @@ signoff: rtl layout
 	  signoff run $$config || status=1; done; exit $$status
 
 # drawn core: Magic scripts into build/layout, then signoff's DRC and LVS, then the extracted rows
-DRAWN := bm_ref bm_comp
+DRAWN := bm_ref bm_comp bm_dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
