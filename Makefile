@@ -56,9 +56,18 @@ crossings: rtl
 drift: rtl
 	signoff sim $(EXTRA) cal_drift --corner ss_cold,ff_hot --samples 8
 
+# The configurations run side by side, so the small ones fill the cores while the largest
+# one finishes its longest runs. Each log is printed once all have ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl layout
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config =="; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # drawn core: Magic scripts into build/layout, then signoff's DRC and LVS, then the extracted rows
 DRAWN := bm_ref bm_comp bm_dac

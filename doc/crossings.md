@@ -9,8 +9,12 @@ prints are judged against the same limits as at the sign-off corners.
 
 The run below is `make crossings` of 2026-12-25 on the sources of commit ead9864 (bm_ref and bm_comp
 extracted in the models configuration's benches, the other blocks as schematics), run folders
-`build/crossings/*`. It took 15 CPU minutes. The bm_dac figures are from the DAC before its
-4/8 units and 3.1 Mohm resistor, and the `dac_sweep` runs use a stand-in bias.
+`build/crossings/*`. It took 15 CPU minutes. After bm_dac got its 4/8 units and 3.1 Mohm
+resistor, `dac_sweep` and `comp_block` were run again at both crossings on the sources of
+commit 168358a (`signoff sim bench/extra.toml dac_sweep comp_block --corner ss_cold --at
+temp=125`, and the same at ff_hot with -40 C, run folders `build/crossings/dac_*`). Those
+figures are in the table, and the earlier ones are not quoted. Both benches are schematic and
+use a stand-in bias for bm_ref (`doc/notes_comp_dac.md`).
 
 ## Rows
 
@@ -40,12 +44,15 @@ Every row is met at both crossings.
 | divider span at codes 0 and 15 (%) | -11.58, +10.12 | -11.61, +10.17 |
 | divider ratio error at 1.40 V against the corner rail (ppm) | 33.8 | 0.46 |
 | reset output threshold (fraction of the rail) | 0.503 | 0.476 |
-| comparator raw offset at code 16, nominal (mV) | -2.05 | -3.05 |
+| comparator raw offset at code 16, nominal (mV) | -2.05 | -3.15 |
 | comparator pair Vds at 1.40 V (mV) | 573 | 527 |
-| comparator hysteresis at the input, static (mV) | 14.9 | 17.6 |
+| comparator hysteresis at the input, static (mV) | 14.8 | 17.2 |
 | comparator delay, rise and fall (us) | 0.21, 0.27 | 0.19, 0.25 |
-| comparator current (uA) | 2.80 | 2.88 |
-| DAC span at codes 0 and 31 (mV) | -23.5, +21.8 | -29.5, +26.6 |
+| comparator current (uA) | 2.83 | 2.92 |
+| DAC LSB (mV) | 1.58 | 1.99 |
+| DAC span at codes 0 and 31 (mV) | -25.5, +23.6 | -32.5, +29.2 |
+| DAC largest step error (LSB) | 0.08 | 0.17 |
+| DAC shift while `cal_en` is high (LSB) | -0.49 | -0.49 |
 
 ## Findings
 

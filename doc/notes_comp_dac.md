@@ -266,9 +266,9 @@ stand-in (scratch decks, not in the configuration). The LSB came out at 1.58, 1.
 tt, ss_cold and ff_hot, and the hysteresis at 21.5 mV (ss_cold) and 19.1 mV (ff_hot), within 4 %
 of the stand-in.
 
-Not run yet: the `cal` bench with the sequencer, the crossings (ss at 125 C, ff at -40 C),
-mismatch at ss_cold and ff_hot, and the benches with the stand-in's current held at 0.5 uA over
-temperature (`track=0`).
+The `cal` bench with the sequencer, mismatch at every corner and the crossings (ss at 125 C,
+ff at -40 C, `doc/crossings.md`) have since been run on the present design. Not run: the
+benches with the stand-in's current held at 0.5 uA over temperature (`track=0`).
 
 ## Problems met
 

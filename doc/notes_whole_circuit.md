@@ -11,11 +11,11 @@ to the rail or to ground through 1 kohm at the code that the trip bench picks fo
 sources predate the comparator's resized hysteresis path and the drawn blocks. The README's
 results give the same rows on the present sources, with bm_ref, bm_comp and bm_dac extracted.
 
-With bm_ref and bm_comp extracted (run `signoff sim signoff/blurail_monitor.toml trip --corner
-tt,ss_cold,ff_hot` of 2026-12-25 on commit ead9864, the DAC still schematic) the trip bench
-picked codes 10, 9 and 10 and gave falling trips of 1.5151, 1.5170 and 1.5214 V with 36.2, 39.7
-and 33.6 mV of hysteresis at tt, ss_cold and ff_hot. `bench/whole.spice` ties the trim pins to
-those codes.
+With bm_ref, bm_comp and bm_dac extracted (run `signoff sim signoff/blurail_monitor.toml trip
+--corner tt,ss_cold,ff_hot` of 2026-12-25 on the sources of the merge that brought bm_dac's
+layout in) the trip bench picked codes 10, 9 and 10 and gave falling trips of 1.5153, 1.5172 and
+1.5214 V with 36.2, 39.8 and 33.6 mV of hysteresis at tt, ss_cold and ff_hot. `bench/whole.spice`
+ties the trim pins to those codes.
 
 ## Trim and trip
 
