@@ -16,8 +16,10 @@ xload_l trim_l trim_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 a
 xload_r trim_r trim_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * second stage, load currents compared at out2 (low when inp > inn)
-xcopy_l fold trim_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xcopy_r out2 trim_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* Full-size copies: with the drawn wiring on out2 the half-size ones left the comparator
+* slow at small overdrive, which cost the search its last decisions.
+xcopy_l fold trim_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xcopy_r out2 trim_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xfold fold fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 xsink out2 fold vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 

@@ -86,9 +86,10 @@ set rows {
     hen_n    nfet_01v8 n 0.42 0.15 {hyst_enb vss} {hyst_en}
 
     loads    pfet_01v8_lvt p 2 4
-             {vdd vdd trim_l vdd trim_r vdd fold vdd out2 vdd trim_r vdd trim_l vdd vdd}
-             {vdd trim_l trim_l trim_r trim_r trim_l trim_l trim_r trim_r trim_r trim_r
-              trim_l trim_l vdd}
+             {vdd vdd trim_l vdd trim_r vdd fold vdd out2 vdd out2 vdd fold vdd trim_r vdd trim_l
+              vdd vdd}
+             {vdd trim_l trim_l trim_r trim_r trim_l trim_l trim_r trim_r trim_r trim_r trim_l
+              trim_l trim_r trim_r trim_l trim_l vdd}
     ota_ld   pfet_01v8_lvt p 2 2 {ota_d vdd hgate} {ota_d ota_d}
     det_d    pfet_01v8_lvt p 1 4 {det vdd} {det}
     det_m    pfet_01v8_lvt p 2 4 {bias_ok vdd} {det}
@@ -103,8 +104,8 @@ set rows {
 }
 set tiers {
     {pair_lo tail mirror ota_in ota_tail det_n leak_d leak}
-    {pair_hi hmirror steer dump ia_n ib_n ic_n hen_n}
-    {loads ota_ld det_d det_m hold ia_p ib_p ic_p hen_p}
+    {pair_hi ia_n ib_n ic_n hen_n steer dump hmirror}
+    {hold ia_p loads ib_p ic_p hen_p ota_ld det_d det_m}
     {hsource}
     {rstring mim}
 }

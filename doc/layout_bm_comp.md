@@ -21,8 +21,8 @@ at the top:
 | Tier | Rows |
 |---|---|
 | 1 | lower pair row, tail, second-stage nfet mirror, error amplifier pair and tail, bias detect, native leak |
-| 2 | upper pair row, hysteresis diode and sink, steering, dump switch, inverter nfets |
-| 3 | loads with their copies, error amplifier loads, bias detect pfets, hold, inverter pfets |
+| 2 | upper pair row, inverter nfets, steering, dump switch, hysteresis diode and sink |
+| 3 | hold, first inverter pfet, loads with their copies, other inverter pfets, error amplifier loads, bias detect pfets |
 | 4 | hysteresis source units and their copies |
 | 5 | hysteresis resistor (30 segments), Miller capacitor |
 
@@ -40,7 +40,7 @@ are 20 um long, and their row of eight fingers is 162 um wide.
 | Group | Arrangement |
 |---|---|
 | input pair (xinp, xinn) | two rows of four 5/2 fingers, `D A B D` above `D B A D`, so both devices have their centroid at the middle. The outer fingers are dummies shorted to the neighbouring drain |
-| loads and copies | one row of fourteen 2/4 fingers in one orientation: dummy, `L L R R CL CL CR CR R R L L`, dummy. Loads and copies share the centre |
+| loads and copies | one row of eighteen 2/4 fingers in one orientation: dummy, `L L R R CL CL CR CR CR CR CL CL R R L L`, dummy. Loads and copies share the centre |
 | second-stage nfet mirror | one row of 1/8 fingers: dummy, `F F S S S S F F`, dummy |
 | hysteresis source | one row of 2/20 fingers: dummy, `U U C C U U`, dummy, where the two copies sit between the four source units |
 | hysteresis diode and sink | one row of 2/20 fingers: dummy, `D D S`, dummy |
@@ -114,3 +114,9 @@ get a larger metal3 pad.
 metal3 landing of the via stack on `hgate` sat within 1.34 um of the capacitor's bottom plate
 (capm.11 in Magic, capm.2b_a in KLayout). The channel above the capacitor now starts 1.6 um
 above the plate.
+
+**A slow out2.** In the first floorplan the first inverter sat at the far end of its tier,
+behind the hysteresis diode row, and `out2` ran along two channels to it and back to its trunk
+on the left. The extraction put 86 fF on that node, and the comparator's small-overdrive
+decisions slowed enough to spoil the calibration (`doc/notes_comp_dac.md`). The inverter
+devices and the hold now sit beside the pair and the loads, which halved the node.

@@ -8,7 +8,7 @@ so both load nodes stay low-impedance, and the DAC and the hysteresis act on the
 The first stage has a gain near one. It never saturates hard, which is what makes overload
 recovery quick.
 
-The second stage compares the two load currents. Half-size copies of the loads (4/4 in two
+The second stage compares the two load currents. Full-size copies of the loads (8/4 in four
 fingers) feed an nfet mirror (4/8 in four fingers) whose output `out2` falls when `inp` rises
 above `inn`. Three inverters follow,
 the first one long (0.42/4 lvt) to limit the crowbar current while `out2` sits near the trip, so
@@ -294,6 +294,21 @@ tail, which gives 64 degrees.
 **vref moved to 0.80 V.** bm_ref now delivers 0.80 V rather than 0.89 V. The DAC resistor went
 from 12 to 11 segments to keep the LSB, and the hysteresis resistor was kept, which gives
 20 mV at the input and 37 mV at the rail.
+
+**Slow decisions with the comparator drawn.** With bm_comp extracted, the calibrated offset
+missed the +-2 mV row at tt (3.03 mV in one of 20 samples, `signoff sim
+signoff/blurail_monitor.toml cal --corner tt`). The raw trips of the `cal` bench, taken with the
+hysteresis off, lay 6 to 7 mV apart on the 1 mV/us sweep, against about 1 mV on the schematic.
+The drawn wiring had put 86 fF on `out2`, the second stage's high-impedance output, which the
+half-size copies charged with only a few nA at small overdrive. The search then gets a late
+answer for its smallest steps within the 4 us that each trial allows. `comp_block` with the
+extracted block (a scratch configuration, tt) showed it as 0.69 us of delay for a 50 mV step
+and 3.2 mV of apparent hysteresis with `hyst_en` low, against 0.21 us and 0.8 mV on the
+schematic. We placed the inverter devices next to the pair and the loads, which took `out2` to
+46 fF (2.3 mV, 0.47 us), and made the copies full size, which doubles the current into `out2`
+for 0.7 uA more supply current (1.2 mV, 0.33 us). The `cal` bench then gave -0.68 to +1.46 mV
+at tt, -0.83 to +1.48 mV at ss_cold and -0.05 to +1.48 mV at ff_hot after calibration over 20
+samples each, with bm_ref, bm_comp and bm_dac extracted (`signoff sim` runs of 2026-12-25).
 
 **Offset sigma near 4 mV.** The second-stage nfet mirror was 2/4. We made it 4/8, which moved the
 worst of the four samples from -5.35 to -3.75 mV. The loads and copies are still the largest
