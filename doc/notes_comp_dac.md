@@ -136,33 +136,36 @@ false steps of more than a LSB. A first version with one operating point a code 
 where one operating point failed and fell back to a transient one.
 
 The figures below are schematic, from `signoff sim bench/extra.toml dac_steps --corner C
---samples 20 -j 2 --out build/steps_C` at each corner, with the comparator of the hysteresis
-resizing above. The raw offset sigma is that of the code-16 trip in the same samples.
+--samples 20 --out build/steps_C` at each corner on 2026-12-25, with the comparator's full-size
+second-stage copies (see Problems met). The raw offset sigma is that of the code-16 trip in the
+same samples.
 
 | Figure (20 samples) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | largest step error (LSB) | 0.18 | 0.27 | 0.13 |
-| LSB (mV) | 1.43 to 2.07 | 1.50 to 2.46 | 1.41 to 1.86 |
-| span at code 31 against code 16 (mV) | +21.2 to +31.1 | +22.2 to +37.6 | +21.1 to +28.0 |
-| span at code 0 against code 16 (mV) | -23.2 to -33.1 | -24.4 to -40.0 | -22.7 to -29.7 |
+| LSB (mV) | 1.43 to 2.07 | 1.51 to 2.46 | 1.42 to 1.86 |
+| span at code 31 against code 16 (mV) | +21.3 to +31.1 | +22.3 to +37.6 | +21.1 to +28.0 |
+| span at code 0 against code 16 (mV) | -23.1 to -33.0 | -24.4 to -39.5 | -22.7 to -29.7 |
 | shift while `cal_en` is high (LSB) | -0.51 to -0.49 | -0.51 to -0.49 | -0.51 to -0.50 |
-| code-16 trip, sigma (mV) | 3.34 | 3.89 | 2.94 |
-| five sigma (mV) | 16.7 | 19.5 | 14.7 |
+| code-16 trip, sigma (mV) | 2.75 | 3.19 | 2.45 |
+| five sigma (mV) | 13.8 | 16.0 | 12.3 |
 
 The step errors meet the 0.5 LSB aim at every corner, and every span is above 20 mV and above
-five sigma of the raw offset. The tightest case is still the positive span at ss_cold, 22.2 mV
-against 19.5 mV.
+five sigma of the raw offset. The tightest case is still the positive span at ss_cold, 22.3 mV
+against 16.0 mV.
 
-We first ran the bench with the previous comparator (2/8 hysteresis units on 1.8 Mohm, runs
-`build/steps_l102_C`). With the same resistor it gave a lowest positive span of +21.4, +22.2 and
+We first ran the bench with an earlier comparator (2/8 hysteresis units on 1.8 Mohm, half-size
+second-stage copies, runs `build/steps_l102_C`). With the same resistor it gave a lowest positive span of +21.4, +22.2 and
 +21.5 mV, step errors up to 0.26, 0.27 and 0.23 LSB and a code-16 sigma of 3.85, 4.48 and
 3.27 mV at tt, ss_cold and ff_hot. At ss_cold that made five sigma 22.4 mV, so the span was
-0.2 mV short. With the resized comparator the spans are about the same and the sigma is lower at
-every corner, so we kept l = 102 and made no further resistor change. bm_dac itself did not
+0.2 mV short. With the resized hysteresis path (and still half-size copies) the spans were about the same
+and the sigma was 3.34, 3.89 and 2.94 mV, so we kept l = 102 and made no further resistor
+change. bm_dac itself did not
 change, yet its step errors moved too. We take it that the same seeds now draw other mismatch
 values because the netlist holds other devices, and part of the change in sigma is likely the
-same effect. With 20 samples a sigma is known to about 16 %, and the 14 % margin at ss_cold is
-about that size, so the span is met by this estimate and no more.
+same effect. With 20 samples a sigma is known to about 16 %. The full-size copies then
+lowered the sigma again, mostly because the second stage's own mismatch now counts for half as
+much at the input, and the margin at ss_cold grew to about 40 %.
 
 ### Calibrated offset with bm_dac drawn
 
@@ -172,7 +175,9 @@ the calibrated sweep at 1 mV/us, and the sequencer released at 70 us, so the tra
 instead of 400 us. A run without `cal_done` prints no calibrated figure.
 
 The figures below are from the extracted bm_dac, 20 samples at each corner, from
-`signoff run signoff/bm_dac.toml -j 3 --out build/signoff_bm_dac` (SIGNOFF PASS). The first
+`signoff run signoff/bm_dac.toml -j 3 --out build/signoff_bm_dac` (SIGNOFF PASS), with the
+half-size second-stage copies of the comparator. The README's results give the row on the
+present sources. The first
 row is the locked row. The others are the same runs' `offset_raw_mv` and `hyst_in_mv`, and the
 sigma is the sample standard deviation of `offset_raw_mv` over the 20 runs.
 
