@@ -163,9 +163,9 @@ and the sigma was 3.34, 3.89 and 2.94 mV, so we kept l = 102 and made no further
 change. bm_dac itself did not
 change, yet its step errors moved too. We take it that the same seeds now draw other mismatch
 values because the netlist holds other devices, and part of the change in sigma is likely the
-same effect. With 20 samples a sigma is known to about 16 %. The full-size copies then
-lowered the sigma again, mostly because the second stage's own mismatch now counts for half as
-much at the input, and the margin at ss_cold grew to about 40 %.
+same effect. With 20 samples a sigma is known to about 16 %. The sigma came out lower
+again with the full-size copies, which have twice the gate area, and the margin at ss_cold grew
+to about 40 %.
 
 ### Calibrated offset with bm_dac drawn
 
