@@ -57,6 +57,21 @@ def cell(values):
     return f"{number(min(values))} to {number(max(values))} ({len(values)} samples)"
 
 
+def source(spec_folder, bench):
+    """Which blocks a bench's runs took from their extraction, read from its cells.spice."""
+    found = sorted(spec_folder.glob(f"{bench}/*/cells.spice"))
+    if not found:
+        return None
+    extracted, schematic = [], []
+    for line in found[0].read_text().splitlines():
+        match = re.match(r"\* (bm_\w+)(, extracted by Magic)?$", line)
+        if match:
+            (extracted if match.group(2) else schematic).append(match.group(1)[3:])
+    if extracted and schematic:
+        return f"extracted {', '.join(extracted)}; schematic {', '.join(schematic)}"
+    return "extracted" if extracted else "schematic"
+
+
 def results(config, folder):
     values_csv = folder / config.stem / "spec" / "values.csv"
     if not values_csv.exists():
@@ -82,8 +97,9 @@ def results(config, folder):
     for row in rows(config):
         name = row["name"]
         corners = [cell(measured[name].get(corner, [])) for corner in CORNERS]
-        source = ", ".join(sorted(netlists[name])) or "not measured"
-        lines.append(f"| {name} | {row['figure']} | {limit(row)} | " + " | ".join(corners) + f" | {source} |")
+        from_cells = source(values_csv.parent, row["figure"].split(".")[0]) if measured[name] else None
+        source_text = from_cells or ", ".join(sorted(netlists[name])) or "not measured"
+        lines.append(f"| {name} | {row['figure']} | {limit(row)} | " + " | ".join(corners) + f" | {source_text} |")
     return "\n".join(lines)
 
 

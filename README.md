@@ -22,12 +22,13 @@ cancels the comparator's offset with a 5-bit current DAC before it releases rese
 
 ## Results
 
-Every row of the four configurations in `signoff/`, at the three sign-off corners. In the
-"From" column, "schematic" marks figures from the hand-written SPICE netlists, and
-"extracted" figures where the drawn blocks (bm_ref, bm_comp and bm_dac) come from their Magic
-extraction with wiring capacitance and the other blocks from their schematics. The nets
-between blocks keep estimated wire loads, since only the three blocks are drawn. "Icarus"
-marks the logic bench.
+Every row of the four configurations in `signoff/`, at the three sign-off corners. The "From"
+column says, for each row's bench, which blocks came from their Magic extraction (with
+wiring capacitance) and which from the hand-written schematics, as read from the cells that
+the run simulated. The nets between blocks keep estimated wire loads, since only bm_ref,
+bm_comp and bm_dac are drawn. In the configurations of the three drawn blocks, the benches
+include the other blocks' schematics from `ip/` themselves, so "extracted" there means that
+block alone. "Icarus" marks the logic bench.
 
 <!-- results: typed out by doc/make_results.py -->
 <!-- end of results -->
