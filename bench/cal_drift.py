@@ -4,6 +4,8 @@
 The whole circuit calibrates at the corner's own temperature, and the code it found is then
 held by a stand-in sequencer while the rail falls through the trip at the other end of the
 range. Both runs use the same netlist, so a mismatch sample draws the same devices in each.
+Each sample gets its own divider code, picked at 27 C as the trip bench picks it, since the
+trim is made once per part at test.
 """
 
 import os
@@ -14,7 +16,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "bench"))
+
+from meas.trim import MID_CODE, choose_code  # noqa: E402
 from meas.waves import MeasureError, read_wrdata, trip_points, value_at  # noqa: E402
+import trip  # noqa: E402
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -29,7 +35,7 @@ def other_end(temp):
     return 125.0 if temp < 60 else -40.0
 
 
-def deck(header, netlist, temp, rail, stop_us, name):
+def deck(header, netlist, temp, rail, stop_us, name, trim):
     return f"""{name} at {temp} C
 .include {header}
 .include {netlist}
@@ -40,7 +46,7 @@ def deck(header, netlist, temp, rail, stop_us, name):
 vrail rail 0 pwl({rail})
 rrail rail vdd 10
 xclk vdd 0 clk bench_clock pulses={int(stop_us)}
-xtrim vdd 0 trim3 trim2 trim1 trim0 bench_trim code={{trimmed}}
+xtrim vdd 0 trim3 trim2 trim1 trim0 bench_trim code={trim}
 xdut vdd 0 vdd clk trim3 trim2 trim1 trim0 rst_n cmp cal_done bm_whole
 
 .control
@@ -91,11 +97,16 @@ def main():
             (folder / name).write_text(text)
 
     try:
-        # calibrate at the corner's temperature
+        # trim at 27 C
         fixture(str(ROOT / "build" / "rtl" / "bm_seq.vvp"))
+        fall_mid, _ = trip.run(header, netlist, MID_CODE, 27, trip.SWEEPS["search"], folder,
+                               "search", [])
+        trim = choose_code(fall_mid, trip.TARGET_27C)
+
+        # calibrate at the corner's temperature
         rail = f"0 0 10u {vdd} {CAL_END_US + 10}u {vdd}"
         waves = simulate(folder, "calibrate", deck(header, netlist, temp, rail, CAL_END_US + 10,
-                                                   "calibrate"), ["vdd", "cal_done", *bits])
+                                                   "calibrate", trim), ["vdd", "cal_done", *bits])
         if max(waves["cal_done"]) < 0.5 * vdd:
             raise MeasureError("calibration never finished")
         code = found_code(waves, (CAL_END_US + 5) * 1e-6)
@@ -110,13 +121,14 @@ def main():
         t_low = start + (high - low) * 1e3 / 2
         t_end = t_low + (high - low) * 1e3 / 2
         rail = f"0 0 10u {high} {start}u {high} {t_low:.1f}u {low} {t_end:.1f}u {high}"
-        waves = simulate(folder, "held", deck(header, netlist, hot, rail, t_end, "held"),
+        waves = simulate(folder, "held", deck(header, netlist, hot, rail, t_end, "held", trim),
                          ["vdd", "rst_n", "cal_done"])
         fall, rise = trip_points(waves["time"], waves["vdd"], waves["rst_n"], start=start * 1e-6)
     except (MeasureError, subprocess.CalledProcessError) as error:
         print(f"cal_drift: {error}", file=sys.stderr)
         return 1
 
+    print(f"trim_code = {trim}")
     print(f"code = {code}")
     print(f"cal_temp = {temp:g}")
     print(f"held_temp = {hot:g}")

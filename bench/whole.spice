@@ -18,9 +18,9 @@ xbuf src vss vss vdd vdd drive sky130_fd_sc_hd__buf_2
 rsrc drive clk 1k
 .ends bench_clock
 
-* Trim codes that the trip bench picks at 27 C for each corner with bm_ref and bm_comp
+* Trim codes that the trip bench picks at 27 C for each corner with bm_ref, bm_comp and bm_dac
 * extracted, told apart by the corner's rail
-.param trimmed = {vdd < 1.7 ? 9 : 10}
+.param trimmed = {vdd < 1.7 ? 8 : (vdd > 1.9 ? 10 : 9)}
 
 * trim pins tied to the rail or ground through 1 kohm, as a static code
 .subckt bench_trim vdd vss trim3 trim2 trim1 trim0 params: code=8

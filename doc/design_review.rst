@@ -128,7 +128,7 @@ same rows on the current sources.
    * - R16
      - Whole-circuit benches ran at mid code, not at the trimmed code
      - moderate
-     - ``bench/whole.spice`` ties the trim pins to the code that ``trip`` picks for the corner (10, 9 and 10 at tt, ss_cold and ff_hot with bm_ref and bm_comp extracted; 10, 8 and 10 on the schematic). ``trim`` and ``trip`` set their own codes
+     - ``bench/whole.spice`` ties the trim pins to the code that ``trip`` picks for the corner (9, 8 and 10 at tt, ss_cold and ff_hot with bm_ref, bm_comp and bm_dac extracted; 10, 8 and 10 on the schematic of commit c3b1d12). ``trim`` and ``trip`` set their own codes
      - Row ``step_vref_margin`` (8 samples, ff_hot, in CI)
    * - R17
      - Figures could come from a run that never calibrated, and trips came from ``cmp``
@@ -144,7 +144,7 @@ same rows on the current sources.
      - A change of temperature after calibration is untested
      - moderate
      - Measured first, as planned
-     - ``make drift`` (``bench/cal_drift.py``, 8 samples at ss and ff, outside CI): falling trip 1.4543 to 1.5329 V, within 1.45 to 1.55 V in every sample, so the comparator was not changed for it. Results in ``doc/notes_whole_circuit.md``
+     - ``make drift`` (``bench/cal_drift.py``, 8 samples at ss and ff, each sample trimmed at 27 C, outside CI): falling trip 1.4839 to 1.5151 V, within 1.45 to 1.55 V in every sample, so the comparator was not changed for it. With one fixed code for every sample a run on an earlier commit put one sample at 1.5532 V, which the trim at test takes out. Results in ``doc/notes_whole_circuit.md``
    * - R20
      - Hysteresis over mismatch spread from 34 to 54 mV at the rail at ss_cold
      - serious

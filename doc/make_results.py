@@ -49,12 +49,12 @@ def number(value):
     return f"{float(value):.4g}"
 
 
-def cell(values):
+def cell(values, kind):
     if not values:
         return ""
     if len(values) == 1:
         return number(values[0])
-    return f"{number(min(values))} to {number(max(values))} ({len(values)} samples)"
+    return f"{number(min(values))} to {number(max(values))} ({len(values)} {kind})"
 
 
 def source(spec_folder, bench):
@@ -69,7 +69,9 @@ def source(spec_folder, bench):
             (extracted if match.group(2) else schematic).append(match.group(1)[3:])
     if extracted and schematic:
         return f"extracted {', '.join(extracted)}; schematic {', '.join(schematic)}"
-    return "extracted" if extracted else "schematic"
+    if extracted or schematic:
+        return "extracted" if extracted else "schematic"
+    return None
 
 
 def results(config, folder):
@@ -78,12 +80,14 @@ def results(config, folder):
         sys.exit(f"{values_csv} is missing")
     measured = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
+    kinds = defaultdict(set)
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
             if record["value"] == "":
                 continue
             corner = re.sub(r"\s.*", "", record["where"])
             measured[record["row"]][corner].append(float(record["value"]))
+            kinds[record["row"]].add("samples" if "sample" in record["where"] else "values")
             netlist = record["netlist"]
             netlist = {"": "Icarus", "configured": "Icarus", "layout": "extracted"}.get(netlist, netlist)
             netlists[record["row"]].add(netlist)
@@ -96,7 +100,8 @@ def results(config, folder):
     ]
     for row in rows(config):
         name = row["name"]
-        corners = [cell(measured[name].get(corner, [])) for corner in CORNERS]
+        kind = "samples" if "samples" in kinds[name] else "values"
+        corners = [cell(measured[name].get(corner, []), kind) for corner in CORNERS]
         from_cells = source(values_csv.parent, row["figure"].split(".")[0]) if measured[name] else None
         source_text = from_cells or ", ".join(sorted(netlists[name])) or "not measured"
         lines.append(f"| {name} | {row['figure']} | {limit(row)} | " + " | ".join(corners) + f" | {source_text} |")

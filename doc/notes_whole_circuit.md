@@ -11,11 +11,10 @@ to the rail or to ground through 1 kohm at the code that the trip bench picks fo
 sources predate the comparator's resized hysteresis path and the drawn blocks. The README's
 results give the same rows on the present sources, with bm_ref, bm_comp and bm_dac extracted.
 
-With bm_ref, bm_comp and bm_dac extracted (run `signoff sim signoff/blurail_monitor.toml trip
---corner tt,ss_cold,ff_hot` of 2026-12-25 on the sources of the merge that brought bm_dac's
-layout in) the trip bench picked codes 10, 9 and 10 and gave falling trips of 1.5153, 1.5172 and
-1.5214 V with 36.2, 39.8 and 33.6 mV of hysteresis at tt, ss_cold and ff_hot. `bench/whole.spice`
-ties the trim pins to those codes.
+With bm_ref, bm_comp and bm_dac extracted, the CI run of 2026-12-25 on commit 5a3a039
+picked codes 9, 8 and 10 and gave falling trips of 1.4962, 1.4973 and 1.5264 V with 31.8, 35.5
+and 29.6 mV of hysteresis at tt, ss_cold and ff_hot. `bench/whole.spice` ties the trim pins to
+those codes.
 
 ## Trim and trip
 
@@ -94,22 +93,28 @@ measuring sweep.
 
 The offset code is found at power-up and then held, so a part that warms up or cools down after
 calibration keeps the part of its offset that moved with temperature. `bench/cal_drift.py`
-calibrates the whole circuit at the corner's temperature, reads the code, and then holds that
-code with a stand-in sequencer (`bench/seq_hold.sv`) while the rail falls through the trip at the
-other end of the range. Both runs use the same netlist, so each mismatch sample draws the same
-devices twice. The trim code is the corner's (8 at ss, 10 at ff), not one chosen per sample.
-Run: `make drift`, that is `signoff sim bench/extra.toml cal_drift --corner ss_cold,ff_hot
---samples 8`, on the schematic.
+first picks the sample's divider code at 27 C as the trip bench does, since the trim is made
+once per part at test. It then calibrates the whole circuit at the corner's temperature, reads
+the offset code, and holds that code with a stand-in sequencer (`bench/seq_hold.sv`) while the
+rail falls through the trip at the other end of the range. The runs use the same netlist, so
+each mismatch sample draws the same devices in each. Run: `make drift`, that is `signoff sim
+bench/extra.toml cal_drift --corner ss_cold,ff_hot --samples 8`, on the schematic, on
+2026-12-25 with the sources of the commit that adds this text.
 
-| Corner | Calibrated at | Held at | Codes found | Falling trip | Rising trip |
-|---|---|---|---|---|---|
-| ss, 1.62 V | -40 C | 125 C | 14 to 22 | 1.4626 to 1.5324 V | 1.5106 to 1.5727 V |
-| ff, 1.98 V | 125 C | -40 C | 14 to 20 | 1.4543 to 1.5329 V | 1.5059 to 1.5715 V |
+| Corner | Calibrated at | Held at | Divider codes | Offset codes found | Falling trip | Rising trip |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V | -40 C | 125 C | 7 to 9 | 14 to 19 | 1.4920 to 1.5151 V | 1.5244 to 1.5449 V |
+| ff, 1.98 V | 125 C | -40 C | 8 to 10 | 15 to 19 | 1.4839 to 1.5082 V | 1.5157 to 1.5423 V |
 
-Every sample stays within 1.45 to 1.55 V, but the lowest at ff comes within 4.3 mV of the edge.
-Most of that spread is the trip's own mismatch at a fixed trim code (sigma 22 to 25 mV), not the
-change of offset with temperature, which the review put at up to 6.4 mV at the rail. This is
-not in CI (32 runs of the whole circuit).
+Every sample stays within 1.45 to 1.55 V (row `trip_after_temperature_change`), with 34 mV to
+spare at the low end, so the comparator was not changed for it. The falling trip spreads with a
+sigma of 8 to 9 mV over the samples.
+
+Two earlier runs held the corner's code for every sample instead. On the sources of commit
+c3b1d12 (codes 8 at ss and 10 at ff) they gave 1.4626 to 1.5324 V and 1.4543 to 1.5329 V. With
+the drawn blocks' code 9 at ss and the comparator's hysteresis path resized (commit 168358a),
+one ss sample reached 1.5532 V, outside the row. Most of that spread was the trip's own
+mismatch at a fixed code (sigma 17 to 25 mV), which the trim at test takes out.
 
 ## Observations
 
