@@ -48,7 +48,7 @@ worked concrete cases through it by hand. A second reading of the plan added thr
      - A one-sided residual of up to 1 LSB that grows with temperature when the units track nbias
      - serious
      - Half-LSB shift while ``cal_en`` is high; unit currents of vref over a res_high_po, so the LSB is a resistor ratio times vref
-     - ``dac_steps`` (``bench/extra.toml``, 20 samples a corner, schematic) prints the step errors, LSB, spans and shift: largest step error 0.27 LSB, spans at least +21.1 and -22.7 mV and above five sigma of the code-16 trip at every corner (``doc/notes_comp_dac.md``). ``cal`` in the models configuration and ``offset_after_cal`` on the extracted bm_dac (in CI). The plan's unit sigma of 1 % is not met: the unit current spreads by 3 to 4 % (open)
+     - ``dac_steps`` (``bench/extra.toml``, 20 samples a corner, schematic) prints the step errors, LSB, spans and shift: largest step error 0.27 LSB, spans at least +21.1 and -22.7 mV and above five sigma of the code-16 trip at every corner (``doc/notes_comp_dac.md``). ``cal`` in the models configuration and ``offset_after_cal`` on the extracted bm_dac (in CI). The plan's unit sigma of 1 % is not met: the unit current spreads with a sigma of 2.4 to 3.5 % (open)
    * - R8
      - Hysteresis on before calibration can lift the uncalibrated rising trip above 1.62 V
      - serious
