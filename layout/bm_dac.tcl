@@ -5,7 +5,7 @@ load bm_dac -force
 snap internal
 drc off
 
-# helpers, all coordinates in um
+# drawing procedures, all coordinates in um
 proc u {x} { return [expr {int(round($x * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {

@@ -32,7 +32,7 @@ than one channel, and every port, has a vertical metal3 trunk on the left edge, 
 are labelled. Each generator row keeps its own guard ring, tied to vss (nfets, resistor) or vdd
 (pfets) through a column of that net or a short drop at its lower left.
 
-The block is 189.2 um by 97.2 um (18,390 um2). The long rows set the width. The hysteresis units
+The block is 18,737 um2 (`bm_comp.area_um2`). The long rows set the width. The hysteresis units
 are 20 um long, and their row of eight fingers is 162 um wide.
 
 ## Matching
@@ -60,35 +60,34 @@ The divider code is picked at 27 C from one run at mid code and then held for a 
 at the corner's temperature. The trips are taken from `rst_n` after `cal_done`, and the figure
 is the rising minus the falling trip.
 
-Results of `signoff run signoff/bm_comp.toml -j 3` (signoff 1.6c, 2026-12-25, on the sources
-of commit ead9864 with the trip bench as above), run folder `build/signoff/bm_comp`, verdict
-SIGNOFF PASS:
+Results of the CI run of 2026-12-25 on a fresh clone of commit 5a3a039 (`signoff run
+signoff/bm_comp.toml`, signoff 1.6c), verdict SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors (antenna and density rules not run) |
 | LVS | match |
 | Area (`bm_comp.area_um2`) | 18,737 um2 |
-| Extracted wiring capacitance (`bm_comp.wiring_fF`) | 1174 fF |
 | Lock | the copied limits match the locked ones |
 
 | Figure (extracted bm_comp) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip.hyst_mv (20 to 50 mV) | 36.03 | 39.58 | 33.38 |
-| trip.fall_v (V) | 1.5152 | 1.5171 | 1.5215 |
-| trip.rise_v (V) | 1.5513 | 1.5567 | 1.5549 |
-| trim code | 10 | 9 | 10 |
-| wall time of the two runs (s) | 100 | 94 | 95 |
+| trip.hyst_mv (20 to 50 mV) | 31.56 | 35.13 | 29.41 |
+
+An earlier run (`signoff run signoff/bm_comp.toml -j 3`, on commit ead9864 with half-size
+second-stage copies) gave 36.03, 39.58 and 33.38 mV with codes 10, 9 and 10, 1174 fF of wiring
+capacitance, and about 95 to 100 s of wall time for the two runs of a corner.
 
 The two single-threaded ngspice runs of a corner run one after the other, and the three
 corners ran side by side on three cores. The first results, from an earlier script that this
 bench replaced, set the temperature with `.option temp`, which the corner header's `.temp`
 overrides, so its code search did not run at 27 C. They are not quoted here.
 
-Not run here: mismatch on the extracted block (the row is nominal, and the hysteresis over
-mismatch was run on the schematic with the `cal` bench, see `notes_comp_dac.md`), the models
-configuration with bm_comp's layout in it, a planted layout fault, and the crossings of the
-corners.
+The row here is nominal. The models configuration simulates the extracted block in every
+whole-circuit bench, and its `cal` bench gives the hysteresis over 20 mismatch samples a corner
+with the extracted block (row `hyst_mismatch` in the README). The crossed corners ran
+`comp_block` on the schematic only (`doc/crossings.md`). The planted layout fault of the core
+is bm_ref's.
 
 ## Problems met
 

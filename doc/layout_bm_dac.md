@@ -56,24 +56,29 @@ by vref over its offset, well under 1 % of the LSB for a few mV, and it moves ev
 
 ## Sign-off
 
-The figures below are from `signoff run signoff/bm_dac.toml -j 3 --out build/signoff_bm_dac`,
-started 2026-12-25 14:51 UTC. The offset rows are on the extracted bm_dac.
+The figures below are from the CI run of 2026-12-25 on a fresh clone of commit 5a3a039
+(`signoff run signoff/bm_dac.toml`, signoff 1.6c). The offset rows are on the extracted bm_dac.
 
 | Check | Result |
 |---|---|
 | DRC (KLayout deck and Magic) | pass, no violation |
-| LVS | pass, 106 devices and 12 ports match |
-| extraction (capacitance only) | pass, 1024 fF of wiring |
-| offset_after_cal at tt, 20 samples (extracted bm_dac) | -0.58 to +1.27 mV, pass |
-| same at ss_cold | -1.49 to +1.38 mV, pass |
-| same at ff_hot | -0.43 to +0.98 mV, pass |
+| LVS | pass |
+| extraction (capacitance only) | pass |
+| area (`bm_dac.area_um2`) | 23,131 um2 |
+| lock | the copied limits match the locked ones |
+| offset_after_cal at tt, 20 samples (extracted bm_dac) | -0.86 to +1.09 mV, pass |
+| same at ss_cold | -0.62 to +1.50 mV, pass |
+| same at ff_hot | -0.45 to +1.15 mV, pass |
 | verdict | SIGNOFF PASS |
+
+An earlier run of the same configuration (`build/signoff_bm_dac`, with the comparator's
+half-size second-stage copies) gave 106 devices and 12 ports matched in LVS and 1024 fF of
+wiring.
 
 The row's bench is `bench/cal_dac.sp`, which holds bm_dac as its only listed cell and includes
 bm_ref, bm_calsw and bm_comp as schematics. It runs the sequencer in co-simulation, so
-`make rtl` must have built `build/rtl/bm_seq.vvp` first, or the row gives no value. Density and antenna rules were not run (the tool
-runs neither on a block like this). The lock comparison had nothing to compare in this
-worktree, which has no `../shared/lock` beside it.
+`make rtl` must have built `build/rtl/bm_seq.vvp` first, or the row gives no value. Density and
+antenna rules were not run (the tool runs neither on a block like this).
 
 ## Problems met
 
