@@ -28,10 +28,12 @@ wiring capacitance) and which from the hand-written schematics, as read from the
 the run simulated. The nets between blocks keep estimated wire loads, since only bm_ref,
 bm_comp and bm_dac are drawn. In the configurations of the three drawn blocks, the benches
 include the other blocks' schematics from `ip/` themselves, so "extracted" there means that
-block alone. "Icarus" marks the logic bench.
+block alone. "Icarus" marks the logic bench. The rows after `flow_route_violations` are the
+project's own, in `signoff/blurail_monitor.toml`, and stand for the findings of the design
+review (`doc/design_review.rst`).
 
 <!-- results: typed out by doc/make_results.py -->
-Figures from the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit 5a3a039 with an empty HOME, signoff 1.6c; verdicts SIGNOFF OPEN for `blurail_monitor`, with only the model and flow rows open, and SIGNOFF PASS for `bm_ref`, `bm_comp` and `bm_dac`). A blank cell was not measured there.
+Figures from the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit f39b364 with an empty HOME, signoff 1.6c, 26 minutes on 8 cores; verdicts SIGNOFF OPEN for `blurail_monitor`, with only the model and flow rows open, and SIGNOFF PASS for `bm_ref`, `bm_comp` and `bm_dac`). A blank cell was not measured there.
 
 Configuration `signoff/blurail_monitor.toml`:
 
@@ -47,41 +49,41 @@ Configuration `signoff/blurail_monitor.toml`:
 | offset_before_cal | cal.offset_raw_mv | printed mV (stretch) | -5.857 to 6.396 (20 samples) | -5.18 to 8.755 (20 samples) | -4.823 to 5.946 (20 samples) | extracted ref, comp, dac; schematic calsw |
 | trip_falling | trip.fall_v | 1.45 to 1.55 V | 1.496 | 1.497 | 1.526 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | hysteresis | trip.hyst_mv | 20 to 50 mV | 31.82 | 35.48 | 29.59 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| reset_hold_on_ramp | ramp_hold.rst_max_v | at most 0.2 V |  | 1.153e-05 to 0.0002614 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_assert_delay | sim.assert_us | at most 10 us | 0.8293 | 1.012 | 0.673 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_hold | sim.hold_max_v | at most 0.2 V | 0.0005808 | 0.0004228 | 0.0007544 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| reset_hold_on_ramp | ramp_hold.rst_max_v | at most 0.2 V |  | 1.362e-05 to 0.0002037 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_assert_delay | sim.assert_us | at most 10 us | 0.9657 | 1.127 | 0.673 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_hold | sim.hold_max_v | at most 0.2 V | 0.0006179 | 0.0003901 | 0.0007544 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | function_typical | sim.release_fast_us | at most 100 us | 84.61 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | function_corners | sim.release_fast_us | at most 100 us | 84.61 | 87.61 | 78.6 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | quiescent_current | iq.idd_ua | at most 20 uA | 9.111 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | model_agreement | model.trip_err_mv | at most 10 mV |  |  |  | not measured |
 | trip_yield | model.yield_pct | at least 99.9 % (stretch) |  |  |  | not measured |
-| logic_bench | logic.failures | at most 0 | 0 |  |  | schematic |
-| logic_reset_unknowns | logic.reset_unknowns | at most 0 | 0 |  |  | schematic |
+| logic_bench | logic.failures | at most 0 | 0 |  |  | Icarus |
+| logic_reset_unknowns | logic.reset_unknowns | at most 0 | 0 |  |  | Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  | not measured |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  | not measured |
 | flow_route_violations | flow.route_violations | at most 0 |  |  |  | not measured |
 | range_step_no_reset | events.step_rst_min_v | at least 1.4 V | 1.62 | 1.62 | 1.62 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_release_hold | events.dip_rst_max_v | at most 0.2 V | 2.562e-05 | 0.000175 | 2.553e-06 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_release_hold | events.dip_rst_max_v | at most 0.2 V | 2.503e-06 | 0.0001752 | 2.553e-06 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | no_search_on_starved_ref | pause.cal_rail_min_v | at least 1.45 V | 1.795 | 1.796 | 1.795 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| pause_release | pause.release_us | at most 100 us | 44.6 | 44.6 | 44.6 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| pause_release | pause.release_us | at most 100 us | 43.6 | 44.6 | 44.6 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | step_vref_margin | sim.vref_margin_mv | at least 0 mV |  |  | 53.8 to 93.26 (8 samples) | extracted ref, comp, dac; schematic div, calsw, por, out |
 | starved_pause_mismatch | pause.cal_rail_min_v | at least 1.45 V |  | 1.795 to 1.796 (8 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | dip_search_hit | search_dip.cal_en_at_dip_v | at least 1.0 V | 1.8 | 1.8 | 1.8 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_search_restart | search_dip.recal_start_us | at least 0 us | 46.1 | 49.1 | 40.1 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_search_release | search_dip.release_us | at most 100 us | 82.23 | 85.28 | 76.23 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| ramp_1v62_release | ramp_hold.release_us | at most 100 us |  | 78.71 to 84.69 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_recovery_hold | recover.bo_rst_max_v | at most 0.2 V | 1.136e-05 | 5.589e-06 | 1.436e-05 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_recovery_release | recover.bo_release_us | at most 10 us | 0.2725 | 0.3209 | 0.2459 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_no_recalibration | recover.bo_cal_en_max_v | at most 0.2 V | 0.0001841 | 0.0001752 | 0.0002374 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_recovery_hold | recover.dip_rst_max_v | at most 0.2 V | 0.0002156 | 3.208e-05 | 0.0003865 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_search_restart | search_dip.recal_start_us | at least 0 us | 45.1 | 49.1 | 40.1 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_search_release | search_dip.release_us | at most 100 us | 81.23 | 85.28 | 76.23 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| ramp_1v62_release | ramp_hold.release_us | at most 100 us |  | 76.71 to 84.69 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_recovery_hold | recover.bo_rst_max_v | at most 0.2 V | 1.136e-05 | 5.591e-06 | 1.436e-05 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_recovery_release | recover.bo_release_us | at most 10 us | 0.2503 | 0.2971 | 0.2459 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_no_recalibration | recover.bo_cal_en_max_v | at most 0.2 V | 0.000184 | 0.0001752 | 0.0002374 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_recovery_hold | recover.dip_rst_max_v | at most 0.2 V | 0.0002185 | 3.138e-05 | 0.0003865 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | dip_recalibrates | recover.dip_cal_en_max_v | at least 1.0 V | 1.891 | 1.873 | 1.872 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_recovery_release | recover.dip_release_us | at most 100 us | 82.79 | 88.79 | 76.78 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_recovery_release | recover.dip_release_us | at most 100 us | 83.79 | 88.79 | 76.78 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | trim_span_high | trim.span_high_pct | at least 10 % | 10.73 | 10.78 | 10.68 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | trim_span_low | trim.span_low_pct | at most -10 % | -12.26 | -12.56 | -12.14 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | hyst_mismatch | cal.hyst_rail_mv | 20 to 50 mV | 28.02 to 36.46 (20 samples) | 30.73 to 42.12 (20 samples) | 26.26 to 32.34 (20 samples) | extracted ref, comp, dac; schematic calsw |
-| slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.363 | -2.673 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.383 | -2.664 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | slow_ramp_single_release | slow_ramp.released_min_share | at least 0.9 share of the rail | 0.9998 | 0.9998 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| slow_fall_hold | fall.rst_max_v | at most 0.2 V |  | 0.0004024 to 0.0006041 (2 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| slow_fall_hold | fall.rst_max_v | at most 0.2 V |  | 0.0003956 to 0.0006042 (2 values) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | vi_loop_stability_comp | vi_loop.pm_comp_deg | at least 45 deg | 68.25 | 75.49 | 59.98 | extracted ref, comp, dac; schematic div, calsw |
 | vi_loop_stability_dac | vi_loop.pm_dac_deg | at least 45 deg | 67.05 | 74.3 | 58.68 | extracted ref, comp, dac; schematic div, calsw |
 
@@ -140,40 +142,46 @@ CI (`.ci/run`) installs what it needs, runs `make test` and `make signoff`, and 
 
 ## CI time
 
-The CPU time of the whole CI run is printed at its end by the shell's `times`. The table
-below gives, for each bench, the number of simulator runs and their summed wall-clock seconds,
-read from the file times of each run's deck and log. Every run is one single-threaded ngspice
-(or Icarus) process, so on an unloaded core this is close to its CPU time. The calibration
-bench with its 60 runs is the largest share.
+The CI run named above took 26 minutes on 8 cores, and the shell's `times` at its end reported
+174.5 CPU minutes of user time for `make test` and `make signoff` together. An earlier CI run of
+the same benches (commit 5a3a039) took 21 minutes and 142 CPU minutes. The four configurations
+run side by side, each with as many runs as there are cores.
+
+The table below gives, for each bench, the number of run folders and their summed wall-clock
+seconds, read from the file times of each run's deck and log. A command bench such as `trip`
+makes two simulator runs in one folder. Since more runs than cores were going at once, each
+run's wall time is longer than its CPU time, and the sum (290 minutes) is larger than the CPU
+minutes above. The shares are still a fair guide: the two calibration benches, with 60 runs
+each, take two thirds of the time.
 
 <!-- bench time: typed out by doc/make_results.py -->
-Run folders of the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit 5a3a039 with an empty HOME, signoff 1.6c; verdicts SIGNOFF OPEN for `blurail_monitor`, with only the model and flow rows open, and SIGNOFF PASS for `bm_ref`, `bm_comp` and `bm_dac`).
+Run folders of the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit f39b364 with an empty HOME, signoff 1.6c, 26 minutes on 8 cores; verdicts SIGNOFF OPEN for `blurail_monitor`, with only the model and flow rows open, and SIGNOFF PASS for `bm_ref`, `bm_comp` and `bm_dac`).
 
 | Configuration: bench | Runs | Seconds |
 |---|---|---|
-| blurail_monitor: cal | 60 | 5021 |
-| bm_dac: cal | 60 | 4560 |
-| bm_comp: trip | 3 | 861 |
-| blurail_monitor: pause | 11 | 748 |
-| blurail_monitor: ramp_hold | 16 | 675 |
-| blurail_monitor: sim | 11 | 571 |
-| blurail_monitor: slow_ramp | 2 | 354 |
-| blurail_monitor: recover | 3 | 264 |
-| blurail_monitor: trip | 3 | 241 |
-| blurail_monitor: search_dip | 3 | 201 |
-| blurail_monitor: events | 3 | 141 |
-| blurail_monitor: trim | 3 | 134 |
-| blurail_monitor: fall | 2 | 102 |
-| blurail_monitor: iq | 1 | 37 |
-| blurail_monitor: ref_start | 3 | 13 |
+| blurail_monitor: cal | 60 | 6143 |
+| bm_dac: cal | 60 | 5552 |
+| bm_comp: trip | 3 | 1191 |
+| blurail_monitor: pause | 11 | 950 |
+| blurail_monitor: ramp_hold | 16 | 914 |
+| blurail_monitor: sim | 11 | 685 |
+| blurail_monitor: slow_ramp | 2 | 407 |
+| blurail_monitor: recover | 3 | 362 |
+| blurail_monitor: trip | 3 | 306 |
+| blurail_monitor: search_dip | 3 | 263 |
+| blurail_monitor: events | 3 | 186 |
+| blurail_monitor: trim | 3 | 186 |
+| blurail_monitor: fall | 2 | 120 |
+| blurail_monitor: iq | 1 | 50 |
+| blurail_monitor: ref_start | 3 | 12 |
+| blurail_monitor: ref_line | 3 | 10 |
 | blurail_monitor: ref_tc | 3 | 10 |
-| blurail_monitor: por | 3 | 10 |
-| blurail_monitor: ref_line | 3 | 9 |
-| bm_ref: ref_line | 3 | 6 |
-| blurail_monitor: vi_loop | 3 | 4 |
+| blurail_monitor: por | 3 | 9 |
+| bm_ref: ref_line | 3 | 7 |
+| blurail_monitor: vi_loop | 3 | 5 |
 | blurail_monitor: ref_loop | 3 | 4 |
 | blurail_monitor: logic | 1 | 1 |
-| total | 203 | 13966 |
+| total | 203 | 17375 |
 
 <!-- end of bench time -->
 
