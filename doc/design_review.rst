@@ -129,12 +129,12 @@ same rows on the current sources.
      - Whole-circuit benches ran at mid code, not at the trimmed code
      - moderate
      - ``bench/whole.spice`` ties the trim pins to the code that ``trip`` picks for the corner (9, 8 and 10 at tt, ss_cold and ff_hot with bm_ref, bm_comp and bm_dac extracted; 10, 8 and 10 on the schematic of commit c3b1d12). ``trim`` and ``trip`` set their own codes
-     - Row ``step_vref_margin`` (8 samples, ff_hot, in CI)
+     - Row ``step_vref_margin`` (8 samples, ff_hot, in CI): 53.8 to 93.3 mV. The fix is in the benches, so no patch was run against it
    * - R17
      - Figures could come from a run that never calibrated, and trips came from ``cmp``
      - moderate
      - ``cal``, ``iq`` and every new whole-circuit bench print their figures only when ``cal_done`` is high. ``trip`` takes both trips from ``rst_n``
-     - The rows as they stand (in CI)
+     - The rows as they stand (in CI). The fix is in the benches, so no patch was run against it
    * - R18
      - Codes 0 and 15 moved the trip by -11.3 % and +9.8 %
      - serious
@@ -149,7 +149,7 @@ same rows on the current sources.
      - Hysteresis over mismatch spread from 34 to 54 mV at the rail at ss_cold
      - serious
      - Every unit of the hysteresis current path is 2/20 instead of 2/8, two source units feed a two-unit diode, and the resistor is 30 segments of 75 um (2.27 Mohm). Over 20 samples at ss_cold the rail-referred hysteresis went from 34 to 54 mV to 26 to 41 mV (``doc/notes_comp_dac.md``)
-     - Row ``hyst_mismatch`` on the 20 samples of ``cal`` at every corner (in CI)
+     - Row ``hyst_mismatch`` on the 20 samples of ``cal`` at every corner (in CI). With the sizes before the fix (commit 055003b, a run of that commit rather than a patch) the same bench gave up to 54.3 mV at ss_cold, outside the row
    * - R21
      - Sizing comments that the numbers contradicted
      - minor
