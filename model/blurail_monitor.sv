@@ -1,0 +1,217 @@
+// Real-number model of the analog part of blurail-monitor: reference, trimmed divider,
+// comparator with its offset DAC and hysteresis, coarse POR and ref_ok. The parameters come
+// from block simulations (bench/model.py writes them for one corner). Every output changes at
+// a time computed from the inputs' last values, so the model has no clock or time step of its
+// own; the comparator is a single pole whose crossing time is solved in closed form.
+
+`timescale 1ns / 1ps
+
+module blurail_monitor_model #(
+    // reference, at 27 C and a 1.8 V rail
+    parameter real VREF_27   = 0.80,
+    parameter real VREF_TC1  = 0.0,     // V/K
+    parameter real VREF_TC2  = 0.0,     // V/K^2
+    parameter real VREF_LINE = 0.0,     // V/V
+    parameter real VREF_HEAD = 1.30,    // rail below which the loop starves, V
+    parameter real VREF_SAG  = 3.0,     // V/V below VREF_HEAD
+    parameter real REF_START = 0.90,    // rail from which the loop carries current, V
+
+    // ref_ok
+    parameter real REFOK_FALL   = 1.20,
+    parameter real REFOK_RISE   = 1.25,
+    parameter real REFOK_DELAY  = 30000.0,  // release, ns
+    parameter real REFOK_FILTER = 2000.0,   // low pulses shorter than this are ignored, ns
+
+    // coarse POR
+    parameter real POR_FALL  = 1.20,
+    parameter real POR_RISE  = 1.25,
+    parameter real POR_DELAY = 5000.0,      // release, ns
+
+    // divider, tap = vdd * DIV_RATIO / (1 + DIV_STEP * (trim - 8))
+    parameter real DIV_RATIO = 0.53,
+    parameter real DIV_STEP  = 0.0145,
+
+    // comparator threshold (tap - vref at which cmp switches), V
+    parameter real OFFSET    = 0.0,       // code 16, cal_en low, hysteresis off
+    parameter real DAC_W4    = 0.0213,    // weight of each DAC bit
+    parameter real DAC_W3    = 0.0107,
+    parameter real DAC_W2    = 0.0053,
+    parameter real DAC_W1    = 0.0027,
+    parameter real DAC_W0    = 0.0013,
+    parameter real CAL_SHIFT = 0.00065,   // added while cal_en is high
+    parameter real HYST_RISE = 0.008,     // threshold raised while cmp is low
+    parameter real HYST_FALL = 0.008,     // threshold lowered while cmp is high
+    parameter real TAU_RISE  = 1000.0,    // pole, ns, towards cmp high
+    parameter real TAU_FALL  = 1000.0,    // towards cmp low
+    parameter real NOISE     = 0.0,       // input-referred rms, an estimate from .noise
+
+    // mismatch, one draw a part; sample 0 of a run is the nominal part without noise
+    parameter real VREF_SIGMA      = 0.0,  // V
+    parameter real DIV_SIGMA       = 0.0,  // share of the ratio
+    parameter real OFFSET_SIGMA    = 0.0,  // V
+    parameter real UNIT_SIGMA      = 0.0,  // share of one DAC unit
+    parameter real HYST_RISE_SIGMA = 0.0,  // V
+    parameter real HYST_FALL_SIGMA = 0.0,  // V
+    parameter int  SEED            = 1,
+    parameter bit  MISMATCH        = 1'b0
+) (
+    input  real        vdd,
+    input  real        temp_c,
+    input  logic [3:0] trim,
+    input  logic       cal_en,
+    input  logic [4:0] dac,
+    input  logic       cal_done,
+    output logic       por_ok,
+    output logic       ref_ok,
+    output logic       cmp,
+    output logic       rst_n,
+    output real        vref,
+    output real        tap
+);
+
+  // draws of this part
+  int  seed;
+  real vref_error;
+  real div_error;
+  real offset_error;
+  real weight [5];
+  real hyst_rise;
+  real hyst_fall;
+
+  function automatic real gauss();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  initial begin
+    seed = SEED;
+    weight[4] = DAC_W4;
+    weight[3] = DAC_W3;
+    weight[2] = DAC_W2;
+    weight[1] = DAC_W1;
+    weight[0] = DAC_W0;
+    hyst_rise = HYST_RISE;
+    hyst_fall = HYST_FALL;
+    vref_error = 0.0;
+    div_error = 0.0;
+    offset_error = 0.0;
+    if (MISMATCH) begin
+      vref_error = VREF_SIGMA * gauss();
+      div_error = DIV_SIGMA * gauss();
+      offset_error = OFFSET_SIGMA * gauss();
+      // bit i holds 2^i units, so its share of error shrinks as the root of that
+      for (int i = 0; i < 5; i++)
+        weight[i] = weight[i] * (1.0 + UNIT_SIGMA / $sqrt(real'(1 << i)) * gauss());
+      hyst_rise = hyst_rise + HYST_RISE_SIGMA * gauss();
+      hyst_fall = hyst_fall + HYST_FALL_SIGMA * gauss();
+    end
+  end
+
+  // reference and divider
+  function automatic real reference(real rail, real temp);
+    real dt, level;
+    dt = temp - 27.0;
+    if (rail < REF_START) return 0.0;
+    level = VREF_27 + VREF_TC1 * dt + VREF_TC2 * dt * dt + VREF_LINE * (rail - 1.8) + vref_error;
+    if (rail < VREF_HEAD) level = level - VREF_SAG * (VREF_HEAD - rail);
+    return (level < 0.0) ? 0.0 : ((level > rail) ? rail : level);
+  endfunction
+
+  function automatic real divided(real rail, logic [3:0] code);
+    return rail * DIV_RATIO * (1.0 + div_error) / (1.0 + DIV_STEP * (real'(code) - 8.0));
+  endfunction
+
+  assign vref = reference(vdd, temp_c);
+  assign tap = divided(vdd, trim);
+
+  // comparator threshold
+  function automatic real threshold(logic high);
+    real level;
+    level = OFFSET + offset_error + (cal_en ? CAL_SHIFT : 0.0);
+    for (int i = 0; i < 5; i++)
+      level = level + weight[i] * (real'(dac[i]) - (i == 4 ? 1.0 : 0.0));
+    if (cal_done) level = level + (high ? -hyst_fall : hyst_rise);
+    return level;
+  endfunction
+
+  // comparator pole
+  // x follows the overdrive od with the pole of the direction that cmp would take, and
+  // cmp flips when x crosses the noise draw of the latest input event. Each event gets a
+  // new number, and an older scheduled flip whose number is stale is dropped.
+  logic state = 1'b0;
+  real  x = 0.0;
+  real  od = 0.0;
+  real  tau = 1000.0;
+  real  noise = 0.0;
+  real  t_last = 0.0;
+  int   event_id = 0;
+  int   flip_id = 0;
+
+  function automatic void advance();
+    real now;
+    now = $realtime;
+    x = od + (x - od) * $exp(-(now - t_last) / tau);
+    t_last = now;
+  endfunction
+
+  task automatic schedule();
+    real wait_ns;
+    // cal_en ties both inputs to vref
+    od = (cal_en ? 0.0 : divided(vdd, trim) - reference(vdd, temp_c)) - threshold(state);
+    tau = state ? TAU_FALL : TAU_RISE;
+    event_id = event_id + 1;
+    wait_ns = -1.0;
+    if (!state && od > noise) wait_ns = (x >= noise) ? 0.0 : tau * $ln((od - x) / (od - noise));
+    if (state && od < noise) wait_ns = (x <= noise) ? 0.0 : tau * $ln((x - od) / (noise - od));
+    if (wait_ns >= 0.0) flip_id <= #(wait_ns) event_id;
+  endtask
+
+  always @(vdd, temp_c, trim, cal_en, dac, cal_done) begin
+    advance();
+    if (MISMATCH && NOISE > 0.0) noise = NOISE * gauss();
+    schedule();
+  end
+
+  // The noise draw stays through a flip, so that a regenerated output does not fall back.
+  always @(flip_id) begin
+    if (flip_id == event_id) begin
+      advance();
+      state = !state;
+      schedule();
+    end
+  end
+
+  // no bias, no output
+  assign cmp = state & (vdd >= REF_START);
+
+  // coarse POR, asserted at once, released after its delay
+  logic por_level = 1'b0;
+  int   por_id = 0;
+  int   por_release = 0;
+
+  always @(vdd) por_level = vdd > (por_ok ? POR_FALL : POR_RISE);
+
+  initial por_ok = 1'b0;
+  always @(por_level) begin
+    por_id = por_id + 1;
+    if (!por_level) por_ok = 1'b0;
+    else por_release <= #(POR_DELAY) por_id;
+  end
+  always @(por_release) if (por_release == por_id && por_level) por_ok = 1'b1;
+
+  // ref_ok, released after its delay, asserted once the rail has been low for the filter time
+  logic ref_level = 1'b0;
+  int   ref_id = 0;
+  int   ref_change = 0;
+
+  always @(vdd) ref_level = vdd > (ref_ok ? REFOK_FALL : REFOK_RISE);
+
+  initial ref_ok = 1'b0;
+  always @(ref_level) begin
+    ref_id = ref_id + 1;
+    ref_change <= #(ref_level ? REFOK_DELAY : REFOK_FILTER) ref_id;
+  end
+  always @(ref_change) if (ref_change == ref_id) ref_ok = ref_level;
+
+  assign rst_n = por_ok & ref_ok & cmp & cal_done;
+
+endmodule
