@@ -1,0 +1,672 @@
+#!/usr/bin/env python3
+"""Real-number model: block runs, parameter fit, agreement with the transistors and yield.
+
+Everything is simulated at the corner the bench runs at, in its own folder, from the header
+and netlist that signoff supplies. The comparator's mismatch and the reference's and
+divider's come from 20-copy decks of their own with the kit's mismatch switched on.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+
+from meas.trim import MID_CODE, choose_code  # noqa: E402
+from meas.waves import MeasureError, read_wrdata  # noqa: E402
+from model import fit  # noqa: E402
+import trip  # noqa: E402
+
+COPIES = 20
+MISMATCH_SEED = 4711
+YIELD_SAMPLES = 2000
+YIELD_SEED = 9001
+YIELD_TEMPS = (-40, 27, 125)
+TRIP_RAIL = 1.50
+BENCH_RATE = 1e3  # V/s, the rail's fall in the trip bench's confirming sweep
+BLOCKS = ("bm_ref", "bm_div", "bm_calsw", "bm_comp", "bm_dac", "bm_por", "bm_out")
+
+SOURCES = {}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ngspice
+
+def ngspice(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?m)^Error|simulation\(s\) aborted|no such vector", log):
+        raise BenchError(f"ngspice failed on {name}, see {name}.log")
+    return log
+
+
+def printed(log, name):
+    """A value printed as 'name = number' by the deck, exactly once."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise BenchError(f"{name} printed {len(found)} times")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {found[0]}")
+    return value
+
+
+def mismatch_header(header, folder, seed):
+    """A copy of the corner's header with the kit's mismatch on and a fixed seed."""
+    text = Path(header).read_text()
+    if not re.search(r"(?m)^\.param MC_MM_SWITCH=\d", text):
+        raise BenchError("the header sets no MC_MM_SWITCH")
+    text = re.sub(r"(?m)^\.param MC_MM_SWITCH=\d", ".param MC_MM_SWITCH=1", text)
+    text = re.sub(r"(?m)^\.option seed=.*$", "", text) + f"\n.option seed={seed}\n"
+    path = folder / "header_mismatch.spice"
+    path.write_text(text)
+    return path
+
+
+def sparse_header(header, folder):
+    """A copy of the header without KLU, which breaks .noise."""
+    text = Path(header).read_text()
+    text = re.sub(r"(?mi)^(\.options?\b.*)\bklu\b", r"\1", text)
+    path = folder / "header_sparse.spice"
+    path.write_text(text)
+    return path
+
+
+# comparator path with its own reference, the tap at vref plus the drive
+# DC sweeps of this path fall back to gmin stepping at every point (about 0.1 s each), so the
+# thresholds come from triangles in transient, one per code, taken as the midpoint of the
+# rising and falling crossings with hysteresis off.
+
+CONTROL_NETS = (("csw", "ccsw"), ("hyst", "chys"), ("dcal", "cdcal"), ("d4", "c4"), ("d3", "c3"),
+                ("d2", "c2"), ("d1", "c1"), ("d0", "c0"))
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def controls(waves):
+    """Control sources at 0 or 1 and the rail-level pins they drive through 1k.
+
+    waves maps a control (ccsw, chys, cdcal, c4 .. c0, drive) to a level or a list of
+    (time, value) points.
+    """
+    lines = []
+    for name in ("drive",) + tuple(ctl for _, ctl in CONTROL_NETS):
+        wave = waves.get(name, 1.0 if name == "c4" else 0.0)
+        source = pwl(wave) if isinstance(wave, list) else f"dc {wave}"
+        lines.append(f"v{name} {name} 0 {source}")
+    for pin, ctl in CONTROL_NETS:
+        lines.append(f"b{pin} {pin}_s 0 v = v({ctl})*v(vdd)\nr{pin} {pin}_s {pin} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def core(n):
+    return f"""xref{n} vdd 0 vref{n} nbias{n} pbias{n} ref_ok{n} bm_ref
+cw_vref{n} vref{n} 0 20f
+btap{n} tapf{n} 0 v = v(vref{n}) + v(drive)
+rtap{n} tapf{n} tap{n} 290k
+cw_tap{n} tap{n} 0 15f
+xsw{n} vdd 0 csw tap{n} vref{n} inp{n} inn{n} bm_calsw
+xcomp{n} vdd 0 nbias{n} inp{n} inn{n} hyst trim_l{n} trim_r{n} cmp{n} bm_comp
+xdac{n} vdd 0 nbias{n} vref{n} dcal d4 d3 d2 d1 d0 trim_l{n} trim_r{n} bm_dac
+xlp{n} cmpb{n} cmp{n} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xln{n} cmpb{n} cmp{n} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_cmp{n} cmp{n} 0 10f
+"""
+
+
+def deck_head(title, header, netlist, rail):
+    return f"""{title}
+.include {header}
+.include {netlist}
+vsup rail 0 dc {rail}
+rsup rail vdd 10
+"""
+
+
+EDGE = 10e-9
+
+
+class Schedule:
+    """Triangles of the drive, one a step of the DAC code or of another control."""
+
+    def __init__(self, start=10e-6):
+        self.time = start
+        self.drive = [(0.0, 0.0)]
+        self.levels = {}
+        self.periods = []
+
+    def triangle(self, low, high, slope, **levels):
+        half = (high - low) / slope
+        t0 = self.time
+        for name, level in levels.items():
+            wave = self.levels.setdefault(name, [(0.0, level)])
+            wave += [(t0, wave[-1][1]), (t0 + EDGE, level)]
+        self.drive += [(t0, self.drive[-1][1]), (t0 + EDGE, low), (t0 + half, high),
+                       (t0 + 2 * half, low)]
+        self.periods.append((t0, t0 + half, t0 + 2 * half, levels))
+        self.time = t0 + 2 * half + 1e-6
+
+    def waves(self):
+        waves = {"drive": self.drive}
+        for name, wave in self.levels.items():
+            waves[name] = wave + [(self.time, wave[-1][1])]
+        return waves
+
+
+def code_levels(code, **more):
+    levels = {f"c{i}": float((code >> i) & 1) for i in range(5)}
+    levels.update(more)
+    return levels
+
+
+def crossings_in(time, drive, output, rail, start, end, rising):
+    """Drive at each crossing of half the rail by the output between start and end."""
+    found = []
+    for i in range(1, len(time)):
+        if not start < time[i] <= end:
+            continue
+        level = 0.5 * rail[i]
+        before, after = output[i - 1] - level, output[i] - level
+        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+            share = before / (before - after)
+            found.append(drive[i - 1] + share * (drive[i] - drive[i - 1]))
+    return found
+
+
+def trips(waves, output, period):
+    """Rising and falling trips of one triangle; the first of each, after overload."""
+    t0, t_mid, t_end, _ = period
+    args = (waves["time"], waves["v(drive)"], waves[output], waves["v(vdd)"])
+    up = crossings_in(*args, t0, t_mid, True)
+    down = crossings_in(*args, t_mid, t_end, False)
+    if not up or not down:
+        raise BenchError(f"{output}: no crossing both ways in the triangle from {t0 * 1e6:.1f} us")
+    return up[0], down[0]
+
+
+def transient(folder, name, text, schedule, outputs, step):
+    text += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(drive) {" ".join(outputs)}
+tran {step:.3g} {schedule.time:.9g} 0 {2 * step:.3g}
+wrdata {name}.txt v(vdd) v(drive) {" ".join(outputs)}
+.endc
+.end
+"""
+    ngspice(folder, name, text)
+    return read_wrdata(folder / f"{name}.txt", ["v(vdd)", "v(drive)"] + list(outputs))
+
+
+# reference curve, comparator thresholds, hysteresis, pole and noise of the nominal part
+
+def run_reference(folder, header, netlist):
+    sweeps = "".join(f"option temp={t}\ndc vsup 1.98 0.5 -0.01\nwrdata reference_{t}.txt v(vdd) v(vref0)\n"
+                     for t in YIELD_TEMPS)
+    text = deck_head("model fit: reference against rail and temperature", header, netlist, 1.98)
+    text += f"""xref vdd 0 vref0 nbias pbias ref_ok bm_ref
+cw_vref vref0 0 20f
+xdac vdd 0 nbias vref0 0 vdd 0 0 0 0 trim_l trim_r bm_dac
+rload_l vdd trim_l 200k
+rload_r vdd trim_r 200k
+
+.control
+set wr_singlescale
+set wr_vecnames
+{sweeps}.endc
+.end
+"""
+    ngspice(folder, "reference", text)
+    curves = {}
+    for temp in YIELD_TEMPS:
+        waves = read_wrdata(folder / f"reference_{temp}.txt", ["v(vdd)", "v(vref0)"])
+        curves[temp] = (list(waves["v(vdd)"]), list(waves["v(vref0)"]))
+    return curves
+
+
+TRANSFER_SLOPE = 1e3      # V/s of the drive for the code triangles
+SLOW_SLOPE = 50.0         # V/s, a near-static ramp
+
+
+def run_comparator(folder, header, netlist, ratio, line):
+    """Thresholds at every DAC code, the calibration shift, hysteresis, pole and step delay."""
+    bench_slope = (ratio - line) * BENCH_RATE  # V/s of tap - vref on the trip bench
+
+    # code triangles, hysteresis off, then code 16 with the calibration shift
+    transfer = Schedule()
+    for code in range(32):
+        transfer.triangle(-0.045, 0.045, TRANSFER_SLOPE, **code_levels(code, cdcal=0.0))
+    transfer.triangle(-0.045, 0.045, TRANSFER_SLOPE, **code_levels(16, cdcal=1.0))
+    text = deck_head("model fit: comparator thresholds at every code", header, netlist, TRIP_RAIL)
+    text += controls(transfer.waves()) + core(0)
+    waves = transient(folder, "transfer", text, transfer, ["v(cmp0)"], 0.2e-6)
+    thresholds = []
+    for period in transfer.periods:
+        up, down = trips(waves, "v(cmp0)", period)
+        thresholds.append(0.5 * (up + down))
+    th_cal = thresholds.pop()
+
+    # code 16, hysteresis on: a near-static triangle, one at the trip bench's slope, then
+    # 50 mV steps each way
+    th16 = thresholds[16]
+    ramps = Schedule()
+    ramps.triangle(th16 - 0.02, th16 + 0.02, SLOW_SLOPE, **code_levels(16))
+    ramps.triangle(th16 - 0.02, th16 + 0.02, bench_slope, **code_levels(16))
+    t_step = ramps.time + 20e-6
+    ramps.drive += [(ramps.time, th16 - 0.05), (t_step, th16 - 0.05), (t_step + 100e-9, th16 + 0.05),
+                    (t_step + 20e-6, th16 + 0.05), (t_step + 20.1e-6, th16 - 0.05)]
+    ramps.time = t_step + 40e-6
+    text = deck_head("model fit: comparator hysteresis and pole", header, netlist, TRIP_RAIL)
+    text += controls({**ramps.waves(), "chys": 1.0}) + core(0)
+    waves = transient(folder, "hysteresis", text, ramps, ["v(cmp0)"], 0.5e-6)
+    slow_rise, slow_fall = trips(waves, "v(cmp0)", ramps.periods[0])
+    bench_rise, bench_fall = trips(waves, "v(cmp0)", ramps.periods[1])
+
+    def edge_time(rising, start):
+        time, out, rail = waves["time"], waves["v(cmp0)"], waves["v(vdd)"]
+        for i in range(1, len(time)):
+            if time[i] <= start:
+                continue
+            level = 0.5 * rail[i]
+            if (rising and out[i - 1] < level <= out[i]) or (not rising and out[i - 1] > level >= out[i]):
+                return time[i - 1] + (time[i] - time[i - 1]) * (out[i - 1] - level) / (out[i - 1] - out[i])
+        raise BenchError("no output edge after the step")
+
+    values = {
+        "th_cal": th_cal, "slow_rise": slow_rise, "slow_fall": slow_fall,
+        "bench_rise": bench_rise, "bench_fall": bench_fall,
+        "delay_rise": edge_time(True, t_step) - (t_step + 50e-9),
+        "delay_fall": edge_time(False, t_step + 20e-6) - (t_step + 20.05e-6),
+    }
+    return thresholds, values, bench_slope
+
+
+def run_noise(folder, header, netlist, f_max, threshold):
+    text = deck_head("model fit: comparator noise at its threshold", sparse_header(header, folder),
+                     netlist, TRIP_RAIL)
+    text += controls({"c4": 1.0}) + core(0) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let half = v(vdd)/2
+set halfv = "$&half"
+dc vdrive {threshold - 3e-4:.7g} {threshold + 3e-4:.7g} 1e-6
+meas dc th when v(cmp0)=$halfv cross=1
+set thv = "$&th"
+alter vdrive dc = $thv
+noise v(cmp0) vdrive dec 20 1 100meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+    ngspice(folder, "noise", text)
+    waves = read_wrdata(folder / "noise.txt", ["inoise_spectrum"])
+    freqs, density = list(waves["time"]), list(waves["inoise_spectrum"])
+    return fit.integrated_noise(freqs, density, f_max), freqs, density
+
+
+# divider, every code
+
+def run_divider(folder, header, netlist):
+    parts = []
+    for code in range(16):
+        pins = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+        parts.append(f"xdiv{code} vdd 0 {pins} tap{code} bm_div\ncw_tap{code} tap{code} 0 15f\n")
+    prints = "".join(f"let r = v(tap{c})/v(vdd)\necho \"ratio_{c} = $&r\"\n" for c in range(16))
+    text = deck_head("model fit: divider ratio at every trim code", header, netlist, TRIP_RAIL)
+    text += "".join(parts) + f"""
+.control
+op
+{prints}.endc
+.end
+"""
+    log = ngspice(folder, "divider", text)
+    return [printed(log, f"ratio_{c}") for c in range(16)]
+
+
+# coarse POR and ref_ok on one rail profile
+
+POR_PROFILE = [(0, 0), (10e-6, 1.8), (100e-6, 1.8), (1000e-6, 0.9), (1050e-6, 0.9),
+               (1950e-6, 1.8), (2050e-6, 1.8), (2050.1e-6, 1.0), (2080e-6, 1.0)]
+SLOW_RATE = 1e3
+
+
+def rail_at(t):
+    for (t0, v0), (t1, v1) in zip(POR_PROFILE, POR_PROFILE[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    raise BenchError(f"time {t} outside the profile")
+
+
+def time_at(v, start, end):
+    """When the profile passes v between start and end."""
+    for (t0, v0), (t1, v1) in zip(POR_PROFILE, POR_PROFILE[1:]):
+        if t1 <= start or t0 >= end or v0 == v1:
+            continue
+        if min(v0, v1) <= v <= max(v0, v1):
+            return t0 + (t1 - t0) * (v - v0) / (v1 - v0)
+    raise BenchError(f"the profile does not pass {v} V")
+
+
+def run_por(folder, header, netlist):
+    pwl = " ".join(f"{t * 1e6:.4f}u {v}" for t, v in POR_PROFILE)
+    text = f"""model fit: coarse POR and ref_ok
+.include {header}
+.include {netlist}
+vsup rail 0 pwl({pwl})
+rsup rail vdd 10
+xref vdd 0 vref nbias pbias ref_ok bm_ref
+xpor vdd 0 por_ok bm_por
+cw_vref vref 0 20f
+cw_ref ref_ok 0 10f
+cw_por por_ok 0 10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(por_ok) v(ref_ok)
+tran 0.1u 2080u 0 1u
+wrdata por.txt v(vdd) v(por_ok) v(ref_ok)
+.endc
+.end
+"""
+    ngspice(folder, "por", text)
+    waves = read_wrdata(folder / "por.txt", ["v(vdd)", "v(por_ok)", "v(ref_ok)"])
+    time = list(waves["time"])
+
+    def edges(name, rising, start, end):
+        values = list(waves[name])
+        found = []
+        for i in range(1, len(time)):
+            # below half a volt neither block drives its output yet
+            if not start <= time[i] <= end or waves["v(vdd)"][i] < 0.5:
+                continue
+            level = 0.5 * waves["v(vdd)"][i]
+            before, after = values[i - 1] - level, values[i] - level
+            if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+                found.append(time[i])
+        if not found:
+            raise BenchError(f"{name}: no {'rising' if rising else 'falling'} edge "
+                             f"from {start * 1e6:.0f} to {end * 1e6:.0f} us")
+        return found[0]
+
+    fit_values = {}
+    for name, key in (("v(por_ok)", "POR"), ("v(ref_ok)", "REFOK")):
+        fast = edges(name, True, 0, 100e-6)
+        fall = edges(name, False, 100e-6, 1000e-6)
+        rise = edges(name, True, 1050e-6, 2050e-6)
+        threshold, delay = fit.release(rail_at(rise), SLOW_RATE, fast,
+                                       lambda v: time_at(v, 0, 10e-6))
+        fit_values[f"{key}_RISE"] = threshold
+        fit_values[f"{key}_DELAY"] = delay * 1e9
+        fit_values[f"{key}_FALL"] = rail_at(fall)
+    step = edges("v(ref_ok)", False, 2050e-6, 2080e-6)
+    fit_values["REFOK_FILTER"] = (step - 2050.05e-6) * 1e9
+    # The slow fall reached ref_ok's threshold a filter time before ref_ok fell.
+    fit_values["REFOK_FALL"] += SLOW_RATE * fit_values["REFOK_FILTER"] * 1e-9
+    return fit_values
+
+
+# mismatch of the reference, the divider and the comparator path
+
+MISMATCH_CODES = (16, 17, 18, 20, 24, 0)
+
+
+def run_mismatch(folder, header, netlist):
+    """Spreads over copies: vref, divider ratio, threshold at code 16, bit weights, hysteresis."""
+    schedule = Schedule()
+    for code in MISMATCH_CODES:
+        schedule.triangle(-0.05, 0.05, 4e3, **code_levels(code, chys=0.0))
+    schedule.triangle(-0.05, 0.05, 2e3, **code_levels(16, chys=1.0))
+    outputs = [f"v(cmp{n})" for n in range(COPIES)]
+    text = deck_head(f"model fit: {COPIES} copies with mismatch",
+                     mismatch_header(header, folder, MISMATCH_SEED), netlist, TRIP_RAIL)
+    text += controls(schedule.waves()) + "".join(core(n) for n in range(COPIES))
+    text += "".join(f"xdiv{n} vdd 0 vdd 0 0 0 dtap{n} bm_div\ncw_dtap{n} dtap{n} 0 15f\n"
+                    for n in range(COPIES))
+    prints = "".join(f"let value = v(dtap{n})/v(vdd)\necho \"ratio_{n} = $&value\"\n"
+                     f"let value = v(vref{n})\necho \"vref_{n} = $&value\"\n" for n in range(COPIES))
+    text += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+op
+{prints}save v(vdd) v(drive) {" ".join(outputs)}
+tran 0.2u {schedule.time:.9g} 0 0.4u
+wrdata mismatch.txt v(vdd) v(drive) {" ".join(outputs)}
+.endc
+.end
+"""
+    log = ngspice(folder, "mismatch", text)
+    ratios = [printed(log, f"ratio_{n}") for n in range(COPIES)]
+    vrefs = [printed(log, f"vref_{n}") for n in range(COPIES)]
+    waves = read_wrdata(folder / "mismatch.txt", ["v(vdd)", "v(drive)"] + outputs)
+
+    mid, toggled, rises, falls = [], [], [], []
+    for n in range(COPIES):
+        levels = [sum(trips(waves, f"v(cmp{n})", period)) / 2 for period in schedule.periods[:-1]]
+        mid.append(levels[0])
+        # codes 17, 18, 20, 24 set bits 0 to 3; code 0 clears bit 4
+        toggled.append(levels[1:])
+        up, down = trips(waves, f"v(cmp{n})", schedule.periods[-1])
+        rises.append(up - levels[0])
+        falls.append(levels[0] - down)
+
+    # unit spread: each bit's relative error, scaled to one unit
+    weights = [fit.bit_weights(mid[n], toggled[n]) for n in range(COPIES)]
+    nominal = [sum(w[bit] for w in weights) / COPIES for bit in range(5)]
+    shares = [(w[bit] / nominal[bit] - 1) * math.sqrt(1 << bit) for w in weights for bit in range(5)]
+    return {
+        "VREF_SIGMA": fit.spread(vrefs),
+        "DIV_SIGMA": fit.spread(ratios) / (sum(ratios) / COPIES),
+        "OFFSET_SIGMA": fit.spread(mid),
+        "UNIT_SIGMA": fit.spread(shares),
+        "HYST_RISE_SIGMA": fit.spread(rises),
+        "HYST_FALL_SIGMA": fit.spread(falls),
+    }
+
+
+# model runs in Icarus
+
+def write_params(folder, params):
+    items = []
+    for name, value in params.items():
+        items.append(f".{name}({value:.9g})")
+    (folder / "model_params.svh").write_text(
+        "// written by bench/model_bench.py from the block runs of this folder\n"
+        f"`define MODEL_PARAMS {', '.join(items)}\n")
+
+
+def run_model(folder, name, samples, mismatch, code, temp, sweep, fall_only=False, step_ns=100.0):
+    image = folder / f"{name}.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-I", str(folder), "-P", f"tb_model_trip.SAMPLES={samples}",
+         "-P", f"tb_model_trip.MISMATCH={int(mismatch)}", "-P", f"tb_model_trip.SEED_BASE={YIELD_SEED}",
+         "-o", str(image), str(ROOT / "model" / "blurail_monitor.sv"),
+         str(ROOT / "rtl" / "bm_seq.sv"), str(ROOT / "bench" / "tb_model_trip.sv")],
+        capture_output=True, text=True)
+    if compiled.returncode != 0:
+        (folder / f"{name}.log").write_text(compiled.stdout + compiled.stderr)
+        raise BenchError(f"iverilog failed on {name}, see {name}.log")
+    args = ["vvp", "-n", str(image), f"+code={code}", f"+temp={temp}", f"+high={sweep['high']}",
+            f"+low={sweep['low']}", f"+rate={sweep['rate_mv_us']}", f"+step={step_ns}"]
+    if fall_only:
+        args.append("+fall_only")
+    ran = subprocess.run(args, capture_output=True, text=True, timeout=1800)
+    (folder / f"{name}.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError(f"vvp failed on {name}, see {name}.log")
+    parts = re.findall(r"(?m)^sample (\d+) dac (\d+) cal_done (\d) fall_v (\S+) rise_v (\S+)$",
+                       ran.stdout)
+    if len(parts) != samples:
+        raise BenchError(f"{name}: {len(parts)} parts reported of {samples}")
+    return [{"dac": int(d), "done": c == "1", "fall": float(f), "rise": float(r)}
+            for _, d, c, f, r in parts]
+
+
+def nominal_trip(folder, code, temp, sweep, name):
+    part = run_model(folder, name, 1, False, code, temp, sweep)[0]
+    if not part["done"] or part["fall"] <= 0 or part["rise"] <= 0:
+        raise BenchError(f"{name}: the model part did not calibrate and trip")
+    return part
+
+
+def source_of(netlist):
+    """Which blocks the netlist holds as extractions."""
+    text = Path(netlist).read_text()
+    return {block: ("extracted" if re.search(rf"(?m)^\* {block}, extracted by Magic$", text)
+                    else "schematic") for block in BLOCKS}
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    (folder / ".spiceinit").write_text(trip.SPICEINIT.format(root=ROOT))
+    for name in ("whole.spice", "seq_cosim.spice"):
+        text = (ROOT / "bench" / name).read_text().replace("$ROOT", str(ROOT))
+        text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+        (folder / name).write_text(text.replace(f"{ROOT}/bench/seq_cosim.spice", "seq_cosim.spice"))
+    blocks = source_of(netlist)
+
+    def source(*names):
+        kinds = sorted({blocks[n] for n in names})
+        return " and ".join(kinds) + " (" + ", ".join(names) + ")"
+
+    params, origin = {}, {}
+
+    # reference
+    curves = run_reference(folder, header, netlist)
+    reference = fit.fit_reference(curves)
+    params.update(reference)
+    origin.update({k: source("bm_ref") for k in reference})
+
+    # divider
+    ratios = run_divider(folder, header, netlist)
+    divider, div_misfit = fit.fit_divider(list(range(16)), ratios)
+    params.update(divider)
+    origin.update({k: source("bm_div") for k in divider})
+
+    # comparator and DAC
+    ratio_mid = params["DIV_RATIO"]
+    thresholds, comp, bench_slope = run_comparator(folder, header, netlist, ratio_mid,
+                                                    params["VREF_LINE"])
+    dac, dac_misfit = fit.fit_dac(list(range(32)), thresholds)
+    params.update(dac)
+    params["CAL_SHIFT"] = comp["th_cal"] - thresholds[16]
+    slow_rate = 0.05e-3 / 1e-6
+    params["TAU_RISE"] = fit.pole(comp["slow_rise"], comp["bench_rise"], bench_slope) * 1e9
+    params["TAU_FALL"] = fit.pole(comp["slow_fall"], comp["bench_fall"], -bench_slope) * 1e9
+    # the slow ramp itself lags by slope * tau, so its trips are moved back by that
+    params["HYST_RISE"] = comp["slow_rise"] - slow_rate * params["TAU_RISE"] * 1e-9 - thresholds[16]
+    params["HYST_FALL"] = thresholds[16] - (comp["slow_fall"] + slow_rate * params["TAU_FALL"] * 1e-9)
+    for key in list(dac) + ["CAL_SHIFT", "TAU_RISE", "TAU_FALL", "HYST_RISE", "HYST_FALL"]:
+        origin[key] = source("bm_ref", "bm_calsw", "bm_comp", "bm_dac")
+
+    tau_min = min(params["TAU_RISE"], params["TAU_FALL"]) * 1e-9
+    noise, freqs, density = run_noise(folder, header, netlist, 1 / (4 * tau_min), thresholds[16])
+    params["NOISE"] = noise
+    origin["NOISE"] = "estimate from .noise, " + source("bm_ref", "bm_calsw", "bm_comp", "bm_dac")
+
+    # POR and ref_ok
+    por = run_por(folder, header, netlist)
+    params.update(por)
+    origin.update({k: source("bm_por") if k.startswith("POR") else source("bm_ref") for k in por})
+
+    # spreads
+    spreads = run_mismatch(folder, header, netlist)
+    params.update(spreads)
+    origin.update({k: f"{COPIES}-copy mismatch run, " + source("bm_ref", "bm_div", "bm_calsw",
+                                                                 "bm_comp", "bm_dac")
+                   for k in spreads})
+
+    write_params(folder, params)
+
+    # model: trim at 27 C, then the trip at the corner
+    fall_mid = nominal_trip(folder, MID_CODE, 27, trip.SWEEPS["search"], "model_search")["fall"]
+    code = choose_code(fall_mid, trip.TARGET_27C)
+    model_part = nominal_trip(folder, code, temp, trip.SWEEPS["confirm"], "model_confirm")
+
+    # transistors at the same code
+    fall_tr, rise_tr = trip.run(header, netlist, code, temp, trip.SWEEPS["confirm"], folder,
+                                "transistors", [])
+
+    # yield
+    falls = []
+    for t in YIELD_TEMPS:
+        parts = run_model(folder, f"yield_{t}", YIELD_SAMPLES, True, code, t, trip.SWEEPS["confirm"],
+                          fall_only=True, step_ns=1000.0)
+        falls.append([p["fall"] if p["done"] else None for p in parts])
+    per_part = [[falls[k][i] for k in range(len(YIELD_TEMPS))] for i in range(YIELD_SAMPLES)]
+    yield_pct = fit.trip_yield(per_part)
+    yield_27 = fit.trip_yield([[p[YIELD_TEMPS.index(27)]] for p in per_part])
+    every = [f for part in per_part for f in part if f is not None]
+
+    # records for the datasheet
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "temp": temp,
+        "params": params,
+        "origin": origin,
+        "divider_ratios": ratios,
+        "dac_thresholds": thresholds,
+        "reference": {str(t): curves[t] for t in curves},
+        "noise": {"freqs": freqs, "density": density},
+        "trim_code": code,
+        "model_fall_mid": fall_mid,
+        "model_fall": model_part["fall"],
+        "model_rise": model_part["rise"],
+        "transistor_fall": fall_tr,
+        "transistor_rise": rise_tr,
+        "yield_falls": falls,
+        "yield_temps": list(YIELD_TEMPS),
+        "netlist": blocks,
+    }
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+    lines = [f"{name:16s} {value:12.6g}   {origin[name]}" for name, value in params.items()]
+    (folder / "fits.txt").write_text("\n".join(lines) + "\n")
+
+    print(f"code = {code}")
+    print(f"fall_model_v = {model_part['fall']:.4f}")
+    print(f"fall_transistors_v = {fall_tr:.4f}")
+    print(f"hyst_model_mv = {(model_part['rise'] - model_part['fall']) * 1e3:.2f}")
+    print(f"hyst_transistors_mv = {(rise_tr - fall_tr) * 1e3:.2f}")
+    print(f"trip_err_mv = {abs(model_part['fall'] - fall_tr) * 1e3:.2f}")
+    print(f"divider_misfit_pct = {div_misfit * 100:.3f}")
+    print(f"dac_misfit_mv = {dac_misfit * 1e3:.3f}")
+    print(f"lsb_mv = {params['DAC_W0'] * 1e3:.3f}")
+    print(f"noise_uv = {noise * 1e6:.1f}")
+    print(f"delay_rise_us = {comp['delay_rise'] * 1e6:.3f}")
+    print(f"delay_fall_us = {comp['delay_fall'] * 1e6:.3f}")
+    print(f"offset_sigma_mv = {params['OFFSET_SIGMA'] * 1e3:.3f}")
+    print(f"fall_min_v = {min(every):.4f}")
+    print(f"fall_max_v = {max(every):.4f}")
+    print(f"yield_27c_pct = {yield_27:.2f}")
+    print(f"yield_pct = {yield_pct:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, fit.FitError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
