@@ -11,7 +11,7 @@ corner_ff := ff_hot
 SIGNOFF_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all rtl test sim mc crossings drift signoff layout lvs pex model datasheet clean
+.PHONY: all rtl test sim mc crossings drift signoff layout lvs pex flow gate model datasheet clean
 
 all: rtl
 
@@ -87,6 +87,35 @@ lvs: layout
 pex: layout rtl
 	@status=0; for cell in $(DRAWN); do \
 	  signoff run signoff/$$cell.toml --only pex,spec || status=1; done; exit $$status
+
+# routed sequencer, the stock ORFS flow into build/flow
+FLOW_RESULTS := build/flow/results/sky130hd/bm_seq/base
+
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+$(FLOW_RESULTS)/6_final.v:
+	$(PYTHON) flow/run.py build/flow
+
+# Routed netlist in the Icarus bench, and the d_cosim image of bench/seq_cosim_gate.spice.
+# GATE_SDF=slow or fast annotates that corner's delays from the flow's SDF files.
+# The kit's models want UNIT_DELAY defined (empty is no delay). The roots are named with -s,
+# because the kit's bleeder cell does not elaborate with its specify block.
+SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_MODELS := $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
+GATE_SDF ?=
+GATE_TIMING := $(if $(GATE_SDF),-gspecify -ginterconnect -Tmax \
+  -DSDF_FILE='"$(FLOW_RESULTS)/6_final_$(GATE_SDF).sdf"' -s tb_bm_seq_sdf bench/tb_bm_seq_sdf.v,-DFUNCTIONAL)
+
+gate: $(FLOW_RESULTS)/6_final.v
+	mkdir -p build/gate
+	iverilog -g2012 -DUNIT_DELAY= -DFUNCTIONAL -s bm_seq -o build/gate/bm_seq.vvp \
+	  $(GATE_MODELS) $< > build/gate/cosim_compile.log 2>&1 || { cat build/gate/cosim_compile.log; exit 1; }
+	iverilog -g2012 -DUNIT_DELAY= -s tb_bm_seq -o build/gate/tb_bm_seq.vvp \
+	  $(GATE_MODELS) $< bench/tb_bm_seq.sv $(GATE_TIMING) > build/gate/compile.log 2>&1 || { cat build/gate/compile.log; exit 1; }
+	vvp -n build/gate/tb_bm_seq.vvp > build/gate/tb_bm_seq.log
+	@grep -E "^(FAIL|SDF ERROR|failures|reset_unknowns)" build/gate/tb_bm_seq.log
+	@grep -qx "failures = 0" build/gate/tb_bm_seq.log && grep -qx "reset_unknowns = 0" build/gate/tb_bm_seq.log
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
