@@ -70,7 +70,7 @@ def mismatch_header(header, folder, seed):
         raise BenchError("the header sets no MC_MM_SWITCH")
     text = re.sub(r"(?m)^\.param MC_MM_SWITCH=\d", ".param MC_MM_SWITCH=1", text)
     text = re.sub(r"(?m)^\.option seed=.*$", "", text) + f"\n.option seed={seed}\n"
-    path = folder / "header_mismatch.spice"
+    path = folder / f"header_mismatch_{seed}.spice"
     path.write_text(text)
     return path
 
@@ -149,16 +149,18 @@ class Schedule:
         self.levels = {}
         self.periods = []
 
-    def triangle(self, low, high, slope, **levels):
+    def triangle(self, low, high, slope, settle=0.0, **levels):
+        """One triangle from low to high and back; the drive waits at low for settle first."""
         half = (high - low) / slope
         t0 = self.time
         for name, level in levels.items():
             wave = self.levels.setdefault(name, [(0.0, level)])
             wave += [(t0, wave[-1][1]), (t0 + EDGE, level)]
-        self.drive += [(t0, self.drive[-1][1]), (t0 + EDGE, low), (t0 + half, high),
-                       (t0 + 2 * half, low)]
-        self.periods.append((t0, t0 + half, t0 + 2 * half, levels))
-        self.time = t0 + 2 * half + 1e-6
+        t1 = t0 + settle
+        self.drive += [(t0, self.drive[-1][1]), (t0 + EDGE, low), (t1 + EDGE, low),
+                       (t1 + half, high), (t1 + 2 * half, low)]
+        self.periods.append((t1, t1 + half, t1 + 2 * half, levels))
+        self.time = t1 + 2 * half + 1e-6
 
     def waves(self):
         waves = {"drive": self.drive}
@@ -216,7 +218,7 @@ wrdata {name}.txt v(vdd) v(drive) {" ".join(outputs)}
 # reference curve, comparator thresholds, hysteresis, pole and noise of the nominal part
 
 def run_reference(folder, header, netlist):
-    sweeps = "".join(f"option temp={t}\ndc vsup 1.98 0.5 -0.01\nwrdata reference_{t}.txt v(vdd) v(vref0)\n"
+    sweeps = "".join(f"option temp={t}\ndc vsup 1.98 0.6 -0.02\nwrdata reference_{t}.txt v(vdd) v(vref0)\n"
                      for t in YIELD_TEMPS)
     text = deck_head("model fit: reference against rail and temperature", header, netlist, 1.98)
     text += f"""xref vdd 0 vref0 nbias pbias ref_ok bm_ref
@@ -296,21 +298,22 @@ def run_comparator(folder, header, netlist, ratio, line):
     return thresholds, values, bench_slope
 
 
-def run_noise(folder, header, netlist, f_max, threshold):
-    text = deck_head("model fit: comparator noise at its threshold", sparse_header(header, folder),
+def run_noise(folder, header, netlist, f_max):
+    """Input-referred noise of the first stage, integrated to f_max; an estimate.
+
+    The output is the first stage's differential output (the DAC's trim nodes), at code 16
+    with the drive at zero, so the stage sits within a millivolt of balance. An operating
+    point with the whole comparator at its threshold does not converge, and the second
+    stage's noise, divided by the first stage's gain, is left out.
+    """
+    text = deck_head("model fit: comparator noise near its threshold", sparse_header(header, folder),
                      netlist, TRIP_RAIL)
-    text += controls({"c4": 1.0}) + core(0) + f"""
+    text += controls({"c4": 1.0}).replace("vdrive drive 0 dc 0.0", "vdrive drive 0 dc 0 ac 1")
+    text += core(0) + """
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let half = v(vdd)/2
-set halfv = "$&half"
-dc vdrive {threshold - 3e-4:.7g} {threshold + 3e-4:.7g} 1e-6
-meas dc th when v(cmp0)=$halfv cross=1
-set thv = "$&th"
-alter vdrive dc = $thv
-noise v(cmp0) vdrive dec 20 1 100meg
+noise v(trim_l0, trim_r0) vdrive dec 20 1 100meg
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc
@@ -414,6 +417,12 @@ wrdata por.txt v(vdd) v(por_ok) v(ref_ok)
         rise = edges(name, True, 1050e-6, 2050e-6)
         threshold, delay = fit.release(rail_at(rise), SLOW_RATE, fast,
                                        lambda v: time_at(v, 0, 10e-6))
+        # The fast ramp's delay holds the loop's start-up too. Where that puts the release
+        # below the assertion, the detector is taken without hysteresis and the delay is
+        # read from the slow ramp alone.
+        if threshold < rail_at(fall):
+            threshold = rail_at(fall)
+            delay = (rail_at(rise) - threshold) / SLOW_RATE
         fit_values[f"{key}_RISE"] = threshold
         fit_values[f"{key}_DELAY"] = delay * 1e9
         fit_values[f"{key}_FALL"] = rail_at(fall)
@@ -429,55 +438,80 @@ wrdata por.txt v(vdd) v(por_ok) v(ref_ok)
 MISMATCH_CODES = (16, 17, 18, 20, 24, 0)
 
 
-def run_mismatch(folder, header, netlist):
-    """Spreads over copies: vref, divider ratio, threshold at code 16, bit weights, hysteresis."""
-    schedule = Schedule()
-    for code in MISMATCH_CODES:
-        schedule.triangle(-0.05, 0.05, 4e3, **code_levels(code, chys=0.0))
-    schedule.triangle(-0.05, 0.05, 2e3, **code_levels(16, chys=1.0))
-    outputs = [f"v(cmp{n})" for n in range(COPIES)]
-    text = deck_head(f"model fit: {COPIES} copies with mismatch",
-                     mismatch_header(header, folder, MISMATCH_SEED), netlist, TRIP_RAIL)
-    text += controls(schedule.waves()) + "".join(core(n) for n in range(COPIES))
-    text += "".join(f"xdiv{n} vdd 0 vdd 0 0 0 dtap{n} bm_div\ncw_dtap{n} dtap{n} 0 15f\n"
-                    for n in range(COPIES))
-    prints = "".join(f"let value = v(dtap{n})/v(vdd)\necho \"ratio_{n} = $&value\"\n"
-                     f"let value = v(vref{n})\necho \"vref_{n} = $&value\"\n" for n in range(COPIES))
+def mismatch_copy(folder, header, netlist, n, schedule, tag, step):
+    """One copy's ratio, vref and the trips of each triangle of the schedule."""
+    name = f"mismatch_{n}_{tag}"
+    text = deck_head(f"model fit: mismatch copy {n}, {tag}",
+                     mismatch_header(header, folder, MISMATCH_SEED + n), netlist, TRIP_RAIL)
+    text += controls(schedule.waves()) + core(0)
+    text += "xdiv vdd 0 vdd 0 0 0 dtap bm_div\ncw_dtap dtap 0 15f\n"
     text += f"""
 .control
 set wr_singlescale
 set wr_vecnames
 op
-{prints}save v(vdd) v(drive) {" ".join(outputs)}
-tran 0.2u {schedule.time:.9g} 0 0.4u
-wrdata mismatch.txt v(vdd) v(drive) {" ".join(outputs)}
+let value = v(dtap)/v(vdd)
+echo "ratio = $&value"
+let value = v(vref0)
+echo "vref = $&value"
+save v(vdd) v(drive) v(cmp0)
+tran {step:.3g} {schedule.time:.9g} 0 {step:.3g}
+wrdata {name}.txt v(vdd) v(drive) v(cmp0)
 .endc
 .end
 """
-    log = ngspice(folder, "mismatch", text)
-    ratios = [printed(log, f"ratio_{n}") for n in range(COPIES)]
-    vrefs = [printed(log, f"vref_{n}") for n in range(COPIES)]
-    waves = read_wrdata(folder / "mismatch.txt", ["v(vdd)", "v(drive)"] + outputs)
+    log = ngspice(folder, name, text)
+    waves = read_wrdata(folder / f"{name}.txt", ["v(vdd)", "v(drive)", "v(cmp0)"])
+    return (printed(log, "ratio"), printed(log, "vref"),
+            [trips(waves, "v(cmp0)", period) for period in schedule.periods])
 
-    mid, toggled, rises, falls = [], [], [], []
+
+def run_mismatch(folder, header, netlist):
+    """Spreads over copies: vref, divider ratio, threshold at code 16, bit weights, hysteresis.
+
+    Each copy is a deck of its own with its own seed, since copies side by side in one deck
+    switch at different times and each cuts the others' time steps. A fast pass finds each
+    trip to about half a millivolt, and a second pass of the same copy ramps slowly through
+    a narrow window around it, since the bit-0 weight is only about 1.7 mV.
+    """
+    coarse = Schedule()
+    for code in MISMATCH_CODES:
+        coarse.triangle(-0.05, 0.05, 4e3, **code_levels(code, chys=0.0))
+    coarse.triangle(-0.05, 0.05, 2e3, **code_levels(16, chys=1.0))
+
+    ratios, vrefs, mid, toggled, rises, falls = [], [], [], [], [], []
     for n in range(COPIES):
-        levels = [sum(trips(waves, f"v(cmp{n})", period)) / 2 for period in schedule.periods[:-1]]
+        ratio, vref, found = mismatch_copy(folder, header, netlist, n, coarse, "coarse", 0.4e-6)
+        fine = Schedule()
+        for code, (up, down) in zip(MISMATCH_CODES, found):
+            centre = 0.5 * (up + down)
+            # a narrow window starts close to the trip, so the first stage gets time to
+            # recover from the last code's overload first
+            fine.triangle(centre - 1.5e-3, centre + 1.5e-3, 100.0, settle=10e-6,
+                          **code_levels(code, chys=0.0))
+        up, down = found[-1]
+        fine.triangle(down - 2e-3, up + 2e-3, 500.0, settle=10e-6, **code_levels(16, chys=1.0))
+        ratio_fine, vref_fine, found = mismatch_copy(folder, header, netlist, n, fine, "fine", 0.2e-6)
+        if abs(vref_fine - vref) > 1e-6 or abs(ratio_fine - ratio) > 1e-6:
+            raise BenchError(f"copy {n}: the second pass drew other mismatch")
+        ratios.append(ratio)
+        vrefs.append(vref)
+        levels = [0.5 * (up + down) for up, down in found[:-1]]
         mid.append(levels[0])
         # codes 17, 18, 20, 24 set bits 0 to 3; code 0 clears bit 4
         toggled.append(levels[1:])
-        up, down = trips(waves, f"v(cmp{n})", schedule.periods[-1])
+        up, down = found[-1]
         rises.append(up - levels[0])
         falls.append(levels[0] - down)
 
-    # unit spread: each bit's relative error, scaled to one unit
-    weights = [fit.bit_weights(mid[n], toggled[n]) for n in range(COPIES)]
-    nominal = [sum(w[bit] for w in weights) / COPIES for bit in range(5)]
-    shares = [(w[bit] / nominal[bit] - 1) * math.sqrt(1 << bit) for w in weights for bit in range(5)]
+    gain_sigma, unit_sigma = fit.dac_spread([fit.bit_weights(mid[n], toggled[n])
+                                             for n in range(COPIES)])
     return {
         "VREF_SIGMA": fit.spread(vrefs),
         "DIV_SIGMA": fit.spread(ratios) / (sum(ratios) / COPIES),
         "OFFSET_SIGMA": fit.spread(mid),
-        "UNIT_SIGMA": fit.spread(shares),
+        "DAC_GAIN_SIGMA": gain_sigma,
+        "UNIT_SIGMA": unit_sigma,
         "HYST_RISE_SIGMA": fit.spread(rises),
         "HYST_FALL_SIGMA": fit.spread(falls),
     }
@@ -494,8 +528,11 @@ def write_params(folder, params):
         f"`define MODEL_PARAMS {', '.join(items)}\n")
 
 
-def run_model(folder, name, samples, mismatch, code, temp, sweep, fall_only=False, step_ns=100.0):
-    image = folder / f"{name}.vvp"
+def compile_model(folder, samples, mismatch):
+    """The testbench image for a population, built once a bench run."""
+    image = folder / f"model_{samples}_{int(mismatch)}.vvp"
+    if image.exists():
+        return image
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-I", str(folder), "-P", f"tb_model_trip.SAMPLES={samples}",
          "-P", f"tb_model_trip.MISMATCH={int(mismatch)}", "-P", f"tb_model_trip.SEED_BASE={YIELD_SEED}",
@@ -503,10 +540,23 @@ def run_model(folder, name, samples, mismatch, code, temp, sweep, fall_only=Fals
          str(ROOT / "rtl" / "bm_seq.sv"), str(ROOT / "bench" / "tb_model_trip.sv")],
         capture_output=True, text=True)
     if compiled.returncode != 0:
-        (folder / f"{name}.log").write_text(compiled.stdout + compiled.stderr)
-        raise BenchError(f"iverilog failed on {name}, see {name}.log")
-    args = ["vvp", "-n", str(image), f"+code={code}", f"+temp={temp}", f"+high={sweep['high']}",
+        (folder / f"{image.stem}.log").write_text(compiled.stdout + compiled.stderr)
+        raise BenchError(f"iverilog failed, see {image.stem}.log")
+    return image
+
+
+def run_model(folder, name, samples, mismatch, code, temp, sweep, fall_only=False, step_ns=100.0):
+    """The model with bm_seq on the trip bench's rail; code is one code or a list, one a part."""
+    image = compile_model(folder, samples, mismatch)
+    args = ["vvp", "-n", str(image), f"+temp={temp}", f"+high={sweep['high']}",
             f"+low={sweep['low']}", f"+rate={sweep['rate_mv_us']}", f"+step={step_ns}"]
+    if isinstance(code, list):
+        if len(code) != samples:
+            raise BenchError(f"{name}: {len(code)} codes for {samples} parts")
+        (folder / f"{name}_codes.hex").write_text("".join(f"{c:x}\n" for c in code))
+        args.append(f"+codes={folder / f'{name}_codes.hex'}")
+    else:
+        args.append(f"+code={code}")
     if fall_only:
         args.append("+fall_only")
     ran = subprocess.run(args, capture_output=True, text=True, timeout=1800)
@@ -572,7 +622,7 @@ def main():
     dac, dac_misfit = fit.fit_dac(list(range(32)), thresholds)
     params.update(dac)
     params["CAL_SHIFT"] = comp["th_cal"] - thresholds[16]
-    slow_rate = 0.05e-3 / 1e-6
+    slow_rate = SLOW_SLOPE
     params["TAU_RISE"] = fit.pole(comp["slow_rise"], comp["bench_rise"], bench_slope) * 1e9
     params["TAU_FALL"] = fit.pole(comp["slow_fall"], comp["bench_fall"], -bench_slope) * 1e9
     # the slow ramp itself lags by slope * tau, so its trips are moved back by that
@@ -582,7 +632,7 @@ def main():
         origin[key] = source("bm_ref", "bm_calsw", "bm_comp", "bm_dac")
 
     tau_min = min(params["TAU_RISE"], params["TAU_FALL"]) * 1e-9
-    noise, freqs, density = run_noise(folder, header, netlist, 1 / (4 * tau_min), thresholds[16])
+    noise, freqs, density = run_noise(folder, header, netlist, 1 / (4 * tau_min))
     params["NOISE"] = noise
     origin["NOISE"] = "estimate from .noise, " + source("bm_ref", "bm_calsw", "bm_comp", "bm_dac")
 
@@ -609,16 +659,25 @@ def main():
     fall_tr, rise_tr = trip.run(header, netlist, code, temp, trip.SWEEPS["confirm"], folder,
                                 "transistors", [])
 
-    # yield
+    # yield: each part trimmed at 27 C as the trip bench does, then held over temperature
+    search = run_model(folder, "yield_search", YIELD_SAMPLES, True, MID_CODE, 27,
+                       trip.SWEEPS["search"], fall_only=True, step_ns=1000.0)
+    codes = [choose_code(p["fall"], trip.TARGET_27C) if p["done"] and p["fall"] > 0 else MID_CODE
+             for p in search]
     falls = []
     for t in YIELD_TEMPS:
-        parts = run_model(folder, f"yield_{t}", YIELD_SAMPLES, True, code, t, trip.SWEEPS["confirm"],
+        parts = run_model(folder, f"yield_{t}", YIELD_SAMPLES, True, codes, t, trip.SWEEPS["confirm"],
                           fall_only=True, step_ns=1000.0)
-        falls.append([p["fall"] if p["done"] else None for p in parts])
+        falls.append([p["fall"] if p["done"] and p["fall"] > 0 else None for p in parts])
     per_part = [[falls[k][i] for k in range(len(YIELD_TEMPS))] for i in range(YIELD_SAMPLES)]
     yield_pct = fit.trip_yield(per_part)
-    yield_27 = fit.trip_yield([[p[YIELD_TEMPS.index(27)]] for p in per_part])
     every = [f for part in per_part for f in part if f is not None]
+
+    # the same parts all at the nominal part's code, for the spread that trim removes
+    fixed = run_model(folder, "yield_fixed_code", YIELD_SAMPLES, True, code, 27,
+                      trip.SWEEPS["confirm"], fall_only=True, step_ns=1000.0)
+    yield_fixed = fit.trip_yield([[p["fall"] if p["done"] and p["fall"] > 0 else None]
+                                  for p in fixed])
 
     # records for the datasheet
     record = {
@@ -636,7 +695,9 @@ def main():
         "model_rise": model_part["rise"],
         "transistor_fall": fall_tr,
         "transistor_rise": rise_tr,
+        "yield_codes": codes,
         "yield_falls": falls,
+        "yield_fixed_code_falls": [p["fall"] for p in fixed],
         "yield_temps": list(YIELD_TEMPS),
         "netlist": blocks,
     }
@@ -659,7 +720,7 @@ def main():
     print(f"offset_sigma_mv = {params['OFFSET_SIGMA'] * 1e3:.3f}")
     print(f"fall_min_v = {min(every):.4f}")
     print(f"fall_max_v = {max(every):.4f}")
-    print(f"yield_27c_pct = {yield_27:.2f}")
+    print(f"yield_fixed_code_pct = {yield_fixed:.2f}")
     print(f"yield_pct = {yield_pct:.2f}")
     return 0
 

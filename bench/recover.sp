@@ -13,6 +13,9 @@ xdut vdd 0 vdd clk trim3 trim2 trim1 trim0 rst_n cmp cal_done bm_whole
 .control
 save v(vdd) v(rst_n) v(cmp) v(cal_done) v(xdut.cal_en) v(xdut.ref_ok) v(xdut.por_ok)
 tran 50n 300u 0 100n
+set wr_singlescale
+set wr_vecnames
+wrdata recover.txt v(vdd) v(rst_n) v(cmp) v(cal_done) v(xdut.cal_en) v(xdut.ref_ok) v(xdut.por_ok)
 meas tran done_v find v(cal_done) at=119u
 
 * brown-out: held from 1 us after assertion, released on the return, no new search

@@ -15,12 +15,13 @@ module tb_model_trip;
 
   real  vdd = 0.0;
   real  temp_c = 27.0;
-  logic [3:0] trim = 4'd8;
+  logic [3:0] codes [SAMPLES];
   logic clk = 1'b0;
 
   real high_v, low_v, rate_v_per_ns, t_top, t_low, t_end, step_ns;
   bit fall_only;
   int code;
+  string code_file;
 
   // rail profile
   function automatic real rail(real t);
@@ -41,6 +42,7 @@ module tb_model_trip;
   for (genvar i = 0; i < SAMPLES; i++) begin : part
     logic por_ok, ref_ok, cmp, cal_en, cal_done, rst_n;
     logic [4:0] dac;
+    logic [3:0] trim;
     real vref, tap;
 
     blurail_monitor_model #(`MODEL_PARAMS, .SEED(SEED_BASE + 7919 * i), .MISMATCH(MISMATCH)) analog (
@@ -54,6 +56,7 @@ module tb_model_trip;
 
     // first fall of rst_n after calibration, and the rise that follows it
     initial begin
+      #1 trim = codes[i];
       done[i] = 1'b0;
       fall_v[i] = 0.0;
       rise_v[i] = 0.0;
@@ -77,7 +80,7 @@ module tb_model_trip;
   end
 
   initial begin
-    if (!$value$plusargs("code=%d", code)) $fatal(1, "no +code");
+    if (!$value$plusargs("code=%d", code) && !$test$plusargs("codes=")) $fatal(1, "no +code");
     if (!$value$plusargs("temp=%f", temp_c)) $fatal(1, "no +temp");
     if (!$value$plusargs("high=%f", high_v)) $fatal(1, "no +high");
     if (!$value$plusargs("low=%f", low_v)) $fatal(1, "no +low");
@@ -85,7 +88,9 @@ module tb_model_trip;
     if (!$value$plusargs("step=%f", step_ns)) step_ns = 100.0;
     fall_only = $test$plusargs("fall_only");
     rate_v_per_ns = rate_v_per_ns * 1e-6;
-    trim = 4'(code);
+    // one code for every part, or each part's own from a file
+    if ($value$plusargs("codes=%s", code_file)) $readmemh(code_file, codes);
+    else foreach (codes[i]) codes[i] = 4'(code);
     t_top = CalEndNs + 10000.0;
     t_low = t_top + (high_v - low_v) / rate_v_per_ns;
     t_end = t_low + (high_v - low_v) / rate_v_per_ns;

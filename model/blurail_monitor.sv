@@ -49,6 +49,7 @@ module blurail_monitor_model #(
     parameter real VREF_SIGMA      = 0.0,  // V
     parameter real DIV_SIGMA       = 0.0,  // share of the ratio
     parameter real OFFSET_SIGMA    = 0.0,  // V
+    parameter real DAC_GAIN_SIGMA  = 0.0,  // share, common to every bit
     parameter real UNIT_SIGMA      = 0.0,  // share of one DAC unit
     parameter real HYST_RISE_SIGMA = 0.0,  // V
     parameter real HYST_FALL_SIGMA = 0.0,  // V
@@ -75,6 +76,7 @@ module blurail_monitor_model #(
   real div_error;
   real offset_error;
   real weight [5];
+  real gain;
   real hyst_rise;
   real hyst_fall;
 
@@ -99,8 +101,9 @@ module blurail_monitor_model #(
       div_error = DIV_SIGMA * gauss();
       offset_error = OFFSET_SIGMA * gauss();
       // bit i holds 2^i units, so its share of error shrinks as the root of that
+      gain = 1.0 + DAC_GAIN_SIGMA * gauss();
       for (int i = 0; i < 5; i++)
-        weight[i] = weight[i] * (1.0 + UNIT_SIGMA / $sqrt(real'(1 << i)) * gauss());
+        weight[i] = weight[i] * gain * (1.0 + UNIT_SIGMA / $sqrt(real'(1 << i)) * gauss());
       hyst_rise = hyst_rise + HYST_RISE_SIGMA * gauss();
       hyst_fall = hyst_fall + HYST_FALL_SIGMA * gauss();
     end
@@ -120,8 +123,7 @@ module blurail_monitor_model #(
     return rail * DIV_RATIO * (1.0 + div_error) / (1.0 + DIV_STEP * (real'(code) - 8.0));
   endfunction
 
-  assign vref = reference(vdd, temp_c);
-  assign tap = divided(vdd, trim);
+  // vref and tap are set by the comparator's event process below, which needs them anyway
 
   // comparator threshold
   function automatic real threshold(logic high);
@@ -143,6 +145,10 @@ module blurail_monitor_model #(
   real  tau = 1000.0;
   real  noise = 0.0;
   real  t_last = 0.0;
+  initial begin
+    vref = 0.0;
+    tap = 0.0;
+  end
   int   event_id = 0;
   int   flip_id = 0;
 
@@ -156,7 +162,7 @@ module blurail_monitor_model #(
   task automatic schedule();
     real wait_ns;
     // cal_en ties both inputs to vref
-    od = (cal_en ? 0.0 : divided(vdd, trim) - reference(vdd, temp_c)) - threshold(state);
+    od = (cal_en ? 0.0 : tap - vref) - threshold(state);
     tau = state ? TAU_FALL : TAU_RISE;
     event_id = event_id + 1;
     wait_ns = -1.0;
@@ -166,6 +172,8 @@ module blurail_monitor_model #(
   endtask
 
   always @(vdd, temp_c, trim, cal_en, dac, cal_done) begin
+    vref = reference(vdd, temp_c);
+    tap = divided(vdd, trim);
     advance();
     if (MISMATCH && NOISE > 0.0) noise = NOISE * gauss();
     schedule();

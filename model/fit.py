@@ -154,6 +154,30 @@ def bit_weights(threshold_mid, toggled, mid=16):
     return weights
 
 
+def dac_spread(weights):
+    """Gain and unit spreads of a binary DAC from the bit weights of several copies.
+
+    Each copy's weights are bit i = W_i g (1 + e_i / sqrt(2^i)): g, common to all bits, is
+    the copy's input-referred gain (the pair's gm against the load), and e_i is the error of
+    one unit. Returns the relative sigma of g and of one unit.
+    """
+    if len(weights) < 2:
+        raise FitError("a spread needs two copies")
+    bits = len(weights[0])
+    nominal = [sum(w[bit] for w in weights) / len(weights) for bit in range(bits)]
+    if any(abs(value) < 1e-12 for value in nominal):
+        raise FitError("a bit has no weight")
+    gains, shares = [], []
+    for copy in weights:
+        if len(copy) != bits:
+            raise FitError("copies with different numbers of bits")
+        gain = sum(copy) / sum(nominal)
+        gains.append(gain)
+        shares += [(copy[bit] / (gain * nominal[bit]) - 1) * math.sqrt(1 << bit)
+                   for bit in range(bits)]
+    return spread(gains), spread(shares)
+
+
 def pole(static, ramp, slope):
     """Time constant of a single pole from its trip on a ramp and its static trip.
 

@@ -133,3 +133,18 @@ def test_reference_fit_refuses_missing_temperature():
         fit.fit_reference({-40: reference_curve(-40), 125: reference_curve(125)})
     with pytest.raises(fit.FitError):
         fit.fit_reference({27: reference_curve(27), 125: reference_curve(125)})
+
+
+def test_dac_spread_splits_gain_from_units():
+    nominal = [1.6e-3 * (1 << i) for i in range(5)]
+    # a gain error alone, in both directions, leaves no unit spread
+    copies = [[w * g for w in nominal] for g in (0.97, 1.03, 1.0)]
+    gain, unit = fit.dac_spread(copies)
+    assert gain == pytest.approx(0.03)
+    assert unit == pytest.approx(0.0, abs=1e-12)
+    # one unit of bit 0 off by +-5 %, nothing else
+    copies = [[nominal[0] * 1.05] + nominal[1:], [nominal[0] * 0.95] + nominal[1:]]
+    gain, unit = fit.dac_spread(copies)
+    assert 0.0 < unit < 0.1
+    with pytest.raises(fit.FitError):
+        fit.dac_spread([nominal])
