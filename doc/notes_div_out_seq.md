@@ -101,6 +101,38 @@ output from 1 ns after time 0 on. The current result is `failures = 0` and `rese
 Five deliberate edits of the RTL (five-clock trials, inverted keep rule, no ref_ok restart, no
 wait restart, an X reset value) each made the bench fail.
 
+The second testbench, `bench/tb_bm_seq_model.sv`, drives bm_seq from the real-number model
+`blurail_monitor_model` instead. Six parts run side by side, each on its own rail and through
+every case below. Part 0 is the nominal part. Parts 1 to 5 draw mismatch with fixed seeds (offset
+3 mV, DAC unit 3 %, vref 4 mV, divider 0.2 %, each hysteresis 1 mV, no noise). Part 5 also has
+ref_ok tripping at 1.30 V, as bm_ref does at ss_cold, because the model's default thresholds
+put ref_ok and the POR at the same rail, where the reference cannot starve with por_ok high. Every
+expectation is computed from the instance's parameters and draws, so the bench follows a refit
+of the model. Trips are read on rst_n and compared after the lag of the comparator pole
+(slope times the time constant).
+
+| Case | Rail | Checks |
+|---|---|---|
+| power_up | 0 to 1.8 V in 10 us | one search, reset held until cal_done and released within 100 us of the rail passing 1.62 V, code within one of the code that nulls the drawn offset |
+| brown_out | 1.8 to 1.40 V and back at 10 mV/us | both trips within 1 mV of the part's own, cal_done and the code kept, no search, release within 10 us |
+| trim | a fall at 1 mV/us through the trip at codes 8, 0 and 15 | trip at code 8 and its shift at codes 0 and 15 within 1 mV of what the divider gives |
+| por_dip | 20 us at 0.8 V, 1 us edges | cal_done cleared, one new search, release within 100 us, code |
+| starved_ref | a dip 10 us into the search, held for three ref_ok filter times | search stopped, run again after the return, code, release |
+| slow_ramp | 0.18 V/ms from 40 mV below the uncalibrated trip | a single release, at or above the part's rising trip |
+
+The dip of starved_ref lies halfway between the ref_ok and POR thresholds where ref_ok trips
+higher, and 0.1 V below both otherwise, like `bench/search_dip.sp` at tt. Through every case
+the bench also checks that no output is X after the first POR, that rst_n never rises without
+cal_done, and that no search runs with ref_ok low.
+
+`run_logic.py` runs both benches and prints the sum of their failures as `failures`, each
+bench's own count as `seq_failures` and `model_failures`, and `reset_unknowns`. Both benches
+report 0 failures, and the two run in about 9 s. Of the planted faults, seq_no_arm fails the
+slow ramp on three of the four parts whose calibration ends inside the band (the fourth ends
+with cmp already low), and seq_no_ref_restart fails the monitors and starved_ref. The five-clock
+trial of seq_short_trial is caught by `tb_bm_seq.sv` alone (41 failures), since the model's
+1 us pole settles every decision of these parts within 3 us.
+
 ## Co-simulation harness
 
 `bench/seq_cosim.spice` holds `.subckt bm_seq_cosim vdd vss clk por_ok ref_ok cmp cal_en dac4
