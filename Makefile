@@ -117,7 +117,15 @@ gate: $(FLOW_RESULTS)/6_final.v
 	@grep -E "^(FAIL|SDF ERROR|failures|reset_unknowns)" build/gate/tb_bm_seq.log
 	@grep -qx "failures = 0" build/gate/tb_bm_seq.log && grep -qx "reset_unknowns = 0" build/gate/tb_bm_seq.log
 
-model datasheet:
+# block runs, fits, agreement with the transistors and the 2000-part yield, at tt
+model: rtl layout
+	signoff sim $(CONFIG) model --corner tt --out build/model
+	@echo "== fitted parameters (build/model/spec/model/tt/fits.txt) =="
+	@cat build/model/spec/model/tt/fits.txt
+	@echo "== figures and their sources (build/model/spec/model/tt/summary.txt) =="
+	@cat build/model/spec/model/tt/summary.txt
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

@@ -410,10 +410,15 @@ wrdata por.txt v(vdd) v(por_ok) v(ref_ok)
                              f"from {start * 1e6:.0f} to {end * 1e6:.0f} us")
         return found[0]
 
-    fit_values = {}
+    # ref_ok's low-pulse filter, from the step to 1.0 V; on the slow fall the rail reached
+    # ref_ok's threshold that long before ref_ok fell
+    step = edges("v(ref_ok)", False, 2050e-6, 2080e-6)
+    fit_values = {"REFOK_FILTER": (step - 2050.05e-6) * 1e9}
     for name, key in (("v(por_ok)", "POR"), ("v(ref_ok)", "REFOK")):
         fast = edges(name, True, 0, 100e-6)
         fall = edges(name, False, 100e-6, 1000e-6)
+        if key == "REFOK":
+            fall -= fit_values["REFOK_FILTER"] * 1e-9
         rise = edges(name, True, 1050e-6, 2050e-6)
         threshold, delay = fit.release(rail_at(rise), SLOW_RATE, fast,
                                        lambda v: time_at(v, 0, 10e-6))
@@ -426,10 +431,6 @@ wrdata por.txt v(vdd) v(por_ok) v(ref_ok)
         fit_values[f"{key}_RISE"] = threshold
         fit_values[f"{key}_DELAY"] = delay * 1e9
         fit_values[f"{key}_FALL"] = rail_at(fall)
-    step = edges("v(ref_ok)", False, 2050e-6, 2080e-6)
-    fit_values["REFOK_FILTER"] = (step - 2050.05e-6) * 1e9
-    # The slow fall reached ref_ok's threshold a filter time before ref_ok fell.
-    fit_values["REFOK_FALL"] += SLOW_RATE * fit_values["REFOK_FILTER"] * 1e-9
     return fit_values
 
 
@@ -705,23 +706,36 @@ def main():
     lines = [f"{name:16s} {value:12.6g}   {origin[name]}" for name, value in params.items()]
     (folder / "fits.txt").write_text("\n".join(lines) + "\n")
 
-    print(f"code = {code}")
-    print(f"fall_model_v = {model_part['fall']:.4f}")
-    print(f"fall_transistors_v = {fall_tr:.4f}")
-    print(f"hyst_model_mv = {(model_part['rise'] - model_part['fall']) * 1e3:.2f}")
-    print(f"hyst_transistors_mv = {(rise_tr - fall_tr) * 1e3:.2f}")
-    print(f"trip_err_mv = {abs(model_part['fall'] - fall_tr) * 1e3:.2f}")
-    print(f"divider_misfit_pct = {div_misfit * 100:.3f}")
-    print(f"dac_misfit_mv = {dac_misfit * 1e3:.3f}")
-    print(f"lsb_mv = {params['DAC_W0'] * 1e3:.3f}")
-    print(f"noise_uv = {noise * 1e6:.1f}")
-    print(f"delay_rise_us = {comp['delay_rise'] * 1e6:.3f}")
-    print(f"delay_fall_us = {comp['delay_fall'] * 1e6:.3f}")
-    print(f"offset_sigma_mv = {params['OFFSET_SIGMA'] * 1e3:.3f}")
-    print(f"fall_min_v = {min(every):.4f}")
-    print(f"fall_max_v = {max(every):.4f}")
-    print(f"yield_fixed_code_pct = {yield_fixed:.2f}")
-    print(f"yield_pct = {yield_pct:.2f}")
+    span_high = thresholds[31] - thresholds[16]
+    span_low = thresholds[16] - thresholds[0]
+    whole = source(*BLOCKS)
+    comparator = source("bm_ref", "bm_calsw", "bm_comp", "bm_dac")
+    figures = [
+        ("code", f"{code}", "model, trim search at 27 C"),
+        ("fall_model_v", f"{model_part['fall']:.4f}", "model"),
+        ("fall_transistors_v", f"{fall_tr:.4f}", f"whole circuit, {whole}"),
+        ("hyst_model_mv", f"{(model_part['rise'] - model_part['fall']) * 1e3:.2f}", "model"),
+        ("hyst_transistors_mv", f"{(rise_tr - fall_tr) * 1e3:.2f}", f"whole circuit, {whole}"),
+        ("trip_err_mv", f"{abs(model_part['fall'] - fall_tr) * 1e3:.2f}", "model against the whole circuit"),
+        ("divider_misfit_pct", f"{div_misfit * 100:.3f}", "model's divider equation against " + source("bm_div")),
+        ("dac_misfit_mv", f"{dac_misfit * 1e3:.3f}", "model's binary DAC against " + comparator),
+        ("dac_span_high_mv", f"{span_high * 1e3:.2f}", comparator),
+        ("dac_span_low_mv", f"{span_low * 1e3:.2f}", comparator),
+        ("lsb_mv", f"{(span_high + span_low) / 31 * 1e3:.3f}", comparator),
+        ("noise_uv", f"{noise * 1e6:.1f}", "estimate from .noise, " + comparator),
+        ("delay_rise_us", f"{comp['delay_rise'] * 1e6:.3f}", comparator + ", 50 mV step"),
+        ("delay_fall_us", f"{comp['delay_fall'] * 1e6:.3f}", comparator + ", 50 mV step"),
+        ("offset_sigma_mv", f"{params['OFFSET_SIGMA'] * 1e3:.3f}", f"{COPIES}-copy mismatch run, {comparator}"),
+        ("fall_min_v", f"{min(every):.4f}", f"model, {YIELD_SAMPLES} parts at -40, 27 and 125 C"),
+        ("fall_max_v", f"{max(every):.4f}", f"model, {YIELD_SAMPLES} parts at -40, 27 and 125 C"),
+        ("yield_fixed_code_pct", f"{yield_fixed:.2f}", f"model, {YIELD_SAMPLES} parts at 27 C, one code"),
+        ("yield_pct", f"{yield_pct:.2f}", f"model, {YIELD_SAMPLES} parts each trimmed at 27 C, "
+                                          "at -40, 27 and 125 C"),
+    ]
+    (folder / "summary.txt").write_text("".join(f"{name:22s} {value:>10s}   {origin}\n"
+                                                for name, value, origin in figures))
+    for name, value, _ in figures:
+        print(f"{name} = {value}")
     return 0
 
 

@@ -6,53 +6,55 @@
 
 `timescale 1ns / 1ps
 
+// Defaults are the fit at tt of the model bench (bench/model_bench.py, signoff sim of commit
+// c492e86 with bm_ref, bm_comp and bm_dac extracted). The model bench writes its own.
 module blurail_monitor_model #(
     // reference, at 27 C and a 1.8 V rail
-    parameter real VREF_27   = 0.80,
-    parameter real VREF_TC1  = 0.0,     // V/K
-    parameter real VREF_TC2  = 0.0,     // V/K^2
-    parameter real VREF_LINE = 0.0,     // V/V
-    parameter real VREF_HEAD = 1.30,    // rail below which the loop starves, V
-    parameter real VREF_SAG  = 3.0,     // V/V below VREF_HEAD
-    parameter real REF_START = 0.90,    // rail from which the loop carries current, V
+    parameter real VREF_27         = 0.801398,
+    parameter real VREF_TC1        = 5.4730e-06,     // V/K
+    parameter real VREF_TC2        = 3.9162e-07,     // V/K^2
+    parameter real VREF_LINE       = 0.0251711,      // V/V
+    parameter real VREF_HEAD       = 1.19997,        // rail below which the loop starves, V
+    parameter real VREF_SAG        = 0.728142,       // V/V below VREF_HEAD
+    parameter real REF_START       = 0.759997,       // rail from which the loop carries current, V
 
     // ref_ok
-    parameter real REFOK_FALL   = 1.20,
-    parameter real REFOK_RISE   = 1.25,
-    parameter real REFOK_DELAY  = 30000.0,  // release, ns
-    parameter real REFOK_FILTER = 2000.0,   // low pulses shorter than this are ignored, ns
+    parameter real REFOK_FALL      = 1.22187,
+    parameter real REFOK_RISE      = 1.22187,
+    parameter real REFOK_DELAY     = 30007.0,        // release, ns
+    parameter real REFOK_FILTER    = 3383.0,         // low pulses shorter than this are ignored, ns
 
     // coarse POR
-    parameter real POR_FALL  = 1.20,
-    parameter real POR_RISE  = 1.25,
-    parameter real POR_DELAY = 5000.0,      // release, ns
+    parameter real POR_FALL        = 1.22268,
+    parameter real POR_RISE        = 1.23858,
+    parameter real POR_DELAY       = 3933.3,         // release, ns
 
     // divider, tap = vdd * DIV_RATIO / (1 + DIV_STEP * (trim - 8))
-    parameter real DIV_RATIO = 0.53,
-    parameter real DIV_STEP  = 0.0145,
+    parameter real DIV_RATIO       = 0.533333,
+    parameter real DIV_STEP        = 0.0144937,
 
     // comparator threshold (tap - vref at which cmp switches), V
-    parameter real OFFSET    = 0.0,       // code 16, cal_en low, hysteresis off
-    parameter real DAC_W4    = 0.0213,    // weight of each DAC bit
-    parameter real DAC_W3    = 0.0107,
-    parameter real DAC_W2    = 0.0053,
-    parameter real DAC_W1    = 0.0027,
-    parameter real DAC_W0    = 0.0013,
-    parameter real CAL_SHIFT = 0.00065,   // added while cal_en is high
-    parameter real HYST_RISE = 0.008,     // threshold raised while cmp is low
-    parameter real HYST_FALL = 0.008,     // threshold lowered while cmp is high
-    parameter real TAU_RISE  = 1000.0,    // pole, ns, towards cmp high
-    parameter real TAU_FALL  = 1000.0,    // towards cmp low
-    parameter real NOISE     = 0.0,       // input-referred rms, an estimate from .noise
+    parameter real OFFSET          = -0.00117514,    // code 16, cal_en low, hysteresis off
+    parameter real DAC_W4          = 0.0268012,      // weight of each DAC bit
+    parameter real DAC_W3          = 0.013602,
+    parameter real DAC_W2          = 0.00681952,
+    parameter real DAC_W1          = 0.00347272,
+    parameter real DAC_W0          = 0.00172098,
+    parameter real CAL_SHIFT       = -0.000917539,   // added while cal_en is high
+    parameter real HYST_RISE       = 0.00758292,     // threshold raised while cmp is low
+    parameter real HYST_FALL       = 0.00720118,     // threshold lowered while cmp is high
+    parameter real TAU_RISE        = 787.5,          // pole, ns, towards cmp high
+    parameter real TAU_FALL        = 976.5,          // towards cmp low
+    parameter real NOISE           = 6.0414e-05,     // input-referred rms, an estimate from .noise
 
-    // mismatch, one draw a part; sample 0 of a run is the nominal part without noise
-    parameter real VREF_SIGMA      = 0.0,  // V
-    parameter real DIV_SIGMA       = 0.0,  // share of the ratio
-    parameter real OFFSET_SIGMA    = 0.0,  // V
-    parameter real DAC_GAIN_SIGMA  = 0.0,  // share, common to every bit
-    parameter real UNIT_SIGMA      = 0.0,  // share of one DAC unit
-    parameter real HYST_RISE_SIGMA = 0.0,  // V
-    parameter real HYST_FALL_SIGMA = 0.0,  // V
+    // mismatch and noise, drawn once a part; MISMATCH off gives the nominal part, silent
+    parameter real VREF_SIGMA      = 0.00948776,     // V
+    parameter real DIV_SIGMA       = 0.000315163,    // share of the ratio
+    parameter real OFFSET_SIGMA    = 0.00225579,     // V
+    parameter real DAC_GAIN_SIGMA  = 0.0783135,      // share, common to every bit
+    parameter real UNIT_SIGMA      = 0.0193406,      // share of one DAC unit
+    parameter real HYST_RISE_SIGMA = 0.000598038,    // V
+    parameter real HYST_FALL_SIGMA = 0.000549146,    // V
     parameter int  SEED            = 1,
     parameter bit  MISMATCH        = 1'b0
 ) (
