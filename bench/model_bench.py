@@ -242,6 +242,18 @@ set wr_vecnames
 
 
 TRANSFER_SLOPE = 1e3      # V/s of the drive for the code triangles
+DESIGN_LSB = 1.7e-3       # V, the step the DAC is drawn for at tt
+
+
+def window(code):
+    """Drive range of a code's triangle.
+
+    It reaches 20 mV past zero on the far side and 20 mV past two and a half times the
+    code's place in the design, so a DAC of twice its drawn strength is still measured.
+    """
+    place = 2.5 * (code - 16) * DESIGN_LSB
+    return min(place, 0.0) - 0.02, max(place, 0.0) + 0.02
+
 SLOW_SLOPE = 50.0         # V/s, a near-static ramp
 
 
@@ -252,8 +264,8 @@ def run_comparator(folder, header, netlist, ratio, line):
     # code triangles, hysteresis off, then code 16 with the calibration shift
     transfer = Schedule()
     for code in range(32):
-        transfer.triangle(-0.045, 0.045, TRANSFER_SLOPE, **code_levels(code, cdcal=0.0))
-    transfer.triangle(-0.045, 0.045, TRANSFER_SLOPE, **code_levels(16, cdcal=1.0))
+        transfer.triangle(*window(code), TRANSFER_SLOPE, **code_levels(code, cdcal=0.0))
+    transfer.triangle(*window(16), TRANSFER_SLOPE, **code_levels(16, cdcal=1.0))
     text = deck_head("model fit: comparator thresholds at every code", header, netlist, TRIP_RAIL)
     text += controls(transfer.waves()) + core(0)
     waves = transient(folder, "transfer", text, transfer, ["v(cmp0)"], 0.2e-6)
@@ -477,7 +489,7 @@ def run_mismatch(folder, header, netlist):
     """
     coarse = Schedule()
     for code in MISMATCH_CODES:
-        coarse.triangle(-0.05, 0.05, 4e3, **code_levels(code, chys=0.0))
+        coarse.triangle(*window(code), 4e3, **code_levels(code, chys=0.0))
     coarse.triangle(-0.05, 0.05, 2e3, **code_levels(16, chys=1.0))
 
     ratios, vrefs, mid, toggled, rises, falls = [], [], [], [], [], []

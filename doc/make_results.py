@@ -74,6 +74,14 @@ def source(spec_folder, bench):
     return None
 
 
+# figures that are not a plain simulation of the blocks
+BENCH_SOURCE = {"logic": "Icarus", "flow": "OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty"}
+FIGURE_SOURCE = {
+    "model.trip_err_mv": "model against the whole circuit ({cells})",
+    "model.yield_pct": "model, fitted on {cells}",
+}
+
+
 def results(config, folder):
     values_csv = folder / config.stem / "spec" / "values.csv"
     if not values_csv.exists():
@@ -102,8 +110,13 @@ def results(config, folder):
         name = row["name"]
         kind = "samples" if "samples" in kinds[name] else "values"
         corners = [cell(measured[name].get(corner, []), kind) for corner in CORNERS]
-        from_cells = source(values_csv.parent, row["figure"].split(".")[0]) if measured[name] else None
+        bench = row["figure"].split(".")[0]
+        from_cells = source(values_csv.parent, bench) if measured[name] else None
         source_text = from_cells or ", ".join(sorted(netlists[name])) or "not measured"
+        if measured[name] and bench in BENCH_SOURCE:
+            source_text = BENCH_SOURCE[bench]
+        if measured[name] and row["figure"] in FIGURE_SOURCE:
+            source_text = FIGURE_SOURCE[row["figure"]].format(cells=source_text)
         lines.append(f"| {name} | {row['figure']} | {limit(row)} | " + " | ".join(corners) + f" | {source_text} |")
     return "\n".join(lines)
 
