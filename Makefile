@@ -22,10 +22,10 @@ build/rtl/bm_seq.vvp: rtl/bm_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/bm_seq.sv
 
-# pytest comes from requirements.txt when it is missing
+# pytest and matplotlib come from requirements.txt when either is missing
 test: rtl
-	@$(PYTHON) -c "import pytest" 2>/dev/null || { \
-	  echo "pytest not found, installing requirements.txt"; \
+	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || { \
+	  echo "pytest or matplotlib not found, installing requirements.txt"; \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt; }
 	$(PYTHON) -m pytest -q tests
 
@@ -117,8 +117,17 @@ gate: $(FLOW_RESULTS)/6_final.v
 	@grep -E "^(FAIL|SDF ERROR|failures|reset_unknowns)" build/gate/tb_bm_seq.log
 	@grep -qx "failures = 0" build/gate/tb_bm_seq.log && grep -qx "reset_unknowns = 0" build/gate/tb_bm_seq.log
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# Datasheet and its plots in doc/, from the run in build/signoff. A missing run is made first,
+# and a run that fails still gets its datasheet, because the datasheet lists the misses.
+RUN_NAME ?= the local run in build/signoff
+VALUES := build/signoff/blurail_monitor/spec/values.csv
+
+datasheet:
+	@test -f $(VALUES) || $(MAKE) signoff || test -f $(VALUES)
+	$(PYTHON) doc/make_datasheet.py "$(RUN_NAME)" build/signoff
 
 clean:
 	rm -rf build
