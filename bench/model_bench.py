@@ -479,18 +479,23 @@ wrdata {name}.txt v(vdd) v(drive) v(cmp0)
             [trips(waves, "v(cmp0)", period) for period in schedule.periods])
 
 
-def run_mismatch(folder, header, netlist):
+def run_mismatch(folder, header, netlist, thresholds, hyst_rise, hyst_fall):
     """Spreads over copies: vref, divider ratio, threshold at code 16, bit weights, hysteresis.
 
     Each copy is a deck of its own with its own seed, since copies side by side in one deck
-    switch at different times and each cuts the others' time steps. A fast pass finds each
-    trip to about half a millivolt, and a second pass of the same copy ramps slowly through
-    a narrow window around it, since the bit-0 weight is only about 1.7 mV.
+    switch at different times and each cuts the others' time steps. A fast pass through the
+    nominal part's thresholds plus or minus 14 mV (over five sigmas of offset and the DAC's
+    gain spread) finds each trip to about half a millivolt. A second pass of the same copy
+    then ramps slowly through a narrow window around it, since the bit-0 weight is only
+    about 1.7 mV.
     """
+    span = 14e-3
     coarse = Schedule()
     for code in MISMATCH_CODES:
-        coarse.triangle(*window(code), 4e3, **code_levels(code, chys=0.0))
-    coarse.triangle(-0.05, 0.05, 2e3, **code_levels(16, chys=1.0))
+        centre = thresholds[code]
+        coarse.triangle(centre - span, centre + span, 4e3, settle=5e-6, **code_levels(code, chys=0.0))
+    coarse.triangle(thresholds[16] - hyst_fall - span, thresholds[16] + hyst_rise + span, 4e3,
+                    settle=5e-6, **code_levels(16, chys=1.0))
 
     ratios, vrefs, mid, toggled, rises, falls = [], [], [], [], [], []
     for n in range(COPIES):
@@ -655,7 +660,8 @@ def main():
     origin.update({k: source("bm_por") if k.startswith("POR") else source("bm_ref") for k in por})
 
     # spreads
-    spreads = run_mismatch(folder, header, netlist)
+    spreads = run_mismatch(folder, header, netlist, thresholds, params["HYST_RISE"],
+                           params["HYST_FALL"])
     params.update(spreads)
     origin.update({k: f"{COPIES}-copy mismatch run, " + source("bm_ref", "bm_div", "bm_calsw",
                                                                  "bm_comp", "bm_dac")
