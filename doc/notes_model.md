@@ -1,0 +1,135 @@
+# Real-number model
+
+`model/blurail_monitor.sv` is one SystemVerilog module for the whole analog part: reference,
+divider, calibration switches, comparator with its DAC and hysteresis, POR, ref_ok and the
+reset AND. It sits beside `rtl/bm_seq.sv` in place of the transistors, so the sequencer can be
+exercised over thousands of parts in seconds. Its parameters are fitted by the `model` bench
+(`bench/model_bench.py`) from block simulations at the corner the bench runs at, and the same
+bench compares the model with the whole circuit on the falling trip and estimates the trip yield.
+
+## Equations
+
+| Block | Model |
+|---|---|
+| Reference | vref = VREF_27 + TC1 dT + TC2 dT^2 + LINE (vdd - 1.8), less SAG (HEAD - vdd) below HEAD, zero below REF_START |
+| Divider | tap = vdd DIV_RATIO / (1 + DIV_STEP (trim - 8)) |
+| Switches | with cal_en high, both comparator inputs see vref |
+| Comparator | threshold = OFFSET + sum of W_i (dac_i - mid_i) + CAL_SHIFT while cal_en, + HYST_RISE while cmp is low or - HYST_FALL while it is high once cal_done |
+| Comparator delay | one pole, TAU_RISE or TAU_FALL by direction, on the overdrive (tap - vref - threshold) |
+| POR | falls at once below POR_FALL, rises POR_DELAY after the rail passes POR_RISE |
+| ref_ok | falls REFOK_FILTER after the rail drops below REFOK_FALL, rises REFOK_DELAY after it passes REFOK_RISE |
+| Output | rst_n = por_ok & ref_ok & cmp & cal_done |
+
+All thresholds are in volts as tap - vref, so a positive offset asks for a higher rail.
+
+The model has no clock or time step of its own. The rail is piecewise constant between the
+testbench's updates, so the pole's crossing time has a closed form. At each input event the
+module computes when the filtered overdrive will cross the decision level and schedules the
+flip with a number. A later event draws a new number, and a stale flip is dropped when it
+matures. POR and ref_ok use the same pattern for their delays. We kept away from `cross`,
+`timer` and `transition` style constructs, since the model should mean the same thing in an
+analog simulator.
+
+The comparator's input-referred noise enters as the decision level, a fresh Gaussian draw at
+every input event (rail step, code change, cal_en or cal_done). It is an estimate: ngspice's
+devices are silent in transient, so the number comes from a `.noise` run of the first stage
+near balance, integrated to the single pole's noise bandwidth 1/(4 tau). The second stage's
+noise, divided by the first stage's gain, is left out because the operating point of the
+whole comparator at its threshold does not converge.
+
+Mismatch is drawn once a part from the spreads that the bench measures. The DAC gets a gain
+error common to every bit (the pair's gm against the unit current, which also carries vref's
+spread) and a unit error that shrinks as the root of each bit's unit count. With `MISMATCH`
+off the module is the nominal part, silent. The defaults in the module are the tt fit of one
+bench run, named in its header comment, and serve the logic testbench.
+
+## Fits
+
+The `model` bench runs these decks in its own folder, all through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, so in `signoff/blurail_monitor.toml` bm_ref, bm_comp and bm_dac are their
+extractions and the other blocks their schematics.
+
+| Parameters | Deck | Conditions |
+|---|---|---|
+| VREF_*, REF_START | `reference` | bm_ref with the DAC as its load, DC sweep of the rail from 1.98 to 0.6 V at -40, 27 and 125 C |
+| DIV_RATIO, DIV_STEP | `divider` | sixteen dividers, one per code, operating point at a 1.50 V rail |
+| OFFSET, DAC_W0..4, CAL_SHIFT | `transfer` | bm_ref, bm_calsw, bm_comp and bm_dac at a 1.50 V rail, one triangle of the tap about vref per code at 1 mV/us, hysteresis off, threshold taken as the midpoint of the rising and falling trips |
+| HYST_*, TAU_* | `hysteresis` | code 16, hysteresis on, one triangle at 0.05 mV/us (near static) and one at the trip bench's slope of tap - vref; the pole is the extra lag over the slope |
+| NOISE | `noise` | `.noise` of the first stage's output (the DAC's trim nodes) with KLU off, integrated to 1/(4 tau) |
+| POR_*, REFOK_* | `por` | bm_ref and bm_por on one rail: a 10 us ramp, a 1 mV/us fall to 0.9 V, a 1 mV/us rise and a 100 ns step to 1.0 V. Threshold and delay are solved from the slow and fast ramps together |
+| *_SIGMA | `mismatch_N_*` | 20 copies, each its own deck with the kit's mismatch on and its own fixed seed: a fast pass near the nominal thresholds, then a slow pass through 3 mV about each one |
+
+The DC sweeps of the comparator path fall back to gmin stepping at every point, about 0.1 s
+each, which is why its thresholds come from triangles in transient. One deck of twenty copies
+ran for over seven minutes without finishing, against about 80 s for twenty decks of one copy,
+because every copy's switching cut the others' time steps.
+
+## Agreement and yield
+
+The bench then picks the trim code on the nominal model at 27 C, exactly as the `trip` bench
+does on the transistors (a sweep at code 8, then the nearest code to 1.50 V), runs the model's
+confirming sweep, and runs the whole circuit once at the same code on the same rail. The
+difference of the two falling trips is `model.trip_err_mv` (row `model_agreement`, at most
+10 mV at tt).
+
+For `model.yield_pct` (stretch row `trip_yield`), 2000 parts with fixed seeds are trimmed one
+by one at 27 C in the same way and then held at that code at -40, 27 and 125 C. A part counts
+when its falling trip lies within 1.45 to 1.55 V at all three. The same parts all left at the
+nominal part's code give `yield_fixed_code_pct`, which shows what the per-part trim buys. The
+comparator's terms are taken at 27 C at every temperature, since each power-up calibrates
+again. The drift of the offset after calibration is covered by `make drift` instead.
+
+Figures of one `signoff sim signoff/blurail_monitor.toml model --corner tt` run (2026-12-25,
+sources of commit 2ce3149, bm_ref, bm_comp and bm_dac extracted):
+
+| Figure | Value | Source |
+|---|---|---|
+| Trim code | 9 | model |
+| Falling trip, model / whole circuit | 1.4966 / 1.4962 V | model / extracted and schematic |
+| Agreement | 0.39 mV | model against transistors |
+| Hysteresis at the rail, model / whole circuit | 31.1 / 31.8 mV | model / extracted and schematic |
+| Worst misfit of the divider equation | under 0.001 % | schematic bm_div |
+| Worst misfit of the binary DAC | 0.36 mV | extracted bm_ref, bm_comp, bm_dac |
+| DAC span, code 31 / code 0 against 16 | +25.2 / -27.4 mV | extracted |
+| Mean LSB | 1.70 mV | extracted |
+| Input-referred noise (estimate) | 68 uV rms | extracted, `.noise` |
+| vref spread | 9.5 mV (1.2 %) | 20 copies |
+| Raw offset spread | 2.26 mV | 20 copies |
+| DAC gain / unit spread | 7.8 % / 2.0 % | 20 copies |
+| Falling trip of 2000 trimmed parts, -40 to 125 C | 1.489 to 1.526 V | model |
+| Trip yield, trimmed | 100 % | model |
+| Trip yield at one code for all parts, 27 C | 98.9 % (22 parts out) | model |
+
+The reference's spread (1.2 % of vref, 18 mV at the rail) is what the per-part trim is for.
+Left at one code, parts spread with a sigma of 19 mV at 27 C and 1.1 % fall outside the window.
+
+## Run time
+
+The bench takes about six minutes on one core. The block decks take about three of them, the
+twenty mismatch copies most of that, the whole-circuit run under one, and Icarus about two
+(one compile of 2000 parts, a trim sweep and four trip sweeps at 1 us rail steps).
+
+## Problems met
+
+**Stale defaults put the search one code low.** The first defaults of the model had the
+half-LSB shift with the wrong sign. The logic testbench around the model found every part one
+code below the ideal one. The fit gives the shift as measured (-0.81 mV at tt, so the shift
+lowers the threshold), and the defaults are now the fitted values.
+
+**The first agreement was exact to 10 uV.** One run gave 1.49624 V on both sides, which looked
+like a leak of the transistor result into the model. It was not. The model runs before the
+whole circuit, and with the code thresholds taken from wider triangles the next run gave a
+difference of 0.39 mV.
+
+**A stronger DAC left the bench without a figure.** With the unit resistor halved (the planted
+fault below), code 0 moved to -61 mV, outside the fixed +-45 mV triangles, and the bench stopped
+rather than report the span. Each code's window now reaches two and a half times its designed
+place.
+
+## Planted fault
+
+`tests/faults/dac_unit_resistor.patch` draws the DAC's unit resistor string with segments of
+l = 51 instead of 102, in the layout script and the schematic, so the unit current and the LSB
+double. The fault is aimed at the model bench's `dac_lsb` row; the calibration rows were not
+run with it. On a scratch copy (the same bench at tt, commit 2ce3149) the mean LSB read
+3.72 mV against the 2 mV of `dac_lsb`, and the spans +54.5 / -60.9 mV.
