@@ -107,6 +107,16 @@ Configuration `signoff/bm_ref.toml`:
 
 <!-- end of results -->
 
+## Model, flow and datasheet
+
+A real-number model of the analog part (`model/blurail_monitor.sv`) is fitted at tt by the
+`model` bench from block runs of the extracted core, agrees with the whole circuit on the falling
+trip, and estimates the trip yield over 2000 parts that are each trimmed at 27 C and held from
+-40 to 125 C (`doc/notes_model.md`). The sequencer goes through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd by `flow/run.py`, timed at the slow and fast corners with a 5 % derate
+(`doc/notes_flow.md`). The self-checking Icarus benches drive it from a behavioural comparator
+and from the model. The datasheet is `doc/datasheet.md`, written by `doc/make_datasheet.py`.
+
 ## Layout
 
 The three blocks of the core are drawn by short Magic scripts in `layout/`, which place the
@@ -121,8 +131,9 @@ kit's device generators and draw their own wires. Notes on each are in `doc/layo
 The sign-off tool `signoff` (1.6 or later) is needed, and only a run whose last line is
 `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every miss listed in
 `signoff/pending`, which CI prints. ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic,
-Netgen, KLayout, the sky130A kit under `$PDK_ROOT` and Python 3 are needed as well. `signoff`
-judges every figure against the locked limits in `signoff/*.limits.toml`.
+Netgen, KLayout, OpenROAD with ORFS under `$FLOW_HOME`, Yosys, the sky130A kit under
+`$PDK_ROOT` and Python 3 are needed as well. `signoff` judges every figure against the locked
+limits in `signoff/*.limits.toml`.
 
 Run the whole circuit at one corner (power-up, the step to 1.40 V, the fall, the 1 ms ramp):
 
@@ -198,7 +209,10 @@ Run folders of the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit f3
 | `make pex` | Extraction of the three blocks and each one's row on its extracted layout |
 | `make crossings` | The blocks' shortest benches at ss 125 C and ff -40 C, and the POR over 16 samples there (results in `doc/crossings.md`) |
 | `make drift` | Trip after a change of temperature with the offset code held, 8 samples at ss and ff (results in `doc/notes_whole_circuit.md`) |
-| `make model datasheet` | Not built yet; they stop with a message |
+| `make model` | The `model` bench at tt: block runs, fitted parameters, agreement with the whole circuit and the 2000-part yield, each figure with its source |
+| `make datasheet` | `doc/datasheet.md` and its plots from the run in `build/signoff` (made first with `make signoff` if missing); `RUN_NAME` names that run |
+| `make flow` | The sequencer through the stock ORFS flow into `build/flow`, printing slack and route violations |
+| `make gate` | The Icarus bench on the routed netlist (`GATE_SDF=slow` or `fast` for delays), and the gate-level image for d_cosim |
 
 `CORNER` is tt, ss or ff (the sign-off corners tt, ss_cold and ff_hot, with their rails), and
 `TEMP` overrides the corner's temperature.
@@ -215,9 +229,11 @@ after calibration `cal_drift`.
 |---|---|
 | `ip/` | One SPICE subcircuit a block and the top `blurail_monitor`, hand-written except `bm_dac`, which `ip/gen_bm_dac.py` types out |
 | `rtl/` | The sequencer `bm_seq.sv` |
-| `bench/` | ngspice decks, the d_cosim harness, the trim search and the Icarus bench |
+| `model/` | The real-number model of the analog part and the fitting code |
+| `flow/` | ORFS configuration, SDC and the flow script of the sequencer |
+| `bench/` | ngspice decks, the d_cosim harness, the trim search, the model bench and the Icarus benches |
 | `meas/` | Measurement code used by the command benches |
 | `signoff/` | The sign-off configuration, the copy of the locked limits, and the pending list |
 | `tests/` | pytest of the measurement code, with its inputs in `tests/cases/` |
 | `layout/` | Magic scripts of the drawn blocks and the script that draws their pictures |
-| `doc/` | Design notes, the device survey, layout notes and the design review table |
+| `doc/` | The datasheet, design notes, the device survey, layout notes and the design review table |
