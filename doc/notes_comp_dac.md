@@ -167,6 +167,51 @@ same effect. With 20 samples a sigma is known to about 16 %. The sigma came out 
 again with the full-size copies, which have twice the gate area, and the margin at ss_cold grew
 to about 40 %.
 
+### Unit current spread, third attempt
+
+The spread of the unit current (`lsb_na` of `dac_steps`) was 2.8, 3.4 and 2.4 % sigma over
+the mean at tt, ss_cold and ff_hot with the 4/8 units. A probe deck of bm_dac alone with an
+ideal `vref` (scratch, not in the configuration) showed where it comes from at tt. The single
+2/8 pfet copy against the four 2/8 sources spread by 3.6 %, the diode of seven units against
+the average unit by 0.9 %, and the loop current by 0.8 %. The units themselves were not the
+main term, so we worked on the mirror. The trial version makes every source and copy a stack
+of eight pfet_01v8_lvt 1/8 in series, which runs in moderate inversion at a lower gm/Id (Vsg
+0.89 V at tt against 0.53 V). Two copies feed a diode of fourteen units, the units are 8/8
+(64 um2), and the error amplifier's pair and loads are 4/4. The resistor and the LSB are
+unchanged (1.71 mV on average at tt).
+
+The stacks put 384 um2 of gate on `pgate`, and the loop needed work. With the old 0.5/8 tail
+it was not settled at the first slot at ss_cold (step errors up to 6 LSB), and with a 1/8 tail
+it oscillated slowly at ff_hot (up to 0.98 LSB). A 0.75/8 tail still left two samples of 20 at
+0.37 and 0.53 LSB there, and a 30 x 30 um Miller capacitor in place of 22 x 22 made it
+1.47 LSB. We take it that the stack's low gm brings the right-half-plane zero of the Miller
+capacitor down near the crossover, since a nulling resistor cured it. Five res_high_po_0p35
+segments (l = 102, about 0.5 Mohm) now sit in series with the 22 x 22 um capacitor, on the
+0.75/8 tail. At ss_cold the unit current then moves by 0.1 % between a 1.62 and a 1.40 V rail.
+
+The figures are schematic, 20 samples a corner, from `signoff sim bench/extra.toml dac_steps
+--corner C --samples 20 -j 2` with the trial netlist in place of `ip/bm_dac.spice` (runs
+`build/steps_a12_C`) and with the present one (runs `build/steps_base_C`).
+
+| Figure (20 samples, schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unit current spread, present block (%) | 2.79 | 3.44 | 2.38 |
+| unit current spread, trial (%) | 1.44 | 1.49 | 1.45 |
+| `vref` spread in the same samples (%) | 1.42 | 1.37 | 1.43 |
+| unit current over `vref`, trial (%) | 0.62 | 0.78 | 0.51 |
+| largest step error, trial (LSB) | 0.13 | 0.13 | 0.12 |
+| LSB, trial (mV) | 1.45 to 1.97 | 1.52 to 2.30 | 1.43 to 1.79 |
+| span at code 31 / code 0, trial, lowest (mV) | +21.6 / -23.3 | +22.6 / -24.4 | +21.4 / -23.0 |
+
+The target of 1 % is not reached. The trial gives 1.44 to 1.49 %. The unit current is vref/R,
+so it carries the spread of bm_ref's `vref` in full (a correlation of 0.85 to 0.94 with the
+trial). The DAC's own part, the unit current over `vref`, is now 0.5 to 0.8 %, but the figure
+as measured cannot fall below about 1.4 % until `vref` spreads less. The trial costs about 95
+nA more at every corner (0.39 to 0.48 uA at tt for the loop, copies and error amplifier, in the
+probe) and about 2,100 um2 more gate area, mostly the units (1,280 to 3,010 um2) and the stacks
+(80 to 384 um2). We estimate about a quarter more block area from the present pitches. It was
+not drawn, so bm_dac and its layout are unchanged.
+
 ### Calibrated offset with bm_dac drawn
 
 `bench/cal_dac.sp` is the `cal` bench of `signoff/bm_dac.toml`. It is `bench/cal.sp` with bm_dac
