@@ -318,3 +318,53 @@ samples each, with bm_ref, bm_comp and bm_dac extracted (`signoff sim` runs of 2
 **Offset sigma near 4 mV.** The second-stage nfet mirror was 2/4. We made it 4/8, which moved the
 worst of the four samples from -5.35 to -3.75 mV. The loads and copies are still the largest
 terms after the pair.
+
+**Offset sigma, third attempt.** We looked for the devices that set the raw offset by taking the
+mismatch out of one group at a time. The kit divides each device's mismatch term by
+sqrt(l w mult), and `mult` does nothing else in its subcircuits, so `mult=1e8` on an instance
+removes its own draw while every other device keeps the draw it had. A scratch deck held six
+copies of the `comp_block` fixture (stand-in bias, bm_calsw, bm_dac at code 16, hysteresis off)
+and read each copy's trip from one DC sweep in 0.25 mV steps (schematic, tt, seed 3, not in the
+configuration). The sigma below is the sample standard deviation of the six trips, and the share
+of a group is the rms of the shift in each sample when its draw is removed.
+
+| Group taken out (schematic, tt, 6 samples) | Offset sigma (mV) | Its share, rms (mV) |
+|---|---|---|
+| none | 3.68 | |
+| xcopy_l, xcopy_r (pfet_01v8_lvt 8/4) | 1.69 | 2.96 |
+| xload_l, xload_r (pfet_01v8_lvt 8/4) | 2.21 | 1.72 |
+| xinp, xinn (nfet_01v8_lvt 10/2) | 4.34 | 1.00 |
+| xfold, xsink (nfet_01v8_lvt 4/8) | 3.29 | 0.69 |
+
+The pfet loads and their copies dominate, as the kit's coefficients suggest (10.9 mV um for
+pfet_01v8_lvt against 5.5 mV um for nfet_01v8_lvt and 3.4 mV um for nfet_01v8). Six samples
+know a sigma only to about 30 %, so the order of the two pfet groups is not settled. Regular
+pfet_01v8 loads (5.9 mV um) would halve their share, but the same deck gave a pair Vds of only
+405 mV at 1.8 V and tt, which leaves almost nothing at a 1.40 V rail, so the loads stay lvt.
+
+We tried two sizes for the loads and copies, 8/8 and 8/16 (four fingers of 2/8 or 2/16, twice
+or four times the gate area at a lower gm/Id), each with the nfet mirror made nfet_01v8 at the
+same 4/8. The six-copy deck (same seed) gave the sigmas below, and
+`signoff sim bench/extra.toml comp_block --corner tt,ss_cold --schematic` gave the other rows
+(runs `build/scratch/cb_base`, `build/scratch/cb_l8` and `build/scratch/cb_l16`).
+
+| Figure (schematic) | Present | 8/8 loads | 8/16 loads |
+|---|---|---|---|
+| offset sigma, tt, six-copy deck (mV) | 3.68 | 2.51 | 2.05 |
+| offset sigma, ss_cold at a 1.40 V rail, six-copy deck (mV) | not run | 2.65 | 2.06 |
+| pair Vds at a 1.40 V rail, tt / ss_cold (mV) | 534 / 410 | 458 / 348 | 380 / 291 |
+| delay, 50 mV step up / down, tt (us) | 0.15 / 0.19 | 0.25 / 0.25 | 0.45 / 0.45 |
+| delay, 50 mV step up / down, ss_cold (us) | 0.17 / 0.19 | 0.25 / 0.26 | 0.43 / 0.43 |
+| hysteresis at the input, tt / ss_cold (mV) | 15.5 / 17.2 | 16.1 / 17.5 | 16.4 / 17.8 |
+| bm_comp current, tt / ss_cold (uA) | 3.54 / 2.74 | 3.50 / 2.72 | 3.49 / 2.71 |
+
+Neither size costs current, and the headroom and hysteresis stay usable. The delay grows with
+the gate capacitance on `trim_l` and `trim_r`. Only 8/16 reaches about 2 mV, and it is also the
+costly one to draw. The load row holds 18 fingers, which at 16 um are 293 um long against
+162 um for the widest row of the present block, so the row would have to be split in two and
+the block redrawn. At 8/8 the row is 149 um and fits the present width. Neither was drawn,
+because the layout, `signoff run signoff/bm_comp.toml` and the `cal` runs at three corners on
+the extracted core did not fit in the time, and ip/bm_comp.spice keeps the present sizes. The
+target is not met. The extracted core still gives 3.03, 3.36 and 2.71 mV, and the best figure
+of this attempt is 2.05 mV on the schematic over six samples. The 8/8 version is the one that
+can be drawn without a new floorplan, at about 2.5 mV.
