@@ -351,13 +351,14 @@ same 4/8. The six-copy deck (same seed) gave the sigmas below, and
 | Figure (schematic) | Present | 8/8 loads | 8/16 loads |
 |---|---|---|---|
 | offset sigma, tt, six-copy deck (mV) | 3.68 | 2.51 | 2.05 |
-| offset sigma, ss_cold at a 1.40 V rail, six-copy deck (mV) | not run | 2.65 | 2.06 |
+| offset sigma, ss_cold at a 1.40 V rail, six-copy deck (mV) | 3.86 | 2.65 | 2.06 |
 | pair Vds at a 1.40 V rail, tt / ss_cold (mV) | 534 / 410 | 458 / 348 | 380 / 291 |
 | delay, 50 mV step up / down, tt (us) | 0.15 / 0.19 | 0.25 / 0.25 | 0.45 / 0.45 |
 | delay, 50 mV step up / down, ss_cold (us) | 0.17 / 0.19 | 0.25 / 0.26 | 0.43 / 0.43 |
 | hysteresis at the input, tt / ss_cold (mV) | 15.5 / 17.2 | 16.1 / 17.5 | 16.4 / 17.8 |
 | bm_comp current, tt / ss_cold (uA) | 3.54 / 2.74 | 3.50 / 2.72 | 3.49 / 2.71 |
 
+A second set of six samples (seed 4) gave 2.51 mV for 8/16 at tt, or 2.21 mV over the twelve.
 Neither size costs current, and the headroom and hysteresis stay usable. The delay grows with
 the gate capacitance on `trim_l` and `trim_r`. Only 8/16 reaches about 2 mV, and it is also the
 costly one to draw. The load row holds 18 fingers, which at 16 um are 293 um long against
@@ -366,5 +367,5 @@ the block redrawn. At 8/8 the row is 149 um and fits the present width. Neither 
 because the layout, `signoff run signoff/bm_comp.toml` and the `cal` runs at three corners on
 the extracted core did not fit in the time, and ip/bm_comp.spice keeps the present sizes. The
 target is not met. The extracted core still gives 3.03, 3.36 and 2.71 mV, and the best figure
-of this attempt is 2.05 mV on the schematic over six samples. The 8/8 version is the one that
-can be drawn without a new floorplan, at about 2.5 mV.
+of this attempt is 8/16 at 2.21 mV on the schematic over twelve samples at tt. The 8/8 version
+is the one that can be drawn without a new floorplan, at about 2.5 mV.
