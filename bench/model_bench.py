@@ -23,11 +23,14 @@ from meas.waves import MeasureError, read_wrdata  # noqa: E402
 from model import fit  # noqa: E402
 import trip  # noqa: E402
 
-COPIES = 20
+COPIES = 12
 MISMATCH_SEED = 4711
 YIELD_SAMPLES = 2000
 YIELD_SEED = 9001
 YIELD_TEMPS = (-40, 27, 125)
+# The population's rail moves in 2 us steps (2 mV on the confirming fall), so its trips read
+# up to 2 mV low; the nominal part's runs use 100 ns.
+YIELD_STEP_NS = 2000.0
 TRIP_RAIL = 1.50
 BENCH_RATE = 1e3  # V/s, the rail's fall in the trip bench's confirming sweep
 BLOCKS = ("bm_ref", "bm_div", "bm_calsw", "bm_comp", "bm_dac", "bm_por", "bm_out")
@@ -680,13 +683,13 @@ def main():
 
     # yield: each part trimmed at 27 C as the trip bench does, then held over temperature
     search = run_model(folder, "yield_search", YIELD_SAMPLES, True, MID_CODE, 27,
-                       trip.SWEEPS["search"], fall_only=True, step_ns=1000.0)
+                       trip.SWEEPS["search"], fall_only=True, step_ns=YIELD_STEP_NS)
     codes = [choose_code(p["fall"], trip.TARGET_27C) if p["done"] and p["fall"] > 0 else MID_CODE
              for p in search]
     falls = []
     for t in YIELD_TEMPS:
         parts = run_model(folder, f"yield_{t}", YIELD_SAMPLES, True, codes, t, trip.SWEEPS["confirm"],
-                          fall_only=True, step_ns=1000.0)
+                          fall_only=True, step_ns=YIELD_STEP_NS)
         falls.append([p["fall"] if p["done"] and p["fall"] > 0 else None for p in parts])
     per_part = [[falls[k][i] for k in range(len(YIELD_TEMPS))] for i in range(YIELD_SAMPLES)]
     yield_pct = fit.trip_yield(per_part)
@@ -694,7 +697,7 @@ def main():
 
     # the same parts all at the nominal part's code, for the spread that trim removes
     fixed = run_model(folder, "yield_fixed_code", YIELD_SAMPLES, True, code, 27,
-                      trip.SWEEPS["confirm"], fall_only=True, step_ns=1000.0)
+                      trip.SWEEPS["confirm"], fall_only=True, step_ns=YIELD_STEP_NS)
     yield_fixed = fit.trip_yield([[p["fall"] if p["done"] and p["fall"] > 0 else None]
                                   for p in fixed])
 
