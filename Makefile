@@ -56,14 +56,18 @@ crossings: rtl
 drift: rtl
 	signoff sim $(EXTRA) cal_drift --corner ss_cold,ff_hot --samples 8
 
-# The configurations run side by side, so the small ones fill the cores while the largest
-# one finishes its longest runs. Each log is printed once all have ended.
+# The configurations run side by side. The models configuration holds the longest chain (its
+# planted faults, the model bench among them, start only after its rows), so the three block
+# configurations run at a lower priority and fill the cores that it leaves idle. Each log is
+# printed once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl layout
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	  case $$config in */blurail_monitor.toml) priority=0;; *) priority=10;; esac; \
+	  nice -n $$priority signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config =="; cat build/logs/$$(basename $$config .toml).log; done; \

@@ -486,18 +486,19 @@ def run_mismatch(folder, header, netlist, thresholds, hyst_rise, hyst_fall):
     """Spreads over copies: vref, divider ratio, threshold at code 16, bit weights, hysteresis.
 
     Each copy is a deck of its own with its own seed, since copies side by side in one deck
-    switch at different times and each cuts the others' time steps. A fast pass through the
-    nominal part's thresholds plus or minus 14 mV (over five sigmas of offset and the DAC's
-    gain spread) finds each trip to about half a millivolt. A second pass of the same copy
+    switch at different times and each cuts the others' time steps. A fast pass about the
+    nominal part's thresholds (wide enough for five sigmas of offset and four of the DAC's
+    gain) finds each trip to about half a millivolt. A second pass of the same copy
     then ramps slowly through a narrow window around it, since the bit-0 weight is only
     about 1.7 mV.
     """
-    span = 14e-3
     coarse = Schedule()
     for code in MISMATCH_CODES:
         centre = thresholds[code]
+        # a third of the code's distance from mid code covers four sigmas of the DAC's gain
+        span = 12e-3 + 0.3 * abs(centre - thresholds[16])
         coarse.triangle(centre - span, centre + span, 4e3, settle=5e-6, **code_levels(code, chys=0.0))
-    coarse.triangle(thresholds[16] - hyst_fall - span, thresholds[16] + hyst_rise + span, 4e3,
+    coarse.triangle(thresholds[16] - hyst_fall - 12e-3, thresholds[16] + hyst_rise + 12e-3, 4e3,
                     settle=5e-6, **code_levels(16, chys=1.0))
 
     ratios, vrefs, mid, toggled, rises, falls = [], [], [], [], [], []
