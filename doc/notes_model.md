@@ -57,12 +57,13 @@ extractions and the other blocks their schematics.
 | HYST_*, TAU_* | `hysteresis` | code 16, hysteresis on, one triangle at 0.05 mV/us (near static) and one at the trip bench's slope of tap - vref; the pole is the extra lag over the slope |
 | NOISE | `noise` | `.noise` of the first stage's output (the DAC's trim nodes) with KLU off, integrated to 1/(4 tau) |
 | POR_*, REFOK_* | `por` | bm_ref and bm_por on one rail: a 10 us ramp, a 1 mV/us fall to 0.9 V, a 1 mV/us rise and a 100 ns step to 1.0 V. Threshold and delay are solved from the slow and fast ramps together |
-| *_SIGMA | `mismatch_N_*` | 20 copies, each its own deck with the kit's mismatch on and its own fixed seed: a fast pass near the nominal thresholds, then a slow pass through 3 mV about each one |
+| *_SIGMA | `mismatch_N_*` | 12 copies, each its own deck with the kit's mismatch on and its own fixed seed: a fast pass about the nominal thresholds, then a slow pass through 3 mV about each trip |
 
 The DC sweeps of the comparator path fall back to gmin stepping at every point, about 0.1 s
 each, which is why its thresholds come from triangles in transient. One deck of twenty copies
 ran for over seven minutes without finishing, against about 80 s for twenty decks of one copy,
-because every copy's switching cut the others' time steps.
+because every copy's switching cut the others' time steps. Twelve copies know a sigma to about
+20 %, which is enough for a stretch estimate and keeps the bench near four minutes.
 
 ## Agreement and yield
 
@@ -80,7 +81,7 @@ comparator's terms are taken at 27 C at every temperature, since each power-up c
 again. The drift of the offset after calibration is covered by `make drift` instead.
 
 Figures of one `signoff sim signoff/blurail_monitor.toml model --corner tt` run (2026-12-25,
-sources of commit 2ce3149, bm_ref, bm_comp and bm_dac extracted):
+sources of commit 1e1fa39, bm_ref, bm_comp and bm_dac extracted); the README gives the CI run's:
 
 | Figure | Value | Source |
 |---|---|---|
@@ -93,21 +94,25 @@ sources of commit 2ce3149, bm_ref, bm_comp and bm_dac extracted):
 | DAC span, code 31 / code 0 against 16 | +25.2 / -27.4 mV | extracted |
 | Mean LSB | 1.70 mV | extracted |
 | Input-referred noise (estimate) | 68 uV rms | extracted, `.noise` |
-| vref spread | 9.5 mV (1.2 %) | 20 copies |
-| Raw offset spread | 2.26 mV | 20 copies |
-| DAC gain / unit spread | 7.8 % / 2.0 % | 20 copies |
-| Falling trip of 2000 trimmed parts, -40 to 125 C | 1.489 to 1.526 V | model |
+| vref spread | 10.4 mV (1.3 %) | 12 copies |
+| Raw offset spread | 1.95 mV | 12 copies |
+| DAC gain / unit spread | 8.1 % / 2.0 % | 12 copies |
+| Falling trip of 2000 trimmed parts, -40 to 125 C | 1.490 to 1.528 V | model |
 | Trip yield, trimmed | 100 % | model |
-| Trip yield at one code for all parts, 27 C | 98.9 % (22 parts out) | model |
+| Trip yield at one code for all parts, 27 C | 97.8 % (44 parts out) | model |
 
-The reference's spread (1.2 % of vref, 18 mV at the rail) is what the per-part trim is for.
-Left at one code, parts spread with a sigma of 19 mV at 27 C and 1.1 % fall outside the window.
+The reference's spread (1.3 % of vref, 20 mV at the rail) is what the per-part trim is for.
+Left at one code, parts spread with a sigma of 21 mV at 27 C and 2.2 % fall outside the window.
+Trimmed, they spread by 6.6 to 6.8 mV at each temperature, and the mean moves from 1.504 V at
+27 C to 1.507 V at -40 C and 1.513 V at 125 C.
 
 ## Run time
 
-The bench takes about six minutes on one core. The block decks take about three of them, the
-twenty mismatch copies most of that, the whole-circuit run under one, and Icarus about two
-(one compile of 2000 parts, a trim sweep and four trip sweeps at 1 us rail steps).
+The run above took 4.3 minutes on one core: about 25 s for the reference sweeps, 25 s for the
+other block decks, 85 s for the twelve mismatch copies, 40 s for the whole circuit and 80 s for
+Icarus (one compile of 2000 parts, a trim sweep and four trip sweeps). The population's rail
+moves in 2 us steps, 2 mV on the confirming fall, so its trips read up to 2 mV low, while the
+nominal part's runs use 100 ns steps.
 
 ## Problems met
 
@@ -131,5 +136,5 @@ place.
 `tests/faults/dac_unit_resistor.patch` draws the DAC's unit resistor string with segments of
 l = 51 instead of 102, in the layout script and the schematic, so the unit current and the LSB
 double. The fault is aimed at the model bench's `dac_lsb` row; the calibration rows were not
-run with it. On a scratch copy (the same bench at tt, commit 2ce3149) the mean LSB read
-3.72 mV against the 2 mV of `dac_lsb`, and the spans +54.5 / -60.9 mV.
+run with it. On a scratch copy with the patch (the same bench at tt, sources of commit 1e1fa39)
+the mean LSB read 3.72 mV against the 2 mV of `dac_lsb`, and the spans +54.5 / -60.9 mV.
