@@ -26,7 +26,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 
-from make_results import CORNERS, configurations, limit, number, rows, source  # noqa: E402
+from make_results import (BENCH_SOURCE, CORNERS, FIGURE_SOURCE, configurations, limit,  # noqa: E402
+                          number, rows, source)
 from meas.waves import MeasureError, crossings, read_wrdata  # noqa: E402
 from model.fit import dac_bits  # noqa: E402
 
@@ -483,12 +484,12 @@ def source_text(row, spec_folder, values):
     bench = row["figure"].split(".")[0]
     if not values:
         return "not measured"
-    found = source(spec_folder, bench)
-    if bench == "model":
-        return f"model, fitted to {found}" if found else "model"
-    if found:
-        return found
-    return "Icarus" if bench == "logic" else "run folder not found"
+    if bench in BENCH_SOURCE:
+        return BENCH_SOURCE[bench]
+    found = source(spec_folder, bench) or "run folder not found"
+    if row["figure"] in FIGURE_SOURCE:
+        return FIGURE_SOURCE[row["figure"]].format(cells=found)
+    return found
 
 
 def min_typ_max(figures):

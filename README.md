@@ -28,12 +28,15 @@ wiring capacitance) and which from the hand-written schematics, as read from the
 the run simulated. The nets between blocks keep estimated wire loads, since only bm_ref,
 bm_comp and bm_dac are drawn. In the configurations of the three drawn blocks, the benches
 include the other blocks' schematics from `ip/` themselves, so "extracted" there means that
-block alone. "Icarus" marks the logic bench. The rows after `flow_route_violations` are the
-project's own, in `signoff/blurail_monitor.toml`, and stand for the findings of the design
-review (`doc/design_review.rst`).
+block alone. "Icarus" marks the logic benches, and the flow rows come from OpenROAD. The
+`model` rows compare the real-number model with the whole circuit, or estimate the yield from
+it, and the DAC rows after them are transistor figures that the same bench measures. The rows
+after `flow_route_violations` are the project's own, in `signoff/blurail_monitor.toml`, and
+stand for the findings of the design review (`doc/design_review.rst`) and the DAC's span and
+step.
 
 <!-- results: typed out by doc/make_results.py -->
-Figures from the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit f39b364 with an empty HOME, signoff 1.6c, 26 minutes on 8 cores; verdicts SIGNOFF OPEN for `blurail_monitor`, with only the model and flow rows open, and SIGNOFF PASS for `bm_ref`, `bm_comp` and `bm_dac`). A blank cell was not measured there.
+Figures from the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit a510979 with an empty HOME, signoff 1.6c, 22 minutes on 8 cores; verdicts SIGNOFF PASS for `blurail_monitor`, `bm_ref`, `bm_comp` and `bm_dac`). A blank cell was not measured there.
 
 Configuration `signoff/blurail_monitor.toml`:
 
@@ -55,13 +58,13 @@ Configuration `signoff/blurail_monitor.toml`:
 | function_typical | sim.release_fast_us | at most 100 us | 84.61 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | function_corners | sim.release_fast_us | at most 100 us | 84.61 | 87.61 | 78.6 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | quiescent_current | iq.idd_ua | at most 20 uA | 9.111 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| model_agreement | model.trip_err_mv | at most 10 mV |  |  |  | not measured |
-| trip_yield | model.yield_pct | at least 99.9 % (stretch) |  |  |  | not measured |
+| model_agreement | model.trip_err_mv | at most 10 mV | 0.39 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
+| trip_yield | model.yield_pct | at least 99.9 % (stretch) | 100 |  |  | model, fitted on extracted ref, comp, dac; schematic div, calsw, por, out |
 | logic_bench | logic.failures | at most 0 | 0 |  |  | Icarus |
 | logic_reset_unknowns | logic.reset_unknowns | at most 0 | 0 |  |  | Icarus |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  | not measured |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  | not measured |
-| flow_route_violations | flow.route_violations | at most 0 |  |  |  | not measured |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.538 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.0875 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
+| flow_route_violations | flow.route_violations | at most 0 | 0 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
 | range_step_no_reset | events.step_rst_min_v | at least 1.4 V | 1.62 | 1.62 | 1.62 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | dip_release_hold | events.dip_rst_max_v | at most 0.2 V | 2.503e-06 | 0.0001752 | 2.553e-06 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | no_search_on_starved_ref | pause.cal_rail_min_v | at least 1.45 V | 1.795 | 1.796 | 1.795 | extracted ref, comp, dac; schematic div, calsw, por, out |
@@ -80,6 +83,9 @@ Configuration `signoff/blurail_monitor.toml`:
 | dip_recovery_release | recover.dip_release_us | at most 100 us | 83.79 | 88.79 | 76.78 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | trim_span_high | trim.span_high_pct | at least 10 % | 10.73 | 10.78 | 10.68 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | trim_span_low | trim.span_low_pct | at most -10 % | -12.26 | -12.56 | -12.14 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dac_span_high | model.dac_span_high_mv | at least 20 mV | 25.22 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dac_span_low | model.dac_span_low_mv | at least 20 mV | 27.36 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dac_lsb | model.lsb_mv | at most 2 mV | 1.696 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | hyst_mismatch | cal.hyst_rail_mv | 20 to 50 mV | 28.02 to 36.46 (20 samples) | 30.73 to 42.12 (20 samples) | 26.26 to 32.34 (20 samples) | extracted ref, comp, dac; schematic calsw |
 | slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.383 | -2.664 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | slow_ramp_single_release | slow_ramp.released_min_share | at least 0.9 share of the rail | 0.9998 | 0.9998 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
@@ -153,46 +159,51 @@ CI (`.ci/run`) installs what it needs, runs `make test` and `make signoff`, and 
 
 ## CI time
 
-The CI run named above took 26 minutes on 8 cores, and the shell's `times` at its end reported
-174.5 CPU minutes of user time for `make test` and `make signoff` together. An earlier CI run of
-the same benches (commit 5a3a039) took 21 minutes and 142 CPU minutes. The four configurations
-run side by side, each with as many runs as there are cores.
+The CI run named above took 22 minutes on 8 cores, and the shell's `times` at its end reported
+150 CPU minutes of user time for `make test` and `make signoff` together. The four
+configurations run side by side, each with as many runs as there are cores. The models
+configuration runs at normal priority and the three block configurations at a lower one, since
+the models configuration holds the longest chain: its planted faults, among them a second run of
+the four-minute `model` bench, start only once its rows are done. Its benches start longest
+first (`model`, `slow_ramp`, `trip`), so that the 60 short `cal` runs fill the cores at the end.
 
 The table below gives, for each bench, the number of run folders and their summed wall-clock
 seconds, read from the file times of each run's deck and log. A command bench such as `trip`
-makes two simulator runs in one folder. Since more runs than cores were going at once, each
-run's wall time is longer than its CPU time, and the sum (290 minutes) is larger than the CPU
-minutes above. The shares are still a fair guide: the two calibration benches, with 60 runs
-each, take two thirds of the time.
+makes two simulator runs in one folder, and `model` about forty. Since more runs than cores
+were going at once, each run's wall time is longer than its CPU time, and the sum is larger
+than the CPU minutes above. The shares are still a fair guide: the two calibration benches, with
+60 runs each, take about three fifths of the time.
 
 <!-- bench time: typed out by doc/make_results.py -->
-Run folders of the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit f39b364 with an empty HOME, signoff 1.6c, 26 minutes on 8 cores; verdicts SIGNOFF OPEN for `blurail_monitor`, with only the model and flow rows open, and SIGNOFF PASS for `bm_ref`, `bm_comp` and `bm_dac`).
+Run folders of the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit a510979 with an empty HOME, signoff 1.6c, 22 minutes on 8 cores; verdicts SIGNOFF PASS for `blurail_monitor`, `bm_ref`, `bm_comp` and `bm_dac`).
 
 | Configuration: bench | Runs | Seconds |
 |---|---|---|
-| blurail_monitor: cal | 60 | 6143 |
-| bm_dac: cal | 60 | 5552 |
-| bm_comp: trip | 3 | 1191 |
-| blurail_monitor: pause | 11 | 950 |
-| blurail_monitor: ramp_hold | 16 | 914 |
-| blurail_monitor: sim | 11 | 685 |
-| blurail_monitor: slow_ramp | 2 | 407 |
-| blurail_monitor: recover | 3 | 362 |
-| blurail_monitor: trip | 3 | 306 |
-| blurail_monitor: search_dip | 3 | 263 |
-| blurail_monitor: events | 3 | 186 |
-| blurail_monitor: trim | 3 | 186 |
-| blurail_monitor: fall | 2 | 120 |
-| blurail_monitor: iq | 1 | 50 |
-| blurail_monitor: ref_start | 3 | 12 |
-| blurail_monitor: ref_line | 3 | 10 |
-| blurail_monitor: ref_tc | 3 | 10 |
-| blurail_monitor: por | 3 | 9 |
-| bm_ref: ref_line | 3 | 7 |
-| blurail_monitor: vi_loop | 3 | 5 |
-| blurail_monitor: ref_loop | 3 | 4 |
-| blurail_monitor: logic | 1 | 1 |
-| total | 203 | 17375 |
+| bm_dac: cal | 60 | 8942 |
+| bm_comp: trip | 3 | 2876 |
+| blurail_monitor: cal | 60 | 2652 |
+| blurail_monitor: ramp_hold | 16 | 945 |
+| blurail_monitor: pause | 11 | 909 |
+| blurail_monitor: sim | 11 | 582 |
+| blurail_monitor: slow_ramp | 2 | 374 |
+| blurail_monitor: model | 1 | 372 |
+| blurail_monitor: trip | 3 | 316 |
+| blurail_monitor: recover | 3 | 306 |
+| blurail_monitor: search_dip | 3 | 243 |
+| blurail_monitor: events | 3 | 185 |
+| blurail_monitor: trim | 3 | 157 |
+| blurail_monitor: fall | 2 | 92 |
+| blurail_monitor: flow | 1 | 91 |
+| blurail_monitor: iq | 1 | 60 |
+| bm_ref: ref_line | 3 | 14 |
+| blurail_monitor: logic | 1 | 8 |
+| blurail_monitor: ref_start | 3 | 6 |
+| blurail_monitor: por | 3 | 5 |
+| blurail_monitor: vi_loop | 3 | 4 |
+| blurail_monitor: ref_tc | 3 | 4 |
+| blurail_monitor: ref_line | 3 | 4 |
+| blurail_monitor: ref_loop | 3 | 1 |
+| total | 205 | 19149 |
 
 <!-- end of bench time -->
 

@@ -6,7 +6,7 @@ blurail-monitor is a supply supervisor for the SKY130 1.8 V core rail. It holds 
 
 The circuit is hand-written SPICE on the sky130A kit, and the sequencer is SystemVerilog for sky130_fd_sc_hd. The reference (bm_ref) and the comparator with its DAC (bm_comp, bm_dac) are drawn in Magic, and the other blocks are simulated from their schematics with estimated wire loads.
 
-Unless a table says otherwise, the figures come from the CI run of commit f39b364 (signoff 1.6c).
+Unless a table says otherwise, the figures come from the CI run of 2026-12-25 (commit a510979, signoff 1.6c).
 
 Main figures, over the three sign-off corners unless a corner is named:
 
@@ -52,7 +52,7 @@ The sign-off corners are the extremes of the operating range. Rows with mismatch
 
 While the coarse POR holds `por_ok` low, the sequencer stays in reset with `cal_en` and `cal_done` low and the DAC at code 16. Once `por_ok` and `ref_ok` are high and the uncalibrated comparator has reported a good rail on 8 consecutive clocks, the sequencer raises `cal_en`, which ties both comparator inputs to the reference, and searches the DAC code MSB first with 6 clocks a bit. It then restores the inputs and raises `cal_done`, which also switches the hysteresis on, and `rst_n` follows. For the first two clocks after `cal_done` the DAC sits at code 31, so that a rail still inside the hysteresis band reads low and reset waits for the rising trip. `cal_done` holds until the next power-on reset, so a brown-out that stays above the POR threshold releases reset on the comparator alone and keeps the calibration. A dip below the POR threshold clears `cal_done`, and the next power-up calibrates again.
 
-The diagram below is the `recover` bench at tt (extracted ref, comp, dac; schematic div, calsw, por, out), from a signoff sim run of bench recover at tt on commit c492e86. The clock runs throughout, and every signal is plotted against its own rail level of 1.8 V.
+The diagram below is the `recover` bench at tt (extracted ref, comp, dac; schematic div, calsw, por, out), from the CI run of 2026-12-25 (commit a510979, signoff 1.6c). The clock runs throughout, and every signal is plotted against its own rail level of 1.8 V.
 
 ![Power-up, brown-out and dip at tt](datasheet_timing.png)
 
@@ -64,7 +64,7 @@ The dip takes the rail to 0.80 V. `rst_n` falls 0.73 us and `por_ok` 0.72 us aft
 
 ![Brown-out at tt](datasheet_brownout.png)
 
-Timing rows over the corners, from the CI run of commit f39b364 (signoff 1.6c):
+Timing rows over the corners, from the CI run of 2026-12-25 (commit a510979, signoff 1.6c):
 
 | Row | Condition | Min | Typ (tt) | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Timing rows over the corners, from the CI run of commit f39b364 (signoff 1.6c):
 
 ## Electrical characteristics
 
-Every row of the specification (the locked rows) and of the project, from the CI run of commit f39b364 (signoff 1.6c). That run of `signoff/blurail_monitor.toml` ended SIGNOFF OPEN. The rows model_agreement and trip_yield come from a signoff sim run of bench model at tt on commit c492e86. Min and Max run over every corner and mismatch sample a row names. Typ is the tt value, or the mean of the tt samples. A cell is left blank where the row gives one value only. From says which blocks the row's bench simulated from their Magic extraction (with wiring capacitance) and which from the schematic, or that the figure is the real-number model's or Icarus's. The nets between blocks keep estimated wire loads. Status is signoff's verdict on the row, and a stretch row gates nothing.
+Every row of the specification (the locked rows) and of the project, from the CI run of 2026-12-25 (commit a510979, signoff 1.6c). That run of `signoff/blurail_monitor.toml` ended SIGNOFF PASS. Min and Max run over every corner and mismatch sample a row names. Typ is the tt value, or the mean of the tt samples. A cell is left blank where the row gives one value only. From says which blocks the row's bench simulated from their Magic extraction (with wiring capacitance) and which from the schematic, or that the figure is the real-number model's or Icarus's. The nets between blocks keep estimated wire loads. Status is signoff's verdict on the row, and a stretch row gates nothing.
 
 ### Specification
 
@@ -102,13 +102,13 @@ Every row of the specification (the locked rows) and of the project, from the CI
 | function_typical | power-up: reset released, calibration done, after the rail reaches 1.62 V on the 10 us ramp, typical corner alone (transistors) | at most 100 |  | 84.61 |  | us | tt | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | function_corners | power-up: reset released, calibration done, after the rail reaches 1.62 V on the 10 us ramp (transistors) | at most 100 | 78.6 | 84.61 | 87.61 | us | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | quiescent_current | rail current at 1.8 V after calibration, clock stopped, from a transient (transistors) | at most 20 |  | 9.111 |  | uA | tt | extracted ref, comp, dac; schematic div, calsw, por, out | met |
-| model_agreement | falling trip of the real-number model against the transistors, absolute difference | at most 10 |  | 0 |  | mV | tt | model, fitted to extracted ref, comp, dac; schematic div, calsw, por, out | met |
-| trip_yield | modelled yield of the falling trip within 1.45 to 1.55 V over 2000 samples | at least 99.9 (stretch) |  | 100 |  | % | tt | model, fitted to extracted ref, comp, dac; schematic div, calsw, por, out | met (stretch) |
+| model_agreement | falling trip of the real-number model against the transistors, absolute difference | at most 10 |  | 0.39 |  | mV | tt | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) | met |
+| trip_yield | modelled yield of the falling trip within 1.45 to 1.55 V over 2000 samples | at least 99.9 (stretch) |  | 100 |  | % | tt | model, fitted on extracted ref, comp, dac; schematic div, calsw, por, out | met (stretch) |
 | logic_bench | failed checks of the self-checking sequencer bench around the model (Icarus) | at most 0 |  | 0 |  |  | tt | Icarus | met |
 | logic_reset_unknowns | outputs left unknown after reset in the Icarus reset test | at most 0 |  | 0 |  |  | tt | Icarus | met |
-| flow_setup_slack | worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  |  |  | ns |  | not measured | not measured |
-| flow_hold_slack | worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  |  |  | ns |  | not measured | not measured |
-| flow_route_violations | detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured | not measured |
+| flow_setup_slack | worst setup slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | 8.538 |  | ns | tt | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty | met |
+| flow_hold_slack | worst hold slack of the routed sequencer at the slow and fast corners, 5% derate | at least 0 |  | 0.0875 |  | ns | tt | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty | met |
+| flow_route_violations | detailed-route violations of the sequencer | at most 0 |  | 0 |  |  | tt | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty | met |
 
 ### Project rows
 
@@ -134,6 +134,9 @@ These rows stand for the cases found in the design review (`doc/design_review.rs
 | dip_recovery_release | reset released after the rail is back at 1.62 V, following the dip to 0.8 V (transistors) | at most 100 | 76.78 | 83.79 | 88.79 | us | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | trim_span_high | falling trip at code 15 against code 8, after calibration (transistors) | at least 10 | 10.68 | 10.73 | 10.78 | % | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | trim_span_low | falling trip at code 0 against code 8, after calibration (transistors) | at most -10 | -12.56 | -12.26 | -12.14 | % | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
+| dac_span_high | input-referred threshold at DAC code 31 against code 16, hysteresis off (transistors, model bench) | at least 20 |  | 25.22 |  | mV | tt | extracted ref, comp, dac; schematic div, calsw, por, out | met |
+| dac_span_low | input-referred threshold at DAC code 16 against code 0, hysteresis off (transistors, model bench) | at least 20 |  | 27.36 |  | mV | tt | extracted ref, comp, dac; schematic div, calsw, por, out | met |
+| dac_lsb | mean DAC step, input-referred; the search leaves half of it, which must stay inside the 1 mV residual of the offset budget (transistors, model bench) | at most 2 |  | 1.696 |  | mV | tt | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | hyst_mismatch | calibrated hysteresis at the rail, for the ratio that trims the trip to 1.50 V, every mismatch sample (transistors) | 20 to 50 | 26.26 | 31.35 | 42.12 | mV | 20 samples at each of tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic calsw | met |
 | slow_ramp_release | rail at the first release minus the rising trip of the same part, on a 0.18 V/ms ramp through the band (transistors) | at least -5 | -2.664 | -2.383 | -2.383 | mV | tt, ss_cold | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | slow_ramp_single_release | lowest rst_n over the rail after the first release, to the end of the slow ramp (transistors) | at least 0.9 | 0.9998 | 0.9998 | 0.9998 | share of the rail | tt, ss_cold | extracted ref, comp, dac; schematic div, calsw, por, out | met |
@@ -143,7 +146,7 @@ These rows stand for the cases found in the design review (`doc/design_review.rs
 
 ### Drawn blocks alone
 
-Each drawn block also has a configuration of its own, in which its row runs on its extracted layout with the other blocks' schematics around it, and signoff checks its DRC and LVS there. The verdict is that of the block's whole run, DRC and LVS included. From the CI run of commit f39b364 (signoff 1.6c):
+Each drawn block also has a configuration of its own, in which its row runs on its extracted layout with the other blocks' schematics around it, and signoff checks its DRC and LVS there. The verdict is that of the block's whole run, DRC and LVS included. From the CI run of 2026-12-25 (commit a510979, signoff 1.6c):
 
 | Block | Verdict | Area (um2) | Row | Limit | Figure | Measured at | Status |
 |---|---|---|---|---|---|---|---|
@@ -153,7 +156,7 @@ Each drawn block also has a configuration of its own, in which its row runs on i
 
 ## Trip and trim
 
-The trip bench picks the divider code at 27 C from one run at code 8, aiming at 1.50 V, and then calibrates the whole circuit and sweeps the rail at the corner's temperature with that code held. Trips are read on `rst_n`. Figures from the CI run of commit f39b364 (signoff 1.6c), with the blocks extracted ref, comp, dac; schematic div, calsw, por, out:
+The trip bench picks the divider code at 27 C from one run at code 8, aiming at 1.50 V, and then calibrates the whole circuit and sweeps the rail at the corner's temperature with that code held. Trips are read on `rst_n`. Figures from the CI run of 2026-12-25 (commit a510979, signoff 1.6c), with the blocks extracted ref, comp, dac; schematic div, calsw, por, out:
 
 | Corner | Falling trip at code 8, 27 C (V) | Code | Falling trip (V) | Rising trip (V) | Hysteresis (mV) |
 |---|---|---|---|---|---|
@@ -161,7 +164,7 @@ The trip bench picks the divider code at 27 C from one run at code 8, aiming at 
 | ss_cold | 1.4911 | 8 | 1.4973 | 1.5328 | 35.5 |
 | ff_hot | 1.4633 | 10 | 1.5264 | 1.5560 | 29.6 |
 
-The divider's 16 codes come from one operating point of bm_div (schematic) at a 1.5 V rail, fitted as tap = vdd ratio / (1 + step (code - 8)). The model's falling trip at each code is anchored at the transistors' trip at the tt code (9, 1.4962 V), and it scales as 1 / (ratio - line) because vref follows the rail by 25.2 mV/V. Model figures are from a signoff sim run of bench model at tt on commit c492e86. The trim bench's trips come from the CI run of commit f39b364 (signoff 1.6c). That bench falls at 4 mV/us and reads `cmp` after one calibration, so its trips sit a few mV from the trip bench's.
+The divider's 16 codes come from one operating point of bm_div (schematic) at a 1.5 V rail, fitted as tap = vdd ratio / (1 + step (code - 8)). The model's falling trip at each code is anchored at the transistors' trip at the tt code (9, 1.4962 V), and it scales as 1 / (ratio - line) because vref follows the rail by 25.2 mV/V. Model figures are from the CI run of 2026-12-25 (commit a510979, signoff 1.6c). The trim bench's trips come from the CI run of 2026-12-25 (commit a510979, signoff 1.6c). That bench falls at 4 mV/us and reads `cmp` after one calibration, so its trips sit a few mV from the trip bench's.
 
 | Code | tap/rail (fit) | Falling trip, model (V) | Shift from code 8 (%) | Falling trip, transistors (V) |
 |---|---|---|---|---|
@@ -186,43 +189,43 @@ At tt the model puts code 15 at +10.70 % and code 0 at -12.10 % of code 8, again
 
 ![Falling trip against trim code](datasheet_trim.png)
 
-The model's spread of the trimmed trip over 2000 parts is below. Each part draws its mismatch of vref, divider, offset, DAC and hysteresis, is trimmed at 27 C as in the trip bench, and is then held at -40, 27 and 125 C. The dashed curve puts every part at code 9, which shows the spread that the trim removes. From a signoff sim run of bench model at tt on commit c492e86 (model).
+The model's spread of the trimmed trip over 2000 parts is below. Each part draws its mismatch of vref, divider, offset, DAC and hysteresis, is trimmed at 27 C as in the trip bench, and is then held at -40, 27 and 125 C. The dashed curve puts every part at code 9, which shows the spread that the trim removes. From the CI run of 2026-12-25 (commit a510979, signoff 1.6c) (model).
 
 ![Modelled falling trip of 2000 parts](datasheet_yield.png)
 
 ## Reference
 
-vref against the rail at three temperatures, from DC sweeps of bm_ref (extracted) in a signoff sim run of bench model at tt on commit c492e86. The fit gives 0.8014 V at 27 C and 1.8 V, a slope of 25.2 mV/V above the headroom point, and headroom down to a rail of about 1.20 V at tt. The dashed line marks 1.40 V, the lowest rail of the line regulation row. Rails below the POR threshold (1.176 to 1.256 V over the corners, row por_falling_threshold) are held in reset by the POR whatever vref does, and the sweeps are plotted there as ngspice returned them.
+vref against the rail at three temperatures, from DC sweeps of bm_ref (extracted) in the CI run of 2026-12-25 (commit a510979, signoff 1.6c). The fit gives 0.8014 V at 27 C and 1.8 V, a slope of 25.2 mV/V above the headroom point, and headroom down to a rail of about 1.20 V at tt. The dashed line marks 1.40 V, the lowest rail of the line regulation row. Rails below the POR threshold (1.176 to 1.256 V over the corners, row por_falling_threshold) are held in reset by the POR whatever vref does, and the sweeps are plotted there as ngspice returned them.
 
 ![vref against rail](datasheet_vref.png)
 
 ## Comparator and offset DAC
 
-The offset DAC steers unit currents into the comparator's load. The plot gives the input-referred threshold (tap - vref at which `cmp` switches, hysteresis off) at each of the 32 codes beside the model's fit of one weight a bit. The thresholds were measured on the comparator path with bm_ref extracted, bm_calsw schematic, bm_comp extracted, bm_dac extracted, in a signoff sim run of bench model at tt on commit c492e86. The fit puts the LSB at 1.72 mV and the whole span at 52.4 mV, and it misses the measured thresholds by 0.39 mV at most.
+The offset DAC steers unit currents into the comparator's load. The plot gives the input-referred threshold (tap - vref at which `cmp` switches, hysteresis off) at each of the 32 codes beside the model's fit of one weight a bit. The thresholds were measured on the comparator path with bm_ref extracted, bm_calsw schematic, bm_comp extracted, bm_dac extracted, in the CI run of 2026-12-25 (commit a510979, signoff 1.6c). The fit puts the LSB at 1.70 mV and the whole span at 52.3 mV, and it misses the measured thresholds by 0.35 mV at most.
 
 ![DAC transfer](datasheet_dac.png)
 
 ## Real-number model
 
-The real-number SystemVerilog model (`model/blurail_monitor.sv`) takes its parameters from block simulations at the corner it runs at, and its falling trip is compared with the transistors' at the same code. The block runs used bm_ref extracted, bm_div schematic, bm_calsw schematic, bm_comp extracted, bm_dac extracted, bm_por schematic, bm_out schematic. The noise figure is an estimate from .noise, since the devices are silent in a transient. Figures printed by the model bench in a signoff sim run of bench model at tt on commit c492e86:
+The real-number SystemVerilog model (`model/blurail_monitor.sv`) takes its parameters from block simulations at the corner it runs at, and its falling trip is compared with the transistors' at the same code. The block runs used bm_ref extracted, bm_div schematic, bm_calsw schematic, bm_comp extracted, bm_dac extracted, bm_por schematic, bm_out schematic. The noise figure is an estimate from .noise, since the devices are silent in a transient. Figures printed by the model bench in the CI run of 2026-12-25 (commit a510979, signoff 1.6c):
 
 | Figure | Value | Unit |
 |---|---|---|
 | Divider code picked at 27 C | 9 |  |
-| Falling trip, model | 1.496 | V |
+| Falling trip, model | 1.497 | V |
 | Falling trip, transistors | 1.496 | V |
-| Difference (row model_agreement) | 0 | mV |
-| Hysteresis, model | 31.38 | mV |
+| Difference (row model_agreement) | 0.39 | mV |
+| Hysteresis, model | 31.09 | mV |
 | Hysteresis, transistors | 31.82 | mV |
-| DAC LSB, input-referred | 1.721 | mV |
-| Largest DAC misfit of the bit-weight fit | 0.386 | mV |
-| Raw offset sigma, 20 copies | 2.256 | mV |
-| Input-referred noise (estimate from .noise) | 60.4 | uV rms |
+| DAC LSB, input-referred | 1.696 | mV |
+| Largest DAC misfit of the bit-weight fit | 0.355 | mV |
+| Raw offset sigma, 20 copies | 1.946 | mV |
+| Input-referred noise (estimate from .noise) | 67.9 | uV rms |
 | Comparator delay, 50 mV overdrive, rising | 0.344 | us |
 | Comparator delay, 50 mV overdrive, falling | 0.342 | us |
-| Lowest falling trip of 2000 trimmed parts, 3 temperatures | 1.489 | V |
-| Highest falling trip of 2000 trimmed parts, 3 temperatures | 1.526 | V |
-| Parts within 1.45 to 1.55 V at one fixed code, 27 C | 98.85 | % |
+| Lowest falling trip of 2000 trimmed parts, 3 temperatures | 1.49 | V |
+| Highest falling trip of 2000 trimmed parts, 3 temperatures | 1.528 | V |
+| Parts within 1.45 to 1.55 V at one fixed code, 27 C | 97.8 | % |
 | Parts within 1.45 to 1.55 V, trimmed, every temperature (row trip_yield) | 100 | % |
 
 ## Layout
@@ -236,7 +239,5 @@ The three drawn blocks are Magic Tcl scripts in `layout/` that place the kit's d
 ## Not met and not measured
 
 - Every measured row is met.
-- Not measured in these runs: flow_setup_slack, flow_hold_slack, flow_route_violations.
-- The tables and plots draw on 3 runs, and each is named where it is used.
 - The timing diagram, the reference curves, the trim table and the DAC transfer are at tt only.
 - bm_div, bm_calsw, bm_por and bm_out are not drawn, so every whole-circuit figure uses their schematics, and the nets between blocks carry estimated wire loads.
