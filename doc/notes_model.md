@@ -138,3 +138,19 @@ l = 51 instead of 102, in the layout script and the schematic, so the unit curre
 double. The fault is aimed at the model bench's `dac_lsb` row; the calibration rows were not
 run with it. On a scratch copy with the patch (the same bench at tt, sources of commit 1e1fa39)
 the mean LSB read 3.72 mV against the 2 mV of `dac_lsb`, and the spans +54.5 / -60.9 mV.
+
+## Rows shown to fail
+
+Each row of the model bench was run once with its mechanism removed, by a patch on a scratch
+copy, with `signoff sim signoff/blurail_monitor.toml model --corner tt` on the sources of commit
+9ebe3e1:
+
+| Patch (`tests/faults/`) | What it removes | Row | Figure |
+|---|---|---|---|
+| `dac_unit_resistor.patch` (a `[[fault]]` in CI) | half the unit resistor, so twice the LSB | `dac_lsb` | 3.72 mV, missed |
+| `dac_long_resistor.patch` | twice the unit resistor, so half the span | `dac_span_high`, `dac_span_low` | +12.6 / -13.8 mV, missed |
+| `model_no_hysteresis.patch` | the hysteresis term of the model's threshold | `model_agreement` | 14.6 mV, missed |
+
+With the hysteresis left out, `trip_yield` still read 100 %, because each part is trimmed on the
+model itself. The yield row therefore shows the spread of trimmed parts about their own model,
+and `model_agreement` is the row that ties the model to the transistors.
