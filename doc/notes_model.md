@@ -142,8 +142,9 @@ the mean LSB read 3.72 mV against the 2 mV of `dac_lsb`, and the spans +54.5 / -
 ## Rows shown to fail
 
 Each row of the model bench was run once with its mechanism removed, by a patch on a scratch
-copy, with `signoff sim signoff/blurail_monitor.toml model --corner tt` on the sources of commit
-9ebe3e1:
+copy, with `signoff sim signoff/blurail_monitor.toml model --corner tt`, on the sources of commit
+1e1fa39 for the first patch and 9ebe3e1 for the others (the same bench and model). The CI run of
+commit a510979 caught the first one as a planted fault too.
 
 | Patch (`tests/faults/`) | What it removes | Row | Figure |
 |---|---|---|---|
