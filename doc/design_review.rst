@@ -170,3 +170,28 @@ same rows on the current sources.
      - serious
      - After the search the sequencer puts the DAC at code 31 while ``cal_done`` switches the hysteresis on, which holds ``cmp`` low anywhere inside the band, and restores the found code 2 clocks later. ``cmp`` must then rise through the rising trip
      - Rows ``slow_ramp_release`` and ``slow_ramp_single_release`` at tt and ss_cold (in CI): -1.2 mV and -1.3 mV from the rising trip. Shown to fail with ``seq_no_arm.patch``: -16.2 mV at tt
+
+Rows added with the model
+-------------------------
+
+The model bench brought three project rows and the model's own row. They were not review
+findings, but each was run once with its mechanism removed, by a patch on a scratch copy
+(``signoff sim signoff/blurail_monitor.toml model --corner tt``; details in
+``doc/notes_model.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Row
+     - What it guards
+     - Shown to fail
+   * - ``dac_lsb``
+     - The mean DAC step stays under 2 mV, so the search's half step fits the 1 mV residual of the offset budget
+     - ``dac_unit_resistor.patch`` (half the unit resistor, a ``[[fault]]`` in CI): 3.72 mV
+   * - ``dac_span_high``, ``dac_span_low``
+     - The DAC spans at least 20 mV each way at the input
+     - ``dac_long_resistor.patch`` (twice the unit resistor): +12.6 and -13.8 mV
+   * - ``model_agreement``
+     - The model's falling trip within 10 mV of the whole circuit's at tt
+     - ``model_no_hysteresis.patch`` (the model's threshold without hysteresis): 14.6 mV
