@@ -30,19 +30,19 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # power-up on both ramps, step to 1.40 V and fall to 0.9 V
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) sim --corner $(SIGNOFF_CORNER) $(AT)
 	signoff sim $(EXTRA) sim_slow --corner $(SIGNOFF_CORNER) $(AT)
 
 # fixed-seed mismatch set
-mc: rtl
+mc: rtl layout
 	signoff sim $(CONFIG) cal --corner $(SIGNOFF_CORNER) $(AT) --samples 20
 	signoff sim $(CONFIG) ramp_hold --corner $(SIGNOFF_CORNER) $(AT) --samples 16
 
 # each block's shortest bench with temperature and process crossed (ss at 125 C, ff at -40 C)
 CROSS_MAIN  := ref_line ref_start ref_loop por vi_loop
 CROSS_EXTRA := div_block out_block comp_block dac_sweep
-crossings: rtl
+crossings: rtl layout
 	@status=0; \
 	signoff sim $(CONFIG) $(CROSS_MAIN) --corner ss_cold --at temp=125 --out build/crossings/main_ss_125 || status=1; \
 	signoff sim $(CONFIG) $(CROSS_MAIN) --corner ff_hot --at temp=-40 --out build/crossings/main_ff_m40 || status=1; \
@@ -53,7 +53,7 @@ crossings: rtl
 	exit $$status
 
 # trip after a change of temperature with the offset code held (8 samples, ss and ff)
-drift: rtl
+drift: rtl layout
 	signoff sim $(EXTRA) cal_drift --corner ss_cold,ff_hot --samples 8
 
 # The configurations run side by side. The models configuration holds the longest chain (its
