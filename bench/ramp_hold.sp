@@ -2,13 +2,15 @@ blurail-monitor reset held on a 100 us ramp, and on a re-ramp after a brown-out 
 .include ip/blurail_monitor.spice
 .include bench/whole.spice
 
-* 18 mV/us (0 to 1.8 V in 100 us) up to the corner's rail, where calibration runs
-* At 190 us the rail falls to 1.28 V, between the POR's fall (1.256 V) and ref_ok's trip
-* (1.302 V) at ss_cold, so cal_done is kept while the reference starves, then ramps back
-* at 18 mV/us.
+* 18 mV/us (0 to 1.8 V in 100 us) up to the corner's rail, where calibration runs.
+* From 190 us the rail moves to 1.62 V and sweeps down to 1.45 V and back at 2 mV/us, which
+* gives this part's own falling and rising trips. At 365 us it falls to 1.28 V, between the
+* POR's fall (1.256 V) and ref_ok's trip (1.302 V) at ss_cold, so cal_done is kept while the
+* reference starves, then ramps back at 18 mV/us.
 .param t_top = {100u * vdd / 1.8}
-.param t_back = {212u + 100u * (vdd - 1.28) / 1.8}
-vrail rail 0 pwl(0 0 {t_top} {vdd} 190u {vdd} 192u 1.28 212u 1.28 {t_back} {vdd} 270u {vdd})
+.param t_back = {387u + 100u * (vdd - 1.28) / 1.8}
+vrail rail 0 pwl(0 0 {t_top} {vdd} 190u {vdd} 191u 1.62 276u 1.45 361u 1.62 365u 1.62
++ 367u 1.28 387u 1.28 {t_back} {vdd} 440u {vdd})
 rrail rail vdd 10
 xclk vdd 0 clk bench_clock pulses=190
 xtrim vdd 0 trim3 trim2 trim1 trim0 bench_trim code={trimmed}
@@ -16,7 +18,7 @@ xdut vdd 0 vdd clk trim3 trim2 trim1 trim0 rst_n cmp cal_done bm_whole
 
 .control
 save v(vdd) v(rst_n) v(cmp) v(cal_done) v(xdut.ref_ok) v(xdut.por_ok)
-tran 50n 270u 0 100n
+tran 50n 440u 0 100n
 
 * first ramp, from 1.0 V to 1.60 V, and the release at the corner's rail
 meas tran t_low when v(vdd)=1.0 rise=1
@@ -26,20 +28,38 @@ meas tran t_release when v(rst_n)=0.8 rise=1
 let release_us = (t_release - t_high) * 1e6
 meas tran done_v find v(cal_done) at=189u
 
-* re-ramp, from its start to 1.45 V, the lowest falling trip allowed
-meas tran t_rehigh when v(vdd)=1.45 rise=1 from=212u
-meas tran m_reramp_rst_max_v max v(rst_n) from=212u to=$&t_rehigh
-meas tran m_reramp_por_min_v min v(xdut.por_ok) from=192u to=$&t_rehigh
-meas tran m_reramp_ref_ok_max_v max v(xdut.ref_ok) from=212u to=$&t_rehigh
-meas tran m_reramp_cmp_max_v max v(cmp) from=212u to=$&t_rehigh
-meas tran m_reramp_done_min_v min v(cal_done) from=192u to=$&t_rehigh
+* this part's trips, from rst_n on the 2 mV/us sweep
+meas tran t_fall when v(rst_n)=0.7 fall=1 from=191u to=276u
+meas tran fall_v find v(vdd) at=$&t_fall
+meas tran t_rise when v(rst_n)=0.8 rise=1 from=276u to=361u
+meas tran rise_v find v(vdd) at=$&t_rise
+let hyst_mv = (rise_v - fall_v) * 1e3
+
+* re-ramp, from its start to this part's rising trip
+meas tran t_rehigh when v(vdd)=$&rise_v rise=1 from=387u
+meas tran m_reramp_rst_max_v max v(rst_n) from=387u to=$&t_rehigh
+meas tran m_reramp_por_min_v min v(xdut.por_ok) from=367u to=$&t_rehigh
+meas tran m_reramp_ref_ok_max_v max v(xdut.ref_ok) from=387u to=$&t_rehigh
+meas tran m_reramp_cmp_max_v max v(cmp) from=387u to=$&t_rehigh
+meas tran m_reramp_done_min_v min v(cal_done) from=367u to=$&t_rehigh
 let rst_max_v = max(m_ramp_rst_max_v, m_reramp_rst_max_v)
+
+* Reset-valid floor: the highest rail on the first ramp, below the rising trip, at which
+* rst_n is still above 0.2 V. Above it reset holds up to the rising trip; 0 if it never rose.
+meas tran t_trip_first when v(vdd)=$&rise_v rise=1
+let early = time lt t_trip_first
+let loose = v(rst_n) gt 0.2
+let floor_v = max(early * loose * v(vdd))
 
 echo "cal_done_v = $&done_v"
 if done_v > 0.8
   echo "rst_max_v = $&rst_max_v"
   echo "ramp_rst_max_v = $&m_ramp_rst_max_v"
   echo "release_us = $&release_us"
+  echo "floor_v = $&floor_v"
+  echo "fall_v = $&fall_v"
+  echo "rise_v = $&rise_v"
+  echo "hyst_mv = $&hyst_mv"
   echo "reramp_rst_max_v = $&m_reramp_rst_max_v"
   echo "reramp_por_min_v = $&m_reramp_por_min_v"
   echo "reramp_ref_ok_max_v = $&m_reramp_ref_ok_max_v"

@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.trim import MID_CODE, choose_code, code_pins  # noqa: E402
+from meas.trim import MID_CODE, choose_code, code_pins, held_value  # noqa: E402
 from meas.waves import MeasureError, read_wrdata, trip_points  # noqa: E402
 
 TARGET_27C = 1.50
@@ -102,6 +102,16 @@ def main():
         text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
         (folder / name).write_text(text.replace(f"{ROOT}/bench/seq_cosim.spice", "seq_cosim.spice"))
 
+    # codes and the band return that the whole-circuit benches hold for this corner
+    fixture = (ROOT / "bench" / "whole.spice").read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        held_code = held_value(fixture, "trimmed", vdd)
+        band_return = held_value(fixture, "band_return", vdd)
+    except ValueError as error:
+        print(f"trip: bench/whole.spice: {error}", file=sys.stderr)
+        return 1
+
     try:
         fall_mid, _ = run(header, netlist, MID_CODE, 27, SWEEPS["search"], folder, "search", schematics)
         code = choose_code(fall_mid, TARGET_27C)
@@ -115,6 +125,9 @@ def main():
     print(f"fall_v = {fall:.4f}")
     print(f"rise_v = {rise:.4f}")
     print(f"hyst_mv = {(rise - fall) * 1e3:.2f}")
+    print(f"held_code = {held_code:.0f}")
+    print(f"code_diff = {code - held_code:.0f}")
+    print(f"band_return_share = {(band_return - fall) / (rise - fall):.3f}")
     return 0
 
 

@@ -22,6 +22,10 @@ rsrc drive clk 1k
 * extracted, told apart by the corner's rail
 .param trimmed = {vdd < 1.7 ? 8 : (vdd > 1.9 ? 10 : 9)}
 
+* Rail inside the hysteresis band, a third of the way up from the falling trip, from the
+* trip bench's falling trip and hysteresis at each corner at the codes above
+.param band_return = {vdd < 1.7 ? 1.509 : (vdd > 1.9 ? 1.536 : 1.507)}
+
 * trim pins tied to the rail or ground through 1 kohm, as a static code
 .subckt bench_trim vdd vss trim3 trim2 trim1 trim0 params: code=8
 .param b3 = {code >= 8 ? 1 : 0}

@@ -1,6 +1,6 @@
 import pytest
 
-from meas.trim import choose_code, code_pins, trip_at_code
+from meas.trim import choose_code, code_pins, held_value, trip_at_code
 
 
 def test_mid_code_on_target():
@@ -36,3 +36,26 @@ def test_pins_msb_first():
 def test_bad_trip_fails():
     with pytest.raises(ValueError):
         choose_code(0, 1.5)
+
+
+FIXTURE = """* codes
+.param trimmed = {vdd < 1.7 ? 8 : (vdd > 1.9 ? 10 : 9)}
+.param band_return = {vdd < 1.7 ? 1.509 : (vdd > 1.9 ? 1.536 : 1.507)}
+"""
+
+
+def test_held_value_by_rail():
+    assert held_value(FIXTURE, "trimmed", 1.62) == 8
+    assert held_value(FIXTURE, "trimmed", 1.98) == 10
+    assert held_value(FIXTURE, "trimmed", 1.8) == 9
+    assert held_value(FIXTURE, "band_return", 1.62) == pytest.approx(1.509)
+    assert held_value(FIXTURE, "band_return", 1.98) == pytest.approx(1.536)
+
+
+def test_held_value_missing_or_garbled_fails():
+    with pytest.raises(ValueError):
+        held_value(FIXTURE, "other", 1.8)
+    with pytest.raises(ValueError):
+        held_value(".param trimmed = {vdd < 1.7 ? 8 : 9}\n", "trimmed", 1.8)
+    with pytest.raises(ValueError):
+        held_value(FIXTURE + FIXTURE, "trimmed", 1.8)
