@@ -24,9 +24,9 @@ export CORE_AREA = 5.52 5.44 64.4 64.6
 # corners
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
-# The logic must run down to 1.60 V, where the kit's cold ss library is slower than the hot
-# one (6 % on the longest register path of the synthesised netlist), so setup uses ss_n40C_1v60.
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+# The sequencer holds its state down to the POR's fall (1.18 to 1.26 V) and the search runs
+# near 1.48 V, so setup is taken at the kit's lowest slow corner.
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v28.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
@@ -34,3 +34,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export BM_SEQ_SDC = $(SDC_FILE)
+
+# wiring corners for the final timing, worst RC at slow and best at fast
+RCX_DIR = $(PDK_ROOT)/sky130A/libs.tech/openlane
+export BM_RC_SLOW = $(RCX_DIR)/rules.openrcx.sky130A.max.calibre
+export BM_RC_FAST = $(RCX_DIR)/rules.openrcx.sky130A.min.calibre

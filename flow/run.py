@@ -15,13 +15,26 @@ CONFIG = ROOT / "flow" / "config.mk"
 STAGE_DIRS = ("logs", "objects", "reports", "results")
 CORNERS = ("slow", "fast")
 
-# The routed design with ORFS's own extraction, and the SDC as read after the tree.
+# wiring corner of each Liberty corner
+RC_RULES = {"slow": "BM_RC_SLOW", "fast": "BM_RC_FAST"}
+
+# one extraction session per wiring corner
+EXTRACT_TCL = """\
+read_db $::env(RESULTS_DIR)/6_final.odb
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(BM_RC_RULES)
+write_spef $::env(RESULTS_DIR)/6_final_$::env(BM_CORNER).spef
+"""
+
+# The routed design with each corner's own wiring, and the SDC as read after the tree.
 # The SDF files serve the gate-level bench.
 TIMING_TCL = """\
 source $::env(SCRIPTS_DIR)/util.tcl
 source $::env(SCRIPTS_DIR)/read_liberty.tcl
 read_db $::env(RESULTS_DIR)/6_final.odb
-read_spef $::env(RESULTS_DIR)/6_final.spef
+foreach corner $::env(CORNERS) {
+  read_spef -corner $corner $::env(RESULTS_DIR)/6_final_$corner.spef
+}
 set ::clock_tree_built 1
 read_sdc $::env(BM_SEQ_SDC)
 check_setup -verbose
@@ -43,9 +56,9 @@ def fail(message, log=None):
     sys.exit(f"flow: {message}")
 
 
-def orfs(work, log, *targets):
+def orfs(work, log, *targets, variables=()):
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", *targets]
+               f"WORK_HOME={work}", *variables, *targets]
     with log.open("w") as out:
         done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT)
     if done.returncode != 0:
@@ -67,6 +80,19 @@ def main():
         shutil.rmtree(work / name, ignore_errors=True)
 
     orfs(work, work / "flow.log")
+
+    # The flow's own repair sees one estimated RC set, so the final figures come from an
+    # extraction at each corner's wiring extreme (worst RC at slow, best at fast).
+    script = work / "extract.tcl"
+    script.write_text(EXTRACT_TCL)
+    results = work / "results" / "sky130hd" / "bm_seq" / "base"
+    for corner in CORNERS:
+        orfs(work, work / f"extract_{corner}.log", "run", f"RUN_SCRIPT={script}",
+             f"RUN_LOG_NAME_STEM=extract_{corner}",
+             variables=[f"BM_CORNER={corner}", f"BM_RC_RULES=$({RC_RULES[corner]})"])
+        spef = results / f"6_final_{corner}.spef"
+        if not spef.is_file() or spef.stat().st_size == 0:
+            fail(f"no extraction for corner {corner}", work / f"extract_{corner}.log")
 
     # slack of the routed design
     script = work / "final_timing.tcl"
@@ -96,6 +122,9 @@ def main():
     if not isinstance(violations, int):
         fail(f"route violation count is not a number: {violations!r}")
 
+    for corner in CORNERS:
+        print(f"setup_slack_{corner}_ns = {slacks[corner][0]:.4f}")
+        print(f"hold_slack_{corner}_ns = {slacks[corner][1]:.4f}")
     print(f"setup_slack_ns = {min(slacks[corner][0] for corner in CORNERS):.4f}")
     print(f"hold_slack_ns = {min(slacks[corner][1] for corner in CORNERS):.4f}")
     print(f"route_violations = {violations}")
