@@ -10,8 +10,10 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,11 +21,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from meas.trim import MID_CODE, choose_code  # noqa: E402
-from meas.waves import MeasureError, read_wrdata  # noqa: E402
+from meas.waves import MeasureError, crossings, read_wrdata  # noqa: E402
 from model import fit  # noqa: E402
 import trip  # noqa: E402
 
-COPIES = 12
+COPIES = 20               # as many as the cal bench's samples
+WORKERS = 4               # ngspice runs side by side, one folder and one thread each
 MISMATCH_SEED = 4711
 YIELD_SAMPLES = 2000
 YIELD_SEED = 9001
@@ -34,6 +37,16 @@ YIELD_STEP_NS = 2000.0
 TRIP_RAIL = 1.50
 BENCH_RATE = 1e3  # V/s, the rail's fall in the trip bench's confirming sweep
 BLOCKS = ("bm_ref", "bm_div", "bm_calsw", "bm_comp", "bm_dac", "bm_por", "bm_out")
+
+# The end codes trip near 1.30 and 1.63 V at tt, outside the confirming sweep, so each has a
+# sweep of its own. Only the falling trip is compared there, since code 0's lies close to
+# ref_ok's, after which the sequencer starts again.
+END_SWEEPS = {
+    0: {"high": 1.42, "low": 1.26, "rate_mv_us": 1.0},
+    15: {"high": 1.74, "low": 1.54, "rate_mv_us": 1.0},
+}
+RELEASE_RAIL = 1.62       # V, the power-up release counts from here on the 10 us ramp
+RAMP_US = 10.0            # both benches ramp 0 to 1.8 V in 10 us
 
 SOURCES = {}
 
@@ -501,8 +514,7 @@ def run_mismatch(folder, header, netlist, thresholds, hyst_rise, hyst_fall):
     coarse.triangle(thresholds[16] - hyst_fall - 12e-3, thresholds[16] + hyst_rise + 12e-3, 4e3,
                     settle=5e-6, **code_levels(16, chys=1.0))
 
-    ratios, vrefs, mid, toggled, rises, falls = [], [], [], [], [], []
-    for n in range(COPIES):
+    def copy(n):
         ratio, vref, found = mismatch_copy(folder, header, netlist, n, coarse, "coarse", 0.4e-6)
         fine = Schedule()
         for code, (up, down) in zip(MISMATCH_CODES, found):
@@ -516,6 +528,14 @@ def run_mismatch(folder, header, netlist, thresholds, hyst_rise, hyst_fall):
         ratio_fine, vref_fine, found = mismatch_copy(folder, header, netlist, n, fine, "fine", 0.2e-6)
         if abs(vref_fine - vref) > 1e-6 or abs(ratio_fine - ratio) > 1e-6:
             raise BenchError(f"copy {n}: the second pass drew other mismatch")
+        return ratio, vref, found
+
+    # each copy writes files of its own name, so copies share the folder
+    with ThreadPoolExecutor(WORKERS) as pool:
+        copies = list(pool.map(copy, range(COPIES)))
+
+    ratios, vrefs, mid, toggled, rises, falls = [], [], [], [], [], []
+    for ratio, vref, found in copies:
         ratios.append(ratio)
         vrefs.append(vref)
         levels = [0.5 * (up + down) for up, down in found[:-1]]
@@ -585,12 +605,12 @@ def run_model(folder, name, samples, mismatch, code, temp, sweep, fall_only=Fals
     (folder / f"{name}.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise BenchError(f"vvp failed on {name}, see {name}.log")
-    parts = re.findall(r"(?m)^sample (\d+) dac (\d+) cal_done (\d) fall_v (\S+) rise_v (\S+)$",
-                       ran.stdout)
+    parts = re.findall(r"(?m)^sample (\d+) dac (\d+) cal_done (\d) fall_v (\S+) rise_v (\S+) "
+                       r"release_us (\S+)$", ran.stdout)
     if len(parts) != samples:
         raise BenchError(f"{name}: {len(parts)} parts reported of {samples}")
-    return [{"dac": int(d), "done": c == "1", "fall": float(f), "rise": float(r)}
-            for _, d, c, f, r in parts]
+    return [{"dac": int(d), "done": c == "1", "fall": float(f), "rise": float(r),
+             "release_us": float(t)} for _, d, c, f, r, t in parts]
 
 
 def nominal_trip(folder, code, temp, sweep, name):
@@ -598,6 +618,37 @@ def nominal_trip(folder, code, temp, sweep, name):
     if not part["done"] or part["fall"] <= 0 or part["rise"] <= 0:
         raise BenchError(f"{name}: the model part did not calibrate and trip")
     return part
+
+
+def transistor_runs(header, netlist, folder, code, temp):
+    """The whole circuit at the trimmed code and at both end codes, side by side.
+
+    Each run has a folder of its own, since the trip deck writes fixed file names. Returns
+    the trips at the trimmed code, its power-up release after RELEASE_RAIL in us, and the
+    falling trip at each end code.
+    """
+    runs = {"transistors": (code, trip.SWEEPS["confirm"])}
+    runs.update({f"transistors_code{c}": (c, sweep) for c, sweep in END_SWEEPS.items()})
+
+    def one(name):
+        place = folder / name
+        place.mkdir(exist_ok=True)
+        for fixture in (".spiceinit", "whole.spice", "seq_cosim.spice"):
+            shutil.copy(folder / fixture, place / fixture)
+        run_code, sweep = runs[name]
+        return trip.run(header, netlist, run_code, temp, sweep, place, name, [],
+                        falling_only=name != "transistors")
+
+    with ThreadPoolExecutor(len(runs)) as pool:
+        found = dict(zip(runs, pool.map(one, runs)))
+
+    waves = read_wrdata(folder / "transistors" / "transistors.txt", ["vdd", "rst_n"])
+    released = [t for t in crossings(waves["time"], waves["rst_n"], 0.9, "rise")]
+    if not released:
+        raise BenchError("transistors: reset never released on the power-up")
+    release_us = released[0] * 1e6 - RAMP_US * RELEASE_RAIL / 1.8
+    ends = {c: found[f"transistors_code{c}"][0] for c in END_SWEEPS}
+    return found["transistors"], release_us, ends
 
 
 def source_of(netlist):
@@ -678,9 +729,18 @@ def main():
     code = choose_code(fall_mid, trip.TARGET_27C)
     model_part = nominal_trip(folder, code, temp, trip.SWEEPS["confirm"], "model_confirm")
 
-    # transistors at the same code
-    fall_tr, rise_tr = trip.run(header, netlist, code, temp, trip.SWEEPS["confirm"], folder,
-                                "transistors", [])
+    # the model at both end codes, falling trip only
+    model_ends = {}
+    for end, sweep in END_SWEEPS.items():
+        part = run_model(folder, f"model_code{end}", 1, False, end, temp, sweep, fall_only=True)[0]
+        if not part["done"] or part["fall"] <= 0:
+            raise BenchError(f"model_code{end}: the model part did not calibrate and trip")
+        model_ends[end] = part["fall"]
+    model_release = model_part["release_us"] - RAMP_US * RELEASE_RAIL / 1.8
+
+    # transistors at the same codes
+    (fall_tr, rise_tr), release_tr, transistor_ends = transistor_runs(header, netlist, folder,
+                                                                      code, temp)
 
     # yield: each part trimmed at 27 C as the trip bench does, then held over temperature
     search = run_model(folder, "yield_search", YIELD_SAMPLES, True, MID_CODE, 27,
@@ -718,6 +778,10 @@ def main():
         "model_rise": model_part["rise"],
         "transistor_fall": fall_tr,
         "transistor_rise": rise_tr,
+        "model_end_falls": model_ends,
+        "transistor_end_falls": transistor_ends,
+        "model_release_us": model_release,
+        "transistor_release_us": release_tr,
         "yield_codes": codes,
         "yield_falls": falls,
         "yield_fixed_code_falls": [p["fall"] for p in fixed],
@@ -739,6 +803,23 @@ def main():
         ("hyst_model_mv", f"{(model_part['rise'] - model_part['fall']) * 1e3:.2f}", "model"),
         ("hyst_transistors_mv", f"{(rise_tr - fall_tr) * 1e3:.2f}", f"whole circuit, {whole}"),
         ("trip_err_mv", f"{abs(model_part['fall'] - fall_tr) * 1e3:.2f}", "model against the whole circuit"),
+        ("rise_model_v", f"{model_part['rise']:.4f}", "model"),
+        ("rise_transistors_v", f"{rise_tr:.4f}", f"whole circuit, {whole}"),
+        ("rise_err_mv", f"{abs(model_part['rise'] - rise_tr) * 1e3:.2f}", "model against the whole circuit"),
+    ]
+    for end in END_SWEEPS:
+        figures += [
+            (f"fall_code{end}_model_v", f"{model_ends[end]:.4f}", f"model, trim code {end}"),
+            (f"fall_code{end}_transistors_v", f"{transistor_ends[end]:.4f}",
+             f"whole circuit at trim code {end}, {whole}"),
+            (f"fall_code{end}_err_mv", f"{abs(model_ends[end] - transistor_ends[end]) * 1e3:.2f}",
+             f"model against the whole circuit, trim code {end}"),
+        ]
+    figures += [
+        ("release_model_us", f"{model_release:.2f}", f"model, after {RELEASE_RAIL} V on the 10 us ramp"),
+        ("release_transistors_us", f"{release_tr:.2f}",
+         f"whole circuit, after {RELEASE_RAIL} V on the 10 us ramp, {whole}"),
+        ("release_err_us", f"{abs(model_release - release_tr):.2f}", "model against the whole circuit"),
         ("divider_misfit_pct", f"{div_misfit * 100:.3f}", "model's divider equation against " + source("bm_div")),
         ("dac_misfit_mv", f"{dac_misfit * 1e3:.3f}", "model's binary DAC against " + comparator),
         ("dac_span_high_mv", f"{span_high * 1e3:.2f}", comparator),

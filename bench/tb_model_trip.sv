@@ -37,6 +37,7 @@ module tb_model_trip;
   logic done [SAMPLES];
   real fall_v [SAMPLES];
   real rise_v [SAMPLES];
+  real release_us [SAMPLES];
   logic [4:0] final_dac [SAMPLES];
 
   for (genvar i = 0; i < SAMPLES; i++) begin : part
@@ -53,6 +54,12 @@ module tb_model_trip;
     bm_seq sequencer (
         .clk(clk), .por_ok(por_ok), .ref_ok(ref_ok), .cmp(cmp), .cal_en(cal_en), .dac(dac),
         .cal_done(cal_done));
+
+    // power-up release
+    initial begin
+      release_us[i] = 0.0;
+      wait (rst_n === 1'b1) release_us[i] = $realtime * 1e-3;
+    end
 
     // first fall of rst_n after calibration, and the rise that follows it
     initial begin
@@ -103,8 +110,8 @@ module tb_model_trip;
     end
 
     for (int i = 0; i < SAMPLES; i++)
-      $display("sample %0d dac %0d cal_done %0d fall_v %.5f rise_v %.5f",
-               i, final_dac[i], done[i], fall_v[i], rise_v[i]);
+      $display("sample %0d dac %0d cal_done %0d fall_v %.5f rise_v %.5f release_us %.3f",
+               i, final_dac[i], done[i], fall_v[i], rise_v[i], release_us[i]);
     $finish;
   end
 
