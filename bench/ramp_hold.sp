@@ -24,6 +24,7 @@ tran 50n 440u 0 100n
 meas tran t_low when v(vdd)=1.0 rise=1
 meas tran t_high when v(vdd)=1.60 rise=1
 meas tran m_ramp_rst_max_v max v(rst_n) from=$&t_low to=$&t_high
+meas tran m_low_rst_max_v max v(rst_n) from=0 to=$&t_low
 meas tran t_release when v(rst_n)=0.8 rise=1
 let release_us = (t_release - t_high) * 1e6
 meas tran done_v find v(cal_done) at=189u
@@ -42,14 +43,18 @@ meas tran m_reramp_por_min_v min v(xdut.por_ok) from=367u to=$&t_rehigh
 meas tran m_reramp_ref_ok_max_v max v(xdut.ref_ok) from=387u to=$&t_rehigh
 meas tran m_reramp_cmp_max_v max v(cmp) from=387u to=$&t_rehigh
 meas tran m_reramp_done_min_v min v(cal_done) from=367u to=$&t_rehigh
-let rst_max_v = max(m_ramp_rst_max_v, m_reramp_rst_max_v)
+let rst_max_v = m_ramp_rst_max_v
+if m_reramp_rst_max_v > rst_max_v
+  let rst_max_v = m_reramp_rst_max_v
+end
 
 * Reset-valid floor: the highest rail on the first ramp, below the rising trip, at which
 * rst_n is still above 0.2 V. Above it reset holds up to the rising trip; 0 if it never rose.
+* low_rst_max_v is the highest reset output below a 1.0 V rail.
 meas tran t_trip_first when v(vdd)=$&rise_v rise=1
 let early = time lt t_trip_first
 let loose = v(rst_n) gt 0.2
-let floor_v = max(early * loose * v(vdd))
+let floor_v = vecmax(early * loose * v(vdd))
 
 echo "cal_done_v = $&done_v"
 if done_v > 0.8
@@ -57,6 +62,7 @@ if done_v > 0.8
   echo "ramp_rst_max_v = $&m_ramp_rst_max_v"
   echo "release_us = $&release_us"
   echo "floor_v = $&floor_v"
+  echo "low_rst_max_v = $&m_low_rst_max_v"
   echo "fall_v = $&fall_v"
   echo "rise_v = $&rise_v"
   echo "hyst_mv = $&hyst_mv"
