@@ -10,14 +10,19 @@ the routed netlist in the Icarus testbench and in the calibration bench through 
 die of 70 by 70 um (core 5.52 to 64.4 um by 5.44 to 64.6 um). The flow runs on two threads.
 Timing is repaired and judged at two corners:
 
-| Corner | Liberty | Sets |
-|---|---|---|
-| slow | sky130_fd_sc_hd__ss_n40C_1v60 | setup, recovery and the input bounds |
-| fast | sky130_fd_sc_hd__ff_n40C_1v95 | hold and removal |
+| Corner | Liberty | Wiring | Sets |
+|---|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v28 | worst RC (`rules.openrcx.sky130A.max.calibre`) | setup, recovery and the input bounds |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | best RC (`rules.openrcx.sky130A.min.calibre`) | hold and removal |
 
-The logic must run down to a 1.60 V rail. The kit has ss libraries for 1.60 V at -40 C and at
-100 C, and the cold one is slower at this rail. On the synthesised netlist the longest register
-path took 2.94 ns with it against 2.77 ns with the hot one (OpenSTA, ideal clock, same SDC).
+The sequencer runs from the POR's release, searches with the rail near 1.48 V at the lowest,
+and must hold its state down to the POR's fall (1.18 to 1.26 V over the corners). So the slow
+corner is the kit's lowest-voltage ss library, at 1.28 V and -40 C.
+
+The flow's own repair sees one estimated RC set (the platform's `setRC.tcl`), so it does not
+know the two wiring corners. The final figures therefore come from two extractions of the
+routed design, one per corner, each with the kit's OpenRCX rules for its wiring extreme, the
+same pairing that signoff's timing check uses.
 
 Repair after clock-tree synthesis works against the built tree. `SKIP_CTS_REPAIR_TIMING` is set,
 and `flow/post_cts.tcl` sets `::clock_tree_built`, reads the SDC again, repairs and legalises.
@@ -49,9 +54,10 @@ check on these pins guards anything, and the 10 ns bound only keeps their wiring
     make flow
 
 runs `python3 flow/run.py build/flow`. The script empties ORFS's `logs`, `objects`, `reports`
-and `results` folders under the folder it is given, runs the whole flow (log in `flow.log`), then
-loads `6_final.odb` with ORFS's own OpenRCX extraction `6_final.spef` and reads the SDC as after
-the tree. It prints the worst setup and hold slack over both corners and the detailed-route
+and `results` folders under the folder it is given and runs the whole flow (log in `flow.log`).
+It then extracts `6_final.odb` once per corner (`extract_CORNER.log`, `6_final_CORNER.spef`),
+loads both extractions in one timing session and reads the SDC as after the tree. It prints the
+setup and hold slack of each corner, the worst of each over both, and the detailed-route
 violation count from `5_2_route.json`, and exits non-zero when the flow stops or a figure is
 missing. Each corner's worst paths go to `reports/sky130hd/bm_seq/base/final_timing_CORNER.rpt`
 and its SDF to `results/sky130hd/bm_seq/base/6_final_CORNER.sdf`.
@@ -62,31 +68,28 @@ The sign-off bench `flow` runs the same script into `$SIGNOFF_DIR/orfs`:
 
 ## Results
 
-All figures below come from commit b8dad96 on 2026-12-25. The flow figures are from `make flow`
-(build/flow). The corner slacks come from `build/flow/final_timing.log`, the route count from
-`5_2_route.json`, and cells and area from ORFS's `6_report.json`.
+The figures below come from `python3 flow/run.py build/flow` on the tree of commit cf9532f,
+on 2026-12-25. The slacks are the script's printout, the paths are from its
+`final_timing_CORNER.rpt`, the route counts from `5_2_route.json`, and cells and area from
+ORFS's `6_report.json`.
 
-| Corner | Worst setup slack | Worst hold slack |
+| Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 8.538 ns | 0.171 ns |
-| fast | 9.555 ns | 0.088 ns |
+| slow (ss 1.28 V, worst RC) | 3.124 ns | 1.958 ns |
+| fast (ff 1.95 V, best RC) | 9.375 ns | 0.159 ns |
 
-The worst setup slack is the 10 ns bound from cmp to `cmp_sync[0]`. Paths into registers have
-more than 996 ns to spare, and paths to the outputs 797.7 ns. The worst hold slack is the
-removal check from `release_sync[1]` to the dac registers at the fast corner. With the derate
-removed in the same session, the slow corner's setup slack grew by 0.05 ns.
+The worst setup slack is the 10 ns bound from cmp to `cmp_sync[0]` at the slow corner, which
+was 8.54 ns with the 1.60 V library. Paths into registers have more than 992 ns to spare. The
+worst hold slack is `cmp_sync[0]` to `cmp_sync[1]` at the fast corner.
 
 | Figure | Value |
 |---|---|
-| Detailed-route violations | 0 (77, 18 and 31 in the first three passes) |
-| Cells after synthesis | 200, 1559 um2 |
-| Cells after routing, fill excluded | 264 (46 taps, 29 flip-flops, 8 clock-tree cells, 13 port, repair and hold buffers), 1863 um2 |
-| Utilisation | 55 % of a 3363 um2 core |
-| `make flow` run time | 72 s wall, 82 s user and 10 s system CPU |
-| Longest steps | detailed route 21 s, global route 10 s |
+| Detailed-route violations | 0 (74, 68 and 16 in the first three passes) |
+| Cells after routing, fill excluded | 265 (46 taps, 29 flip-flops, 8 clock-tree cells, 14 repair and hold buffers), 1872 um2 |
+| Utilisation | 56 % of a 3363 um2 core |
 
-`signoff sim signoff/blurail_monitor.toml flow --corner tt` on the same commit printed the same
-three figures (8.5381 ns, 0.0875 ns, 0) in 79 s, with 92 s user and 10 s system CPU.
+The gate-level and d_cosim figures below were made with the earlier setup at
+sky130_fd_sc_hd__ss_n40C_1v60 and one extraction (commit b8dad96), and they were not run again.
 
 ## Gate-level simulation
 
