@@ -62,8 +62,15 @@ drift: rtl layout
 # printed once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The run record names the run in the README and the datasheet.
+RUN_KIND ?= local
+
 signoff: rtl layout
-	@mkdir -p build/logs; pids=""; \
+	@mkdir -p build/logs build/signoff; \
+	printf 'kind %s\ndate %s\nstart %s\ncommit %s\n' "$(RUN_KIND)" "$$(date -u +%Y-%m-%d)" \
+	  "$$(date +%s)" "$$(git describe --always --dirty 2>/dev/null || echo outside-git)" \
+	  > build/signoff/run.txt; \
+	pids=""; \
 	for config in $(CONFIGS); do \
 	  case $$config in */blurail_monitor.toml) priority=0;; *) priority=10;; esac; \
 	  nice -n $$priority signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
@@ -131,12 +138,11 @@ model: rtl layout
 
 # Datasheet and its plots in doc/, from the run in build/signoff. A missing run is made first,
 # and a run that fails still gets its datasheet, because the datasheet lists the misses.
-RUN_NAME ?= the local run in build/signoff
 VALUES := build/signoff/blurail_monitor/spec/values.csv
 
 datasheet:
 	@test -f $(VALUES) || $(MAKE) signoff || test -f $(VALUES)
-	$(PYTHON) doc/make_datasheet.py "$(RUN_NAME)" build/signoff
+	$(PYTHON) doc/make_datasheet.py build/signoff
 
 clean:
 	rm -rf build

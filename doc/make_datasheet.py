@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Write doc/datasheet.md and its plots from a signoff run and the model bench's run.
 
-Usage: python3 doc/make_datasheet.py "RUN NAME" [BUILD_SIGNOFF_FOLDER]
-           [--model FOLDER] [--model-run NAME] [--recover FOLDER] [--recover-run NAME]
+Usage: python3 doc/make_datasheet.py [BUILD_SIGNOFF_FOLDER]
+           [--model FOLDER --model-run NAME] [--recover FOLDER --recover-run NAME]
 
-The model and recover folders default to the tt runs of those benches in the signoff folder,
-and their names to RUN NAME.
+The run is named from the folder's run record and reports. The model and recover folders
+default to the tt runs of those benches in the signoff folder; a folder from elsewhere
+needs its run's name.
 """
 
 import argparse
@@ -27,7 +28,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 
 from make_results import (BENCH_SOURCE, CORNERS, FIGURE_SOURCE, configurations, limit,  # noqa: E402
-                          number, rows, source)
+                          number, rows, run_name, source)
 from meas.waves import MeasureError, crossings, read_wrdata  # noqa: E402
 from model.fit import dac_bits  # noqa: E402
 
@@ -53,11 +54,23 @@ MODEL_FIGURES = (
     ("fall_model_v", "Falling trip, model", "V"),
     ("fall_transistors_v", "Falling trip, transistors", "V"),
     ("trip_err_mv", "Difference (row model_agreement)", "mV"),
+    ("rise_model_v", "Rising trip, model", "V"),
+    ("rise_transistors_v", "Rising trip, transistors", "V"),
+    ("rise_err_mv", "Difference (row model_rise_agreement)", "mV"),
     ("hyst_model_mv", "Hysteresis, model", "mV"),
     ("hyst_transistors_mv", "Hysteresis, transistors", "mV"),
+    ("fall_code0_model_v", "Falling trip at divider code 0, model", "V"),
+    ("fall_code0_transistors_v", "Falling trip at divider code 0, transistors", "V"),
+    ("fall_code0_err_mv", "Difference (row model_code0_agreement)", "mV"),
+    ("fall_code15_model_v", "Falling trip at divider code 15, model", "V"),
+    ("fall_code15_transistors_v", "Falling trip at divider code 15, transistors", "V"),
+    ("fall_code15_err_mv", "Difference (row model_code15_agreement)", "mV"),
+    ("release_model_us", "Power-up release after 1.62 V, model", "us"),
+    ("release_transistors_us", "Power-up release after 1.62 V, transistors", "us"),
+    ("release_err_us", "Difference (row model_release_agreement)", "us"),
     ("lsb_mv", "DAC LSB, input-referred", "mV"),
     ("dac_misfit_mv", "Largest DAC misfit of the bit-weight fit", "mV"),
-    ("offset_sigma_mv", "Raw offset sigma, 20 copies", "mV"),
+    ("offset_sigma_mv", "Raw offset sigma, 20 copies of the comparator path", "mV"),
     ("noise_uv", "Input-referred noise (estimate from .noise)", "uV rms"),
     ("delay_rise_us", "Comparator delay, 50 mV overdrive, rising", "us"),
     ("delay_fall_us", "Comparator delay, 50 mV overdrive, falling", "us"),
@@ -641,6 +654,9 @@ class Sheet:
                      *features, "")
 
     def pins(self):
+        step = "about 1.5 %"
+        if self.model is not None:
+            step = f"{self.model['params']['DIV_STEP'] * 100:.2f} % (model fit at tt)"
         self.add("## Pins", "",
                  "| Pin | Direction | Levels | Function |",
                  "|---|---|---|---|",
@@ -649,13 +665,26 @@ class Sheet:
                  "| clk | input | CMOS, vss to vdd | 1 MHz clock of the sequencer, needed from "
                  "power-up until two clocks after each calibration |",
                  "| trim3, trim2, trim1, trim0 | input | static, tied to vdd or vss | Divider code "
-                 "(trim3 is the MSB). Code 8 is the middle, and each step moves the trip by about "
-                 "1.45 % |",
+                 f"(trim3 is the MSB). Code 8 is the middle, and each step moves the trip by {step} |",
                  "| rst_n | output | push-pull, vss to vdd | Reset, active low |", "",
+                 "The analog macro (`ip/blurail_monitor.spice`) and the sequencer (`rtl/bm_seq.sv`) "
+                 "are separate blocks, joined at the macro's sequencer pins. Every one of them is a "
+                 "rail-level logic signal.", "",
+                 "| Macro pin | Direction at the macro | Function |",
+                 "|---|---|---|",
+                 "| por_ok | output | Coarse power-on reset released; low holds the sequencer in reset |",
+                 "| ref_ok | output | Reference settled; a fall restarts the sequencer |",
+                 "| cmp | output | Comparator decision, high while the rail is above the trip |",
+                 "| cal_en | input | Both comparator inputs on vref and the DAC shifted half an LSB, "
+                 "during the search |",
+                 "| dac4 to dac0 | input | Offset DAC code (dac4 is the MSB), 16 at reset |",
+                 "| cal_done | input | Calibration finished; enables hysteresis and the reset output |", "",
                  "The trim code is chosen once per part at 27 C, where it absorbs the reference's "
                  "process spread, and is then held. The clock must run for two clocks after "
                  "`rst_n` rises, which put the found code back on the DAC, and it can be stopped "
-                 "after that. The quiescent current is measured with the clock stopped. A later "
+                 "after that. The quiescent current is measured with the clock stopped, on the "
+                 "analog macro and the sequencer's d_cosim buffers. The sequencer's own leakage "
+                 "is not in it, since the RTL in d_cosim draws no current. A later "
                  "power-on reset holds `rst_n` low until the clock runs again and a new "
                  "calibration has finished. "
                  "The testbenches drive `clk` through a kit buffer and 1 kohm with 2 ns edges, tie "
@@ -893,6 +922,20 @@ class Sheet:
                  f"From {self.model_run} (model).", "",
                  f"![Modelled falling trip of 2000 parts]({spread_plot})", "")
 
+    def offset_note(self):
+        """The model's offset spread beside the cal bench's, which draws other samples."""
+        model_sigma = self.model["params"].get("OFFSET_SIGMA")
+        raw = self.measured.get("offset_before_cal", [])
+        typical = [value for corner, _, value in raw if corner == "tt"]
+        if model_sigma is None or len(typical) < 2:
+            return ""
+        mean = sum(typical) / len(typical)
+        sigma = (sum((v - mean) ** 2 for v in typical) / (len(typical) - 1)) ** 0.5
+        return (f" The parts draw their offset with a sigma of {model_sigma * 1e3:.2f} mV, from "
+                f"20 copies of the comparator path in the model bench. The cal bench's "
+                f"{len(typical)} samples at tt give {sigma:.2f} mV before calibration (row "
+                "offset_before_cal), with other seeds and the whole calibration path.")
+
     def band(self, name, default):
         row = self.by_name.get(name, {})
         return (row.get("min", default[0]), row.get("max", default[1]))
@@ -947,8 +990,9 @@ class Sheet:
         blocks = blocks_text(self.model, tuple(self.model["netlist"]))
         self.add(
             "The real-number SystemVerilog model (`model/blurail_monitor.sv`) takes its "
-            "parameters from block simulations at the corner it runs at, and its falling trip "
-            "is compared with the transistors' at the same code. The block runs used "
+            "parameters from block simulations at the corner it runs at. Its falling and rising "
+            "trips at the trimmed code, its falling trip at divider codes 0 and 15 and its "
+            "power-up release are compared with the whole circuit's. The block runs used "
             f"{blocks}. The noise figure is an estimate from .noise, since the devices are "
             f"silent in a transient. Figures printed by the model bench in {self.model_run}:", "")
         if self.model_printed is None:
@@ -1022,7 +1066,6 @@ class Sheet:
 
 def main():
     parser = argparse.ArgumentParser(usage=__doc__.split("\n\n")[1].removeprefix("Usage: "))
-    parser.add_argument("run")
     parser.add_argument("folder", nargs="?", default=str(ROOT / "build/signoff"))
     parser.add_argument("--model")
     parser.add_argument("--model-run")
@@ -1030,11 +1073,14 @@ def main():
     parser.add_argument("--recover-run")
     args = parser.parse_args()
     folder = Path(args.folder)
+    for name in ("model", "recover"):
+        if getattr(args, name) and not getattr(args, f"{name}_run"):
+            parser.error(f"--{name} needs --{name}-run")
+    run = run_name(folder)
     spec = folder / TOP / "spec"
     model = Path(args.model) if args.model else spec / "model" / "tt"
     recover = Path(args.recover) if args.recover else spec / "recover" / "tt"
-    sheet = Sheet(args.run, folder, model, args.model_run or args.run, recover,
-                  args.recover_run or args.run)
+    sheet = Sheet(run, folder, model, args.model_run or run, recover, args.recover_run or run)
     sheet.write()
     for text in sheet.missing:
         print(f"make_datasheet: {text}", file=sys.stderr)

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Write the README's results and CI-time tables from the run folders of signoff run.
 
-Usage: python3 doc/make_results.py "RUN NAME" [BUILD_SIGNOFF_FOLDER]
+Usage: python3 doc/make_results.py [BUILD_SIGNOFF_FOLDER]
 """
 
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -17,6 +18,39 @@ MARKS = {
     "results": ("<!-- results: typed out by doc/make_results.py -->", "<!-- end of results -->"),
     "time": ("<!-- bench time: typed out by doc/make_results.py -->", "<!-- end of bench time -->"),
 }
+
+
+def run_name(folder):
+    """The run's name, from the record that make signoff leaves and signoff's own report."""
+    record = Path(folder) / "run.txt"
+    try:
+        fields = dict(line.split(" ", 1) for line in record.read_text().splitlines() if line)
+        kind, date, commit = fields["kind"], fields["date"], fields["commit"]
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"no run record in {record} ({error}); make signoff writes it")
+    versions = set()
+    for report in sorted(Path(folder).glob("*/report.json")):
+        try:
+            versions.add(json.loads(report.read_text())["version"])
+        except (OSError, ValueError, KeyError) as error:
+            sys.exit(f"unreadable report {report}: {error}")
+    if len(versions) != 1:
+        sys.exit(f"the reports in {folder} give signoff versions {sorted(versions) or 'none'}")
+    return f"the {kind} run of {date} (commit {commit}, signoff {versions.pop()})"
+
+
+def run_summary(folder):
+    """Verdicts from signoff's reports, and the minutes from the record to the last report."""
+    record = Path(folder) / "run.txt"
+    fields = dict(line.split(" ", 1) for line in record.read_text().splitlines() if line)
+    reports = sorted(Path(folder).glob("*/report.json"))
+    verdicts = ", ".join(f"SIGNOFF {json.loads(r.read_text())['verdict']} for `{r.parent.name}`"
+                         for r in reports)
+    text = f"verdicts {verdicts}"
+    if "start" in fields:
+        minutes = (max(r.stat().st_mtime for r in reports) - float(fields["start"])) / 60
+        text = f"{minutes:.0f} minutes from the start of the signoff runs to the last report, " + text
+    return text
 
 
 def configurations():
@@ -155,15 +189,16 @@ def replace(text, key, body):
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
+    if len(sys.argv) > 2:
         sys.exit(__doc__)
-    run = sys.argv[1]
-    folder = Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / "build/signoff"
+    folder = Path(sys.argv[1]) if len(sys.argv) == 2 else ROOT / "build/signoff"
+    run = run_name(folder)
     tables = "\n\n".join(results(config, folder) for config in configurations())
     readme = ROOT / "README.md"
     text = readme.read_text()
     text = replace(text, "results", f"Figures from {run}. A blank cell was not measured there.\n\n{tables}\n")
-    text = replace(text, "time", f"Run folders of {run}.\n\n{bench_time(folder)}\n")
+    text = replace(text, "time", f"Run folders of {run}; {run_summary(folder)}.\n\n"
+                                 f"{bench_time(folder)}\n")
     readme.write_text(text)
 
 

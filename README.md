@@ -119,8 +119,8 @@ A real-number model of the analog part (`model/blurail_monitor.sv`) is fitted at
 `model` bench from block runs of the extracted core, agrees with the whole circuit on the falling
 trip, and estimates the trip yield over 2000 parts that are each trimmed at 27 C and held from
 -40 to 125 C (`doc/notes_model.md`). The sequencer goes through the kit's stock OpenROAD flow on
-sky130_fd_sc_hd by `flow/run.py`, timed at the slow and fast corners with a 5 % derate
-(`doc/notes_flow.md`). The self-checking Icarus benches drive it from a behavioural comparator
+sky130_fd_sc_hd by `flow/run.py`, timed with a 5 % derate at ss 1.28 V with the worst wiring RC
+and at ff 1.95 V with the best (`doc/notes_flow.md`). The self-checking Icarus benches drive it from a behavioural comparator
 and from the model. The datasheet is `doc/datasheet.md`, written by `doc/make_datasheet.py`.
 
 ## Layout
@@ -211,8 +211,8 @@ Run folders of the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit a5
 
 | Target | What it does |
 |---|---|
-| `make sim CORNER=ss TEMP=-40` | Whole circuit on the 10 us ramp, the 100 ns step to 1.40 V and the fall to 0.9 V, then the 1 ms ramp; prints reset timing and trip points |
-| `make mc CORNER=ss TEMP=-40` | Fixed-seed mismatch set: offset before and after calibration (20 samples), then the highest reset and the rail from which reset holds on the 100 us ramp (16 samples) |
+| `make sim CORNER=ss TEMP=-40` | Whole circuit on the 10 us ramp, the 100 ns step to 1.40 V and the fall to 0.9 V, then the 1 ms ramp; prints reset timing and trip points. Both runs take bm_ref, bm_comp and bm_dac from their extraction and the other blocks from their schematics, as signoff's closing line says |
+| `make mc CORNER=ss TEMP=-40` | Fixed-seed mismatch set: offset before and after calibration (20 samples), then, on the 100 us ramp, the highest reset and the reset-valid floor `floor_v`, the rail above which reset stays below 0.2 V up to the rising trip (16 samples) |
 | `make test` | pytest of the measurement code, after building the RTL for d_cosim |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 | `make layout` | Builds `build/layout/CELL.gds` of bm_ref, bm_comp and bm_dac from `layout/CELL.tcl` with Magic |
@@ -221,15 +221,15 @@ Run folders of the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit a5
 | `make crossings` | The blocks' shortest benches at ss 125 C and ff -40 C, and the POR over 16 samples there (results in `doc/crossings.md`) |
 | `make drift` | Trip after a change of temperature with the offset code held, 8 samples at ss and ff (results in `doc/notes_whole_circuit.md`) |
 | `make model` | The `model` bench at tt: block runs, fitted parameters, agreement with the whole circuit and the 2000-part yield, each figure with its source |
-| `make datasheet` | `doc/datasheet.md` and its plots from the run in `build/signoff` (made first with `make signoff` if missing); `RUN_NAME` names that run |
+| `make datasheet` | `doc/datasheet.md` and its plots from the run in `build/signoff` (made first with `make signoff` if missing), named from that run's record `build/signoff/run.txt` and signoff's reports |
 | `make flow` | The sequencer through the stock ORFS flow into `build/flow`, printing slack and route violations |
 | `make gate` | The Icarus bench on the routed netlist (`GATE_SDF=slow` or `fast` for delays), and the gate-level image for d_cosim |
 
 `CORNER` is tt, ss or ff (the sign-off corners tt, ss_cold and ff_hot, with their rails), and
 `TEMP` overrides the corner's temperature.
 
-The block benches that CI does not run are in `bench/extra.toml`, for example
-`signoff sim bench/extra.toml comp_block --corner ss_cold`. They are `comp_block`, `dac_sweep`,
+The block benches that CI does not run are in `bench/extra.toml`, with the drawn blocks taken
+from their extraction as in CI, for example `signoff sim bench/extra.toml comp_block --corner ss_cold`. They are `comp_block`, `dac_sweep`,
 `dac_steps`, `div_block`, `out_block`, `ref_ok`, `seq_demo`, the device survey `survey`, the
 1 ms whole-circuit ramp `sim_slow`, the POR over mismatch `por_mc` and the temperature change
 after calibration `cal_drift`.
