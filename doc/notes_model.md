@@ -57,21 +57,36 @@ extractions and the other blocks their schematics.
 | HYST_*, TAU_* | `hysteresis` | code 16, hysteresis on, one triangle at 0.05 mV/us (near static) and one at the trip bench's slope of tap - vref; the pole is the extra lag over the slope |
 | NOISE | `noise` | `.noise` of the first stage's output (the DAC's trim nodes) with KLU off, integrated to 1/(4 tau) |
 | POR_*, REFOK_* | `por` | bm_ref and bm_por on one rail: a 10 us ramp, a 1 mV/us fall to 0.9 V, a 1 mV/us rise and a 100 ns step to 1.0 V. Threshold and delay are solved from the slow and fast ramps together |
-| *_SIGMA | `mismatch_N_*` | 12 copies, each its own deck with the kit's mismatch on and its own fixed seed: a fast pass about the nominal thresholds, then a slow pass through 3 mV about each trip |
+| *_SIGMA | `mismatch_N_*` | 20 copies, as many as the `cal` bench's samples, each its own deck with the kit's mismatch on and its own fixed seed: a fast pass about the nominal thresholds, then a slow pass through 3 mV about each trip |
 
 The DC sweeps of the comparator path fall back to gmin stepping at every point, about 0.1 s
 each, which is why its thresholds come from triangles in transient. One deck of twenty copies
 ran for over seven minutes without finishing, against about 80 s for twenty decks of one copy,
-because every copy's switching cut the others' time steps. Twelve copies know a sigma to about
-20 %, which is enough for a stretch estimate and keeps the bench near four minutes.
+because every copy's switching cut the others' time steps. The copies run four at a time, each
+in its own files.
+
+The offset spread of these copies (2.26 mV at tt) is not the `cal` bench's (3.03 mV over its
+20 samples at tt, row `offset_before_cal`). The copies use other seeds and measure the
+comparator path at code 16 with hysteresis off, while the `cal` bench reads the whole
+calibration path. Both are quoted where the yield is.
 
 ## Agreement and yield
 
 The bench then picks the trim code on the nominal model at 27 C, exactly as the `trip` bench
 does on the transistors (a sweep at code 8, then the nearest code to 1.50 V), runs the model's
-confirming sweep, and runs the whole circuit once at the same code on the same rail. The
-difference of the two falling trips is `model.trip_err_mv` (row `model_agreement`, at most
-10 mV at tt).
+confirming sweep, and runs the whole circuit at the same code on the same rail. Four
+differences are rows at tt, each at most 10 mV or 10 us:
+
+| Row | Figure | Compared |
+|---|---|---|
+| `model_agreement` | `trip_err_mv` | falling trip at the trimmed code |
+| `model_rise_agreement` | `rise_err_mv` | rising trip at the trimmed code, so the hysteresis too |
+| `model_code0_agreement`, `model_code15_agreement` | `fall_code0_err_mv`, `fall_code15_err_mv` | falling trip at the divider's end codes, near 1.30 and 1.63 V, each on a sweep of its own |
+| `model_release_agreement` | `release_err_us` | reset release after the rail passes 1.62 V on the 10 us power-up ramp |
+
+The three whole-circuit runs go side by side, each in a folder of its own. At code 0 the trip
+lies close to ref_ok's, after which the sequencer starts again, so only falling trips are
+compared at the end codes.
 
 For `model.yield_pct` (stretch row `trip_yield`), 2000 parts with fixed seeds are trimmed one
 by one at 27 C in the same way and then held at that code at -40, 27 and 125 C. A part counts
@@ -81,36 +96,49 @@ comparator's terms are taken at 27 C at every temperature, since each power-up c
 again. The drift of the offset after calibration is covered by `make drift` instead.
 
 Figures of one `signoff sim signoff/blurail_monitor.toml model --corner tt` run (2026-12-25,
-sources of commit 1e1fa39, bm_ref, bm_comp and bm_dac extracted); the README gives the CI run's:
+sources of commit 0811fd1, bm_ref, bm_comp and bm_dac extracted); the README gives the CI run's:
 
 | Figure | Value | Source |
 |---|---|---|
 | Trim code | 9 | model |
 | Falling trip, model / whole circuit | 1.4966 / 1.4962 V | model / extracted and schematic |
-| Agreement | 0.39 mV | model against transistors |
+| Rising trip, model / whole circuit | 1.5277 / 1.5281 V | model / extracted and schematic |
+| Falling trip at code 0, model / whole circuit | 1.2957 / 1.2935 V | model / extracted and schematic |
+| Falling trip at code 15, model / whole circuit | 1.6320 / 1.6315 V | model / extracted and schematic |
+| Release after 1.62 V, model / whole circuit | 75.5 / 84.6 us | model / extracted and schematic |
+| Agreement: falling, rising, code 0, code 15, release | 0.39, 0.34, 2.15, 0.54 mV, 9.11 us | model against transistors |
 | Hysteresis at the rail, model / whole circuit | 31.1 / 31.8 mV | model / extracted and schematic |
 | Worst misfit of the divider equation | under 0.001 % | schematic bm_div |
 | Worst misfit of the binary DAC | 0.36 mV | extracted bm_ref, bm_comp, bm_dac |
 | DAC span, code 31 / code 0 against 16 | +25.2 / -27.4 mV | extracted |
 | Mean LSB | 1.70 mV | extracted |
 | Input-referred noise (estimate) | 68 uV rms | extracted, `.noise` |
-| vref spread | 10.4 mV (1.3 %) | 12 copies |
-| Raw offset spread | 1.95 mV | 12 copies |
-| DAC gain / unit spread | 8.1 % / 2.0 % | 12 copies |
-| Falling trip of 2000 trimmed parts, -40 to 125 C | 1.490 to 1.528 V | model |
+| vref spread | 9.5 mV (1.2 %) | 20 copies |
+| Raw offset spread | 2.26 mV | 20 copies |
+| DAC gain / unit spread | 7.8 % / 1.9 % | 20 copies |
+| Falling trip of 2000 trimmed parts, -40 to 125 C | 1.489 to 1.527 V | model |
 | Trip yield, trimmed | 100 % | model |
-| Trip yield at one code for all parts, 27 C | 97.8 % (44 parts out) | model |
+| Trip yield at one code for all parts, 27 C | 98.8 % | model |
 
-The reference's spread (1.3 % of vref, 20 mV at the rail) is what the per-part trim is for.
-Left at one code, parts spread with a sigma of 21 mV at 27 C and 2.2 % fall outside the window.
-Trimmed, they spread by 6.6 to 6.8 mV at each temperature, and the mean moves from 1.504 V at
-27 C to 1.507 V at -40 C and 1.513 V at 125 C.
+The release is the loosest of the five. The whole circuit's ref_ok rises 45.7 us into the
+power-up (a probe of the same deck), and the block deck's at 43.8 us, 36.8 us after the rail
+passes ref_ok's threshold. The fit takes ref_ok's delay from the slow ramp (30.0 us), because
+on the 10 us ramp the threshold and delay solve to a release below the assertion, so the model
+releases ref_ok 7 us early on a fast ramp, and the loads of the whole circuit add 2 us more.
+The sequencer then waits for the same clocks in both, which leaves 9.1 us.
+
+The reference's spread (1.2 % of vref, about 18 mV at the rail) is what the per-part trim is
+for. Left at one code, parts spread with a sigma of 18.9 mV at 27 C and 24 of the 2000 fall
+outside the window. Trimmed, they spread by 6.5 to 6.7 mV at each temperature, and the mean
+moves from 1.504 V at 27 C to 1.507 V at -40 C and 1.512 V at 125 C (read from the same run's
+`model.json`).
 
 ## Run time
 
-The run above took 4.3 minutes on one core: about 25 s for the reference sweeps, 25 s for the
-other block decks, 85 s for the twelve mismatch copies, 40 s for the whole circuit and 80 s for
-Icarus (one compile of 2000 parts, a trim sweep and four trip sweeps). The population's rail
+An earlier run with twelve copies and one whole-circuit run (commit 1e1fa39) took 4.3 minutes
+on one core: about 25 s for the reference sweeps, 25 s for the other block decks, 85 s for the
+twelve mismatch copies, 40 s for the whole circuit and 80 s for Icarus (one compile of 2000
+parts, a trim sweep and four trip sweeps). The run of commit 0811fd1 was not timed alone. The population's rail
 moves in 2 us steps, 2 mV on the confirming fall, so its trips read up to 2 mV low, while the
 nominal part's runs use 100 ns steps.
 
@@ -151,6 +179,7 @@ commit a510979 caught the first one as a planted fault too.
 | `dac_unit_resistor.patch` (a `[[fault]]` in CI) | half the unit resistor, so twice the LSB | `dac_lsb` | 3.72 mV, missed |
 | `dac_long_resistor.patch` | twice the unit resistor, so half the span | `dac_span_high`, `dac_span_low` | +12.6 / -13.8 mV, missed |
 | `model_no_hysteresis.patch` | the hysteresis term of the model's threshold | `model_agreement` | 14.6 mV, missed |
+| `model_no_hysteresis.patch`, again on commit 0811fd1 | the same | `model_agreement`, `model_rise_agreement`, `model_code0_agreement`, `model_code15_agreement` | 14.59, 15.67, 14.44 and 16.02 mV, each missed; `model_release_agreement` met at 9.11 us |
 
 With the hysteresis left out, `trip_yield` still read 100 %, because each part is trimmed on the
 model itself. The yield row therefore shows the spread of trimmed parts about their own model,
