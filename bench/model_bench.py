@@ -396,7 +396,7 @@ def time_at(v, start, end):
     raise BenchError(f"the profile does not pass {v} V")
 
 
-def run_por(folder, header, netlist):
+def run_por(folder, header, netlist, ref_start):
     pwl = " ".join(f"{t * 1e6:.4f}u {v}" for t, v in POR_PROFILE)
     text = f"""model fit: coarse POR and ref_ok
 .include {header}
@@ -459,6 +459,9 @@ wrdata por.txt v(vdd) v(por_ok) v(ref_ok)
         fit_values[f"{key}_RISE"] = threshold
         fit_values[f"{key}_DELAY"] = delay * 1e9
         fit_values[f"{key}_FALL"] = rail_at(fall)
+        if key == "REFOK":
+            # the fast ramp's release, counted from the loop's start
+            fit_values["REFOK_START"] = (fast - time_at(ref_start, 0, 10e-6)) * 1e9
     return fit_values
 
 
@@ -710,7 +713,7 @@ def main():
     origin["NOISE"] = "estimate from .noise, " + source("bm_ref", "bm_calsw", "bm_comp", "bm_dac")
 
     # POR and ref_ok
-    por = run_por(folder, header, netlist)
+    por = run_por(folder, header, netlist, params["REF_START"])
     params.update(por)
     origin.update({k: source("bm_por") if k.startswith("POR") else source("bm_ref") for k in por})
 

@@ -22,6 +22,7 @@ module blurail_monitor_model #(
     parameter real REFOK_FALL      = 1.22187,
     parameter real REFOK_RISE      = 1.22187,
     parameter real REFOK_DELAY     = 30007.0,        // release, ns
+    parameter real REFOK_START     = 39530.0,        // earliest release after the rail passes REF_START, ns
     parameter real REFOK_FILTER    = 3383.0,         // low pulses shorter than this are ignored, ns
 
     // coarse POR
@@ -208,17 +209,30 @@ module blurail_monitor_model #(
   end
   always @(por_release) if (por_release == por_id && por_level) por_ok = 1'b1;
 
-  // ref_ok, released after its delay, asserted once the rail has been low for the filter time
+  // ref_ok, released after its delay, asserted once the rail has been low for the filter time.
+  // On a fast ramp the loop is still starting when the rail passes the threshold, so the
+  // release also waits REFOK_START from the rail passing REF_START.
   logic ref_level = 1'b0;
   int   ref_id = 0;
   int   ref_change = 0;
+  real  loop_start = -1.0;
+  real  ref_wait;
 
-  always @(vdd) ref_level = vdd > (ref_ok ? REFOK_FALL : REFOK_RISE);
+  always @(vdd) begin
+    if (vdd < REF_START) loop_start = -1.0;
+    else if (loop_start < 0.0) loop_start = $realtime;
+    ref_level = vdd > (ref_ok ? REFOK_FALL : REFOK_RISE);
+  end
 
   initial ref_ok = 1'b0;
   always @(ref_level) begin
     ref_id = ref_id + 1;
-    ref_change <= #(ref_level ? REFOK_DELAY : REFOK_FILTER) ref_id;
+    if (ref_level) begin
+      ref_wait = loop_start + REFOK_START - $realtime;
+      ref_change <= #(ref_wait > REFOK_DELAY ? ref_wait : REFOK_DELAY) ref_id;
+    end else begin
+      ref_change <= #(REFOK_FILTER) ref_id;
+    end
   end
   always @(ref_change) if (ref_change == ref_id) ref_ok = ref_level;
 
