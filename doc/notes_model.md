@@ -56,7 +56,7 @@ extractions and the other blocks their schematics.
 | OFFSET, DAC_W0..4, CAL_SHIFT | `transfer` | bm_ref, bm_calsw, bm_comp and bm_dac at a 1.50 V rail, one triangle of the tap about vref per code at 1 mV/us, hysteresis off, threshold taken as the midpoint of the rising and falling trips |
 | HYST_*, TAU_* | `hysteresis` | code 16, hysteresis on, one triangle at 0.05 mV/us (near static) and one at the trip bench's slope of tap - vref; the pole is the extra lag over the slope |
 | NOISE | `noise` | `.noise` of the first stage's output (the DAC's trim nodes) with KLU off, integrated to 1/(4 tau) |
-| POR_*, REFOK_* | `por` | bm_ref and bm_por on one rail: a 10 us ramp, a 1 mV/us fall to 0.9 V, a 1 mV/us rise and a 100 ns step to 1.0 V. Threshold and delay are solved from the slow and fast ramps together |
+| POR_*, REFOK_* | `por` | bm_ref and bm_por on one rail: a 10 us ramp, a 1 mV/us fall to 0.9 V, a 1 mV/us rise and a 100 ns step to 1.0 V. Threshold and delay are solved from the slow and fast ramps together, and `REFOK_START` is the fast ramp's ref_ok release after the rail passes `REF_START` |
 | *_SIGMA | `mismatch_N_*` | 20 copies, as many as the `cal` bench's samples, each its own deck with the kit's mismatch on and its own fixed seed: a fast pass about the nominal thresholds, then a slow pass through 3 mV about each trip |
 
 The DC sweeps of the comparator path fall back to gmin stepping at every point, about 0.1 s
@@ -105,8 +105,8 @@ sources of commit 0811fd1, bm_ref, bm_comp and bm_dac extracted); the README giv
 | Rising trip, model / whole circuit | 1.5277 / 1.5281 V | model / extracted and schematic |
 | Falling trip at code 0, model / whole circuit | 1.2957 / 1.2935 V | model / extracted and schematic |
 | Falling trip at code 15, model / whole circuit | 1.6320 / 1.6315 V | model / extracted and schematic |
-| Release after 1.62 V, model / whole circuit | 75.5 / 84.6 us | model / extracted and schematic |
-| Agreement: falling, rising, code 0, code 15, release | 0.39, 0.34, 2.15, 0.54 mV, 9.11 us | model against transistors |
+| Release after 1.62 V, model / whole circuit | 75.5 / 84.6 us (82.5 us with `REFOK_START`, below) | model / extracted and schematic |
+| Agreement: falling, rising, code 0, code 15, release | 0.39, 0.34, 2.15, 0.54 mV, 9.11 us (2.11 us) | model against transistors |
 | Hysteresis at the rail, model / whole circuit | 31.1 / 31.8 mV | model / extracted and schematic |
 | Worst misfit of the divider equation | under 0.001 % | schematic bm_div |
 | Worst misfit of the binary DAC | 0.36 mV | extracted bm_ref, bm_comp, bm_dac |
@@ -120,12 +120,15 @@ sources of commit 0811fd1, bm_ref, bm_comp and bm_dac extracted); the README giv
 | Trip yield, trimmed | 100 % | model |
 | Trip yield at one code for all parts, 27 C | 98.8 % | model |
 
-The release is the loosest of the five. The whole circuit's ref_ok rises 45.7 us into the
-power-up (a probe of the same deck), and the block deck's at 43.8 us, 36.8 us after the rail
-passes ref_ok's threshold. The fit takes ref_ok's delay from the slow ramp (30.0 us), because
-on the 10 us ramp the threshold and delay solve to a release below the assertion, so the model
-releases ref_ok 7 us early on a fast ramp, and the loads of the whole circuit add 2 us more.
-The sequencer then waits for the same clocks in both, which leaves 9.1 us.
+The release was the loosest of the five. In the run above the model released 9.1 us early.
+The whole circuit's ref_ok rises 45.7 us into the power-up (a probe of the same deck), and the
+block deck's at 43.8 us, while the model's rose 30.0 us after the rail passed ref_ok's
+threshold. The fit takes that delay from the slow ramp, because on the 10 us ramp the threshold
+and delay solve to a release below the assertion: there the loop is still starting when the
+rail passes the threshold. The model now also holds ref_ok until `REFOK_START` after the rail
+passes `REF_START`, the fast ramp's release counted from the loop's start (39.5 us at tt).
+A second run on the sources of commit 68841b1 gave a release of 82.5 us against 84.6 us (2.11 us), and every
+other figure above unchanged. The 2 us left are the loads of the whole circuit on the loop.
 
 The reference's spread (1.2 % of vref, about 18 mV at the rail) is what the per-part trim is
 for. Left at one code, parts spread with a sigma of 18.9 mV at 27 C and 24 of the 2000 fall
