@@ -36,8 +36,11 @@ sim: rtl layout
 
 # fixed-seed mismatch set
 mc: rtl layout
-	signoff sim $(CONFIG) cal --corner $(SIGNOFF_CORNER) $(AT) --samples 20
-	signoff sim $(CONFIG) ramp_hold --corner $(SIGNOFF_CORNER) $(AT) --samples 16
+	signoff sim $(CONFIG) cal --corner $(SIGNOFF_CORNER) $(AT) --samples 20 --out build/mc_cal
+	signoff sim $(CONFIG) ramp_hold --corner $(SIGNOFF_CORNER) $(AT) --samples 16 --out build/mc_ramp
+	@echo "== reset-valid floor on the 100 us ramp, per sample (V; 0 where rst_n never passed 0.2 V) =="
+	@found=$$(grep -H "^floor_v = " build/mc_ramp/spec/ramp_hold/*/run.log) || { echo "no floor_v printed"; exit 1; }; \
+	echo "$$found" | sed 's#build/mc_ramp/spec/ramp_hold/\([^/]*\)/run.log:floor_v = #\1 #'
 
 # each block's shortest bench with temperature and process crossed (ss at 125 C, ff at -40 C)
 CROSS_MAIN  := ref_line ref_start ref_loop por vi_loop
