@@ -49,12 +49,13 @@ if m_reramp_rst_max_v > rst_max_v
 end
 
 * Reset-valid floor: the highest rail on the first ramp, below the rising trip, at which
-* rst_n is still above 0.2 V. Above it reset holds up to the rising trip; 0 if it never rose.
-* low_rst_max_v is the highest reset output below a 1.0 V rail.
+* rst_n is still above 0.2 V. Above it reset holds up to the rising trip; 0 if it never rose
+* (the added 0 turns the -0 of a slightly negative rail into 0). low_rst_max_v is the highest
+* reset output below a 1.0 V rail.
 meas tran t_trip_first when v(vdd)=$&rise_v rise=1
 let early = time lt t_trip_first
 let loose = v(rst_n) gt 0.2
-let floor_v = vecmax(early * loose * v(vdd))
+let floor_v = vecmax(early * loose * v(vdd)) + 0
 
 echo "cal_done_v = $&done_v"
 if done_v > 0.8
