@@ -3,16 +3,19 @@
 .subckt bm_ref vdd vss vref nbias pbias ref_ok
 
 * core loop, K = 4
-* xm1 and the pfets are sized as the consumers on nbias and pbias (2/4 and 10/4
-* at 0.5 uA), and xrs sets that current. xm2 is four copies of the xm1 unit, as
-* drawn.
+* xm1 is sized as the consumers on nbias (2/4 at 0.5 uA), and xrs sets that
+* current. xm2 is four copies of the xm1 unit, as drawn. Every pfet mirror on
+* pbias and canary is two 10/4 units, so the units interleave in one row and
+* stay in the 10/4 model bin. Each unit carries 0.25 uA.
 xm1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2a pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2c pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2d pbias nbias src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3a pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3b pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4a nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4b nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrs src vss vss sky130_fd_pr__res_high_po_0p69 l=250
 
 * bias bypass, pfet gates to vdd and nfet gates to vss, about 0.5 pF each
@@ -29,7 +32,8 @@ xms3 pbias start nbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 p
 * reference output
 * The loop current rises with temperature, so the diode runs below its fixed-current
 * zero-TC density and a resistor in series adds the small PTAT part that nulls the slope.
-xmo vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmoa vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmob vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xro vref vgd vss sky130_fd_pr__res_high_po_0p69 l=380
 xmd vgd vgd vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcv vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -38,7 +42,8 @@ xcv vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 * It leaves saturation about 0.12 V of rail before the loop does, so ref_ok falls
 * 15 mV (ss_cold) to 105 mV (ff_hot) of rail below the point where vref is 2 % low,
 * rather than after the loop current has halved.
-xcm3 canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcm3a canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcm3b canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcrx canary cdrain vss sky130_fd_pr__res_high_po_0p69 l=500
 xcm2a cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcm2b cdrain nbias csrc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,7 +54,8 @@ xcc canary vdd sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * current sense, canary copy against a replica of xm2 with more degeneration
 * The replica sinks about 0.8 I0 and follows the loop current only weakly.
-xsp sense canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xspa sense canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xspb sense canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsna sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsnb sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsnc sense nbias srep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -75,9 +81,12 @@ xs2n fbad filt sn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 
 xs3n sn1 fbad vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release delay, about 30 us, charged from a pbias copy and cleared at once
-* Narrow pfets copy pbias badly and vary over corners, so the source is 2/20. It
-* carries about 34 nA (30 to 41 nA over corners), not the 20 nA of its W/L share.
-xdcs dsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Narrow pfets copy pbias badly and vary over corners, so the source is built of
+* 2/20 units. With the mirror units at 0.25 uA two of them are needed, since a
+* single wider device would fall in another model bin. Together they carry about
+* 37 nA at tt, not the 20 nA of their W/L share.
+xdcsa dsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcsb dsrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdap dly fbad dsrc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdan dly fbad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The start-up kick overdrives pbias, so the delay is held clear until it ends.

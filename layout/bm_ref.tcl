@@ -111,26 +111,88 @@ proc mos {name device w l nf strips gate body} {
     set ::cursor [expr {$cx + $hw}]
 }
 
-# snake resistor of nx segments, both heads turned towards channel A
-proc res {name device w l nx a b} {
+# lower-left and upper-right corners of a placed cell, in um
+proc extent {name} {
+    select cell $name
+    set b [select bbox]
+    select clear
+    return [lmap v $b {expr {$v * 0.005}}]
+}
+
+# Resistor row: snakes of one width side by side at their own segment pitch,
+# inside one guard ring, with a dummy segment at each end tied to the ring.
+# Heads turn towards channel A and the tops line up. Each item is
+# {name l nx a b}, with l the segment length, and a dummy is as long as the
+# segment beside it.
+proc resrow {device w items} {
     set w [expr {double($w)}]
-    set l [expr {double($l)}]
     set pitch [expr {$w + 0.48}]
-    set hw [expr {($nx - 1) * $pitch / 2 + $w / 2 + 0.775}]
-    set cx [expr {$::cursor + $hw}]
-    set hh [expr {$l / 2 + ($w < 0.5 ? 0.775 : 2.115)}]
-    set cy [expr {$::rowtop - $hh}]
-    place $name $device [list w $w l $l nx $nx snake 1 guard 1] $cx $cy 180
-    set yh [expr {$cy + $hh - 1.855}]
-    set xa [expr {$cx - ($nx - 1) * $pitch / 2}]
-    set xb [expr {$cx + ($nx - 1) * $pitch / 2}]
-    via0 $xa $yh
-    stub $a $xa $yh
-    via0 $xb $yh
-    stub $b $xb $yh
-    via0 $cx [expr {$cy + $hh - 0.21}]
-    stub vss $cx [expr {$cy + $hh - 0.21}]
-    set ::cursor [expr {$cx + $hw}]
+    set top [expr {$::rowtop - 0.83}]
+    set left [expr {$::cursor + 1.2}]
+    set x $left
+    set bottom $top
+    set row [list [list xrd[incr ::ndummy] [lindex $items 0 1] 1 vss vss]]
+    lappend row {*}$items [list xrd[incr ::ndummy] [lindex $items end 1] 1 vss vss]
+    set dummies {}
+
+    foreach item $row {
+        lassign $item name l nx a b
+        if {$nx == 1} {
+            place $name $device [list w $w l $l nx 1 guard 0] 0 0
+        } else {
+            place $name $device [list w $w l $l nx $nx snake 1 guard 0] 0 0 180
+        }
+
+        # top left corner onto the row
+        lassign [extent $name] x1 y1 x2 y2
+        select cell $name
+        move to [g $x]um [g [expr {$top - $y2 + $y1}]]um
+        select clear
+        set bottom [expr {min($bottom, $top - $y2 + $y1)}]
+
+        # A snake's head contacts are 1.08 um below its top, a straight
+        # segment's 0.175 um inside its ends.
+        if {$nx == 1} {
+            lappend dummies [list [expr {$x + $w / 2}] [expr {$top - 0.175}] [expr {$top - $y2 + $y1 + 0.175}]]
+        } else {
+            set yh [expr {$top - 1.08}]
+            set xa [expr {$x + $w / 2}]
+            set xb [expr {$x + $w / 2 + ($nx - 1) * $pitch}]
+            via0 $xa $yh
+            stub $a $xa $yh
+            via0 $xb $yh
+            stub $b $xb $yh
+        }
+        set x [expr {$x + ($nx - 1) * $pitch + $w + 0.48}]
+
+        # Flattened, so that Magic makes one poly-resistor implant over the row.
+        # Cell by cell it left a 0.05 um slot between two snakes of equal length.
+        flatten -doinplace $name
+    }
+
+    # guard ring, measured to its contact centres
+    set xl [expr {$left - 0.565}]
+    set xr [expr {$x - 0.48 + 0.565}]
+    set yt [expr {$top + 0.565}]
+    set yb [expr {$bottom - 0.565}]
+    set params [dict merge $::sky130::ruleset [dict create plus_diff_type psd \
+        plus_contact_type psc sub_type psub guard_sub_surround 0.18 full_metal 1]]
+    set xc [expr {($xl + $xr) / 2}]
+    set yc [expr {($yt + $yb) / 2}]
+    box [g $xc]um [g $yc]um [g $xc]um [g $yc]um
+    ::sky130::guard_ring [expr {$xr - $xl}] [expr {$yt - $yb}] $params
+
+    # dummy heads to the side bars on li
+    foreach dummy $dummies side [list $xl $xr] {
+        lassign $dummy xd yhigh ylow
+        foreach y [list $yhigh $ylow] {
+            rect locali [expr {min($xd, $side) - 0.085}] [expr {$y - 0.085}] [expr {max($xd, $side) + 0.085}] [expr {$y + 0.085}]
+        }
+    }
+    set xv [lindex $dummies 0 0]
+    via0 $xv $yt
+    stub vss $xv $yt
+    set ::cursor [expr {$xr + 0.265}]
 }
 
 # MIM capacitor in the top row: top plate to m4, bottom plate to m3
@@ -168,18 +230,22 @@ set rowtop -1.5
 set side 1
 set cursor 0
 
-# source degeneration and output resistors, side by side in one direction
-res xrs sky130_fd_pr__res_high_po_0p69 0.69 25.07 10 src vss
+set ndummy 0
+
+# ratio resistors in one row, xrs between its canary copy and xro
+resrow sky130_fd_pr__res_high_po_0p69 0.69 {
+    {xrsr 25.705 14 srep vss}
+    {xcrs 25.07 10 csrc vss}
+    {xrs 25.07 10 src vss}
+    {xro 23.755 16 vref vgd}
+    {xcrx 25.14 20 canary cdrain}
+}
 set cursor [expr {$cursor + $gap}]
-res xcrs sky130_fd_pr__res_high_po_0p69 0.69 25.07 10 csrc vss
-set cursor [expr {$cursor + $gap}]
-res xrsr sky130_fd_pr__res_high_po_0p69 0.69 25.705 14 srep vss
-set cursor [expr {$cursor + $gap}]
-res xro sky130_fd_pr__res_high_po_0p69 0.69 23.755 16 vref vgd
-set cursor [expr {$cursor + $gap}]
-res xcrx sky130_fd_pr__res_high_po_0p69 0.69 25.14 20 canary cdrain
-set cursor [expr {$cursor + $gap}]
-res xrf sky130_fd_pr__res_high_po_0p35 0.35 24.27 26 fres vss
+
+# filter resistor
+resrow sky130_fd_pr__res_high_po_0p35 0.35 {
+    {xrf 24.27 26 fres vss}
+}
 set cursor [expr {$cursor + $gap}]
 
 # K device around the unit diode, on shared guard bars with a dummy at each end
@@ -267,18 +333,23 @@ set cursor [expr {$cursor + 1.5}]
 mim xcc 6 6 canary vdd
 set cursor [expr {$cursor + $pgap}]
 
-# pbias and canary mirrors on shared guard bars between dummies
-# They stay whole 10/4 devices like the pbias consumers, because 5/4 halves fall
-# in another model bin and moved the release delay by 17 %.
+# pbias and canary mirrors, two 10/4 units each, on shared guard bars
+# The units mirror about the row centre, so every device has its centroid there,
+# and a dummy closes each end.
 prow 10
 set pitch10 [expr {4 + 1.43}]
 foreach {name strips gate} {
     xdp1 {vdd vdd} vdd
-    xsp {vdd sense} canary
-    xcm3 {vdd canary} canary
-    xm4 {vdd nbias} pbias
-    xm3 {vdd pbias} pbias
-    xmo {vdd vref} pbias
+    xspa {vdd sense} canary
+    xcm3a {vdd canary} canary
+    xm4a {vdd nbias} pbias
+    xm3a {vdd pbias} pbias
+    xmoa {vdd vref} pbias
+    xmob {vdd vref} pbias
+    xm3b {vdd pbias} pbias
+    xm4b {vdd nbias} pbias
+    xcm3b {vdd canary} canary
+    xspb {vdd sense} canary
     xdp2 {vdd vdd} vdd
 } {
     set start $cursor
@@ -287,9 +358,11 @@ foreach {name strips gate} {
 }
 set cursor [expr {$cursor + 2 * 0.98 - 1.43 + $pgap}]
 
-# delay source
+# delay source, two 2/20 units
 prow 2
-mos xdcs sky130_fd_pr__pfet_01v8 2 20 1 {vdd dsrc} pbias vdd
+mos xdcsa sky130_fd_pr__pfet_01v8 2 20 1 {vdd dsrc} pbias vdd
+set cursor [expr {$cursor + $pgap}]
+mos xdcsb sky130_fd_pr__pfet_01v8 2 20 1 {vdd dsrc} pbias vdd
 set cursor [expr {$cursor + $pgap}]
 
 # MOS capacitors
