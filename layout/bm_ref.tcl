@@ -238,7 +238,7 @@ resrow sky130_fd_pr__res_high_po_0p69 0.69 {
     {xcrs 25.07 10 csrc vss}
     {xrs 25.07 10 src vss}
     {xro 23.755 16 vref vgd}
-    {xcrx 25.14 20 canary cdrain}
+    {xcrx 25.16 28 canary cdrain}
 }
 set cursor [expr {$cursor + $gap}]
 
