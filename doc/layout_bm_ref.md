@@ -13,13 +13,13 @@ It writes `build/layout/bm_ref.gds`. The picture above comes from
 
 ## Floorplan
 
-The block is 287.9 um by 83.2 um (23,960 um2). Devices sit in two rows with two m3 routing
+The block is 294.7 um by 84.8 um (24,982 um2). Devices sit in two rows with two m3 routing
 channels between them.
 
 | Row | Contents, left to right |
 |---|---|
-| bottom | ratio resistors xrs, xcrs, xrsr, then xro, xcrx, xrf; the K device row; xcm2, xsn; the start-up group xms1, xms2, xms3, xdst; xmd; the logic nfets |
-| top | MIM capacitors xcp, xcn, xcc; the pfet mirror row; xdcs; MOS capacitors xcv, xcf, xcd; the logic pfets, placed above their nfets |
+| bottom | the ratio resistor row (xrsr, xcrs, xrs, xro, xcrx); the filter resistor xrf; the K device row; xcm2, xsn; the start-up group xms1, xms2, xms3, xdst; xmd; the logic nfets |
+| top | MIM capacitors xcp, xcn, xcc; the pfet mirror row; the two units of xdcs; MOS capacitors xcv, xcf, xcd; the logic pfets, placed above their nfets |
 
 Every device terminal drops a vertical m2 stub into the channel next to its row, where each net
 has one horizontal m3 track. The bottom row uses channel A and the top row channel B, so the
@@ -35,61 +35,98 @@ the `start` node moves on nA and its wiring slowed the start-up on a slow ramp. 
 
 ## Matching
 
-- The K device is four 2/4 units of xm2 around the xm1 unit (2-1-2), all in one orientation, on
-  shared guard bars with a shorted dummy at each end.
-- The 10/4 pfets sit in one row in one orientation on shared guard bars, with a dummy at each
-  end: xsp, xcm3, xm4, xm3, xmo. They are not split into interleaved halves, see below.
-- The source resistors xrs, xcrs and xrsr sit side by side, drawn as the generator's snake with
-  vertical segments. Snake lengths were tuned so that the extracted lengths are within 0.02 % of
-  the schematic's.
+The pfet mirrors on `pbias` and `canary` are ten 10/4 units in one row, all in one orientation on
+shared guard bars, with a shorted dummy at each end. Each of xsp, xcm3, xm4, xm3 and xmo is two
+units, placed in mirror order about the row centre, so every device has its centroid at the
+centre:
 
-The schematic was changed to match the drawn device forms: xm2, xcm2 and xsn are four 2/4
-instances each instead of one nf = 4 device. At tt this changes nothing. At ss_cold and ff_hot
-`vref` moves by about 3 mV, because the models treat nf = 4 differently from four devices. The
-dummies are only in the layout, since LVS drops shorted devices.
+    dummy  xsp  xcm3  xm4  xm3  xmo | xmo  xm3  xm4  xcm3  xsp  dummy
+
+The units stay at 10/4, in the model bin of the whole devices they replace, and each carries half
+the branch current (0.25 uA). Their Vsg is about 40 mV lower at tt for it (operating point of
+the schematic), which leaves more headroom for the K device. The delay source xdcs is two 2/20
+units, because one wider device would fall in another bin, and xcrx is longer to hold the trip
+of `ref_ok` (`ip/bm_ref.spice` gives the sizes and their reasons).
+
+The K device is four 2/4 units of xm2 around the xm1 unit (2-1-2), all in one orientation, on
+shared guard bars with a shorted dummy at each end.
+
+The five res_high_po_0p69 resistors share one guard ring, side by side at their segment pitch
+of 1.17 um, with xrs between its canary copy xcrs and xro, whose ratio to xrs sets `vref`. A
+dummy segment closes each end of the row, so every end segment of a string has a poly neighbour
+at the same spacing. The filter resistor xrf (0p35) is a row of its own with a dummy at each end.
+The dummies are tied to the guard ring at both heads. Snake lengths were tuned so that the
+extracted lengths are within 0.02 % of the schematic's.
+
+The schematic matches the drawn units: every pfet mirror and xdcs are two instances, and xm2,
+xcm2 and xsn four. The dummies are only in the layout, since LVS drops shorted devices.
 
 ## Results
 
-`signoff run signoff/bm_ref.toml -j 2` on 2026-12-25 ended in SIGNOFF PASS. DRC (KLayout and
-Magic) was clean, LVS matched, and the planted fault was caught by LVS. The row was met on the
-extracted netlist (capacitance only, 772 fF of wiring). The schematic figures are from
-`signoff sim ... --schematic` runs on the same day, on the schematic as now committed.
+The runs below compare main as it stood (commit 93cd4a1) with branch lay_ref at commit 002123e,
+both on the extracted layout (capacitance only). `signoff run signoff/bm_ref.toml -j 2` on
+002123e ended in SIGNOFF PASS: DRC (KLayout and Magic) was clean, LVS matched, the planted fault
+was caught by LVS, and the row was met on the extracted block. The reference benches were run as
+`signoff sim signoff/blurail_monitor.toml ref_line ref_start ref_tc ref_loop --corner C -j 2`,
+`ref_ok` as `signoff sim bench/extra.toml ref_ok --corner C -j 2`, and the release delay as
+`signoff sim signoff/blurail_monitor.toml sim --corner C -j 2`. In `sim`, bm_ref, bm_comp and
+bm_dac are extracted and bm_div, bm_calsw, bm_por and bm_out are schematics. Each cell gives
+before and after.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| ref_line.dev_pct, extracted (%) | 1.3149 | 1.4012 | 1.2591 | 2 |
-| ref_line.dev_pct, schematic (%) | 1.3147 | 1.4010 | 1.2590 | |
+| ref_line.dev_pct (%) | 1.315, 1.304 | 1.401, 1.380 | 1.259, 1.251 | at most 2 |
+| ref_line.vds_k_v at 1.40 V (V) | 0.271, 0.312 | 0.175, 0.207 | 0.403, 0.456 | |
+| ref_start.settle_fast_us (us) | 3.15, 3.90 | 3.63, 4.26 | 2.29, 3.09 | at most 20 |
+| ref_start.settle_slow_us (us) | 0, 0 | 6.75, 0 | 0, 0 | at most 20 |
+| ref_tc.drift_ppm (ppm/C) | 32.6, 34.7 | 22.0, 23.7 | 64.3, 67.9 | at most 150 (stretch) |
+| ref_tc.v27 (V) | 0.8014, 0.8025 | 0.8068, 0.8078 | 0.8009, 0.8020 | |
+| ref_loop.gain_peak_db (dB) | -6.01, -6.03 | -6.13, -6.15 | -5.92, -5.94 | at most -1 |
+| ref_start.ok_delay_fast_us (us) | 33.4, 31.1 | 37.1, 33.9 | 28.0, 26.1 | |
+| ref_ok.ok_trip_v, slow fall (V) | 1.212, 1.208 | 1.293, 1.291 | 1.104, 1.100 | |
+| rail where vref is 2 % low, slow fall (V) | 1.260, 1.241 | 1.313, 1.291 | 1.215, 1.202 | |
+| ref_ok.vref_step_min_v, 1.98 to 1.62 V in 100 ns (V) | 0.781, 0.775 | 0.796, 0.795 | 0.770, 0.757 | |
+| sim.release_fast_us (us) | 84.61, 82.61 | 87.61, 85.61 | 78.60, 77.60 | at most 100 |
+| sim.assert_us (us) | 0.966, 1.073 | 1.127, 1.206 | 0.673, 0.786 | at most 10 |
+| sim.vref_step_min_v, step to 1.40 V (V) | 0.740, 0.732 | 0.756, 0.749 | 0.740, 0.731 | |
+| sim.vref_margin_mv, 8 mismatch samples (mV) | 41.2 to 79.1, 51.9 to 74.6 | 42.9 to 79.9, 53.3 to 74.7 | 53.8 to 93.3, 65.4 to 88.9 | at least 0 |
+| bm_ref.wiring_fF (fF) | 772, 869 | | | |
 
-We also ran the other reference benches on the extracted block, through a scratch
-configuration that lists them and is not committed.
+The reference itself barely moves: `vref` rises by 1 mV, the line figure by at most 0.02
+percentage points and the drift by 2 to 4 ppm/C. The lower Vsg of the half-current units gives the K device
+32 to 53 mV more drain voltage at 1.40 V, so `vref` reaches its 2 % band at a rail 13 to 22 mV
+lower. xcrx was lengthened to keep `ref_ok`'s trip where it was (within 5 mV). With twice the pfet
+gate area on `pbias` and `canary`, the fast start-up takes 0.6 to 0.8 us longer and a rail step
+pulls `vref` 2 to 13 mV further. The shorter release delay (the two xdcs units carry 37 nA against 34 nA for the
+single device, operating point of the schematic at tt) releases reset 1 to 2 us earlier in `sim`.
 
-| Figure | tt | ss_cold | ff_hot | Schematic |
-|---|---|---|---|---|
-| ref_start.settle_fast_us (us) | 3.15 | 3.63 | 2.29 | 2.91, 3.52, 2.17 |
-| ref_start.settle_slow_us (us) | 0 | 6.75 | 0 | 0, 1.77, 0 |
-| ref_start.ok_delay_fast_us (us) | 33.3 | 37.0 | 27.9 | 31.5, 34.9, 26.6 |
-| ref_loop.gain_peak_db (dB) | -6.01 | -6.13 | -5.92 | the same |
-| ref_tc.drift_ppm (ppm/C) | 32.6 | 22.0 | 64.3 | the same |
-| ref_ok trip below the 2 % point (mV) | 48 | 21 | 110 | 41, 14, 103 |
-| ref_ok.vref_step_min_v, 1.98 to 1.62 V in 100 ns (V) | 0.781 | 0.796 | 0.770 | 0.787, 0.803, 0.773 |
+Over the 8 mismatch samples of `sim` (fixed seeds), the lowest `vref` in the step to 1.40 V
+spread with a sigma of 7.4, 6.8 and 8.0 mV at tt, ss_cold and ff_hot, against 12.3, 11.7 and
+13.1 mV before, and the worst margin of the tap over `vref` rose by 10 to 12 mV. Eight samples
+are few, and the draws differ because the number of devices changed, so this shows the trend of
+the interleaved units rather than a measured mismatch figure. Reset is asserted 0.08 to 0.11 us
+later after the step, still far inside the 10 us limit.
 
-With the extracted bm_ref and every other block as a schematic (a copy of the models
-configuration with a `[[cell]]` layout entry for bm_ref), the whole-circuit benches `sim` and
-`events` met all their rows at the three corners. sim.release_fast_us was 84.5, 87.5 and 78.5 us
-(schematic 82.5, 85.5 and 76.5 us), and sim.assert_us 0.95, 0.87 and 0.85 us (schematic 0.76,
-0.76 and 0.70 us).
-
-Not run: mismatch, antenna and density rules, extraction with wire resistance, and the other
-whole-circuit benches (`cal`, `trip`, `ramp_hold`, `pause`, `iq`) with this layout.
+Not run: mismatch on the reference benches, antenna and density rules, extraction with wire
+resistance, and the other whole-circuit benches (`cal`, `trip`, `ramp_hold`, `pause`, `events`,
+`iq`) with this layout.
 
 ## Where the layout differs from the schematic
 
-- The wiring slows the start-up, so `ref_ok` is released 1.3 to 2.1 us later, and on the 1 ms
-  ramp at ss_cold `vref` settles 6.7 us after the rail passes 1.40 V instead of 1.8 us.
-- A 100 ns rail step pulls `vref` 3 to 6 mV further than on the schematic, mostly through about
-  24 fF from the `pbias` wiring to the substrate. In `sim`, on the step from 1.8 to 1.40 V at tt
-  and ff_hot, `vref` dips 2 mV below the tap (0.7446 V against 0.7466 V) where the schematic
-  stays 5 mV above it. Reset is still asserted within 0.95 us.
+Schematic runs on 002123e (the same commands with `--schematic`) against the extracted figures
+above:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ref_line.dev_pct, schematic (%) | 1.304 | 1.379 | 1.251 |
+| ref_start.settle_fast_us, schematic (us) | 3.55 | 3.82 | 2.87 |
+| ref_start.ok_delay_fast_us, schematic (us) | 29.3 | 32.1 | 24.7 |
+| ref_ok.ok_trip_v, schematic (V) | 1.214 | 1.298 | 1.105 |
+
+The wiring slows the start-up, so `vref` settles 0.2 to 0.4 us later and `ref_ok` is released
+1.4 to 1.8 us later. On the slow fall `ref_ok` trips 5 to 7 mV lower. The row figures agree
+within 0.001 percentage points. On the 1 ms ramp at ss_cold `vref` now settles by the time the
+rail passes 1.40 V in both, where main's layout took 6.7 us.
 
 ## Problems met
 
@@ -113,9 +150,22 @@ ran beside `pbias` and `nbias` (35 fF each). The release edge of `ref_ok` put a 
 and `vref`, so a rail step reached `vref` through 24 fF. The track order above fixed both.
 
 **Split pfet mirrors.** At first each 10/4 pfet was drawn as two interleaved 5/4 halves. The
-halves fall in another model bin than the 10/4 pbias consumers and the 2/20 delay copy, so the
-release delay grew from 31.5 to 36.9 us at tt on the schematic and the whole-circuit release
-moved 5 us closer to its 100 us limit. The mirrors are whole 10/4 devices again.
+halves fall in another model bin than the 2/20 delay copy, so the release delay grew from 31.5
+to 36.9 us at tt on the schematic and the whole-circuit release moved 5 us closer to its 100 us
+limit. The mirrors then went back to whole 10/4 devices, which left them without interleaving.
+They are now two 10/4 units each, which keeps the bin, and the delay copy is two 2/20 units.
+
+**ref_ok trip after the split.** With the mirror units at half current the canary's pfet diode
+has a smaller Vsg, so `ref_ok` tripped about 40 mV lower on a slow fall (1.170 V at tt
+extracted against 1.212 V). xcrx went from 500 to 700 um (28 segments), which put the trip back
+within 5 mV of main's at every corner.
+
+**Resistor implant slot.** With each snake its own cell, Magic made the poly-resistor implant
+cell by cell and left a 0.05 um slot between xcrs and xrs, whose ends line up (rpm.2). The row's
+resistors are flattened into the block, so that the implant is made once over the row.
+
+**Delay source wells.** The two xdcs units first sat 0.8 um apart, closer than the n-well
+spacing of 1.27 um (nwell.2a). They are now 1.5 um apart, like the other pfets of the top row.
 
 **Long start node.** With xms1 in the top row and xdst among the logic, the `start` node carried
 35 fF, and on the 1 ms ramp at ss_cold `vref` settled 12.3 us after 1.40 V. With the start-up

@@ -4,16 +4,17 @@
 
 The bias core is a beta multiplier with K = 4. The unit device xm1 is an nfet_01v8_lvt 2/4
 diode on `nbias`, and xm2 is four such fingers with a res_high_po_0p69 of 250 um (about 120 kohm)
-in its source. Both pfet_01v8 mirrors are 10/4, the size of the pbias consumer, so each branch
-carries the 0.5 uA that the interface promises. The pfet diode branch holds only one diode drop
-plus xm2 and its resistor. At 1.40 V and ss_cold xm2 still has 0.17 V across it.
+in its source. Each pfet_01v8 mirror is two 10/4 units, so each branch carries the 0.5 uA
+that the interface promises at 0.25 uA a unit. The units interleave in one row of the layout and
+stay in the model bin of a 10/4 device. The pfet diode branch holds only one diode drop plus xm2
+and its resistor. At 1.40 V and ss_cold xm2 still has 0.21 V across it.
 
 `pbias` is bypassed to vdd and `nbias` to vss with about 0.5 pF of MIM each, and `vref` has an
 nfet MOS capacitor to vss. A 100 ns rail step therefore leaves every gate-source voltage in
 place. The start-up pull-up is a long pfet gated by `vref`, so it is off once the output branch
 runs. It drives an nfet that injects current from `pbias` into `nbias`.
 
-The output branch is a 10/4 pfet from `pbias` into a res_high_po_0p69 of 380 um in series with
+The output branch is a pair of 10/4 pfet units from `pbias` into a res_high_po_0p69 of 380 um in series with
 an nfet_01v8 1/6 diode. We first placed a bare diode at the fixed-current zero-TC density
 (3.4 uA per um at L = 4), as planned. Because the loop current rises with temperature, that
 version drifted by 480 to 540 ppm/C. The diode now runs well below the zero-TC density, and the
@@ -24,7 +25,7 @@ rather than 0.593. With 0.593, the trip would sit near 1.35 V.
 ### ref_ok
 
 A canary copies the xm3-xm2 branch. It uses the same devices but has an extra 240 kohm in the
-drain of its K device, so it leaves saturation about 0.1 V of rail before the loop does. A
+drain of its K device (xcrx, 700 um), so it leaves saturation before the loop does. A
 copy of the canary current is compared with a replica of xm2 that has more source degeneration.
 The replica sinks about 0.8 I0 and follows the loop current only weakly. The comparison node is
 squared by an inverter and then passes through three stages:
@@ -32,7 +33,7 @@ squared by an inverter and then passes through three stages:
 1. A low-pulse filter. The node discharges through 600 kohm of poly into 3.4 pF, and a Schmitt
    trigger follows. The resistor keeps this time independent of the bias, which is weak in
    just the case where the stage has to act.
-2. A release delay. A 2/20 pfet copy of `pbias` (about 35 nA) charges 1.5 pF, and a Schmitt
+2. A release delay. Two 2/20 pfet copies of `pbias` (about 37 nA together) charge 1.5 pF, and a Schmitt
    trigger follows. The filtered fault clears the capacitor at once. The capacitor is also held
    clear while the start-up node is high, because the start-up kick overdrives `pbias`.
 3. An output inverter.
@@ -54,28 +55,31 @@ threshold. The POR draws 1.18 uA at 1.8 V and tt (operating point).
 
 The results below are for schematics at the three corners, from `signoff sim` runs of the
 benches in `bench/`. The rail is fed through 10 ohm and every output is loaded as described in
-each deck.
+each deck. The bm_ref rows come from runs on branch lay_ref at commit 002123e (`ref_line`,
+`ref_start`, `ref_loop` and `ref_tc` in the models configuration, `ref_ok` in
+`bench/extra.toml`, each with `--schematic`). The POR rows are from the earlier runs of bm_por,
+which has not changed since.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| ref_line.dev_pct (%) | 1.31 | 1.39 | 1.27 | 2 |
-| ref_line.vds_k_v at 1.40 V (V) | 0.271 | 0.173 | 0.405 | |
-| ref_line.vsd_mirror_v at 1.40 V (V) | 0.888 | 0.842 | 0.936 | |
-| ref_line.vsd_out_v at 1.40 V (V) | 0.609 | 0.594 | 0.609 | |
-| ref_start.settle_fast_us | 2.92 | 3.52 | 2.21 | 20 |
-| ref_start.settle_slow_us | 0 | 1.14 | 0 | 20 |
-| ref_loop.gain_peak_db | -6.01 | -6.19 | -5.89 | -1 |
-| ref_tc.drift_ppm (ppm/C) | 32 | 22 | 63 | 150 (stretch) |
-| ref_tc.dev_cold_pct (%) | 0.17 | 0.33 | -0.15 | 1.2 (budget) |
-| ref_tc.dev_hot_pct (%) | 0.53 | 0.35 | 0.89 | 1.2 (budget) |
-| vref at 27 C and the corner supply (V) | 0.801 | 0.810 | 0.798 | |
+| ref_line.dev_pct (%) | 1.30 | 1.38 | 1.25 | 2 |
+| ref_line.vds_k_v at 1.40 V (V) | 0.312 | 0.207 | 0.456 | |
+| ref_line.vsd_mirror_v at 1.40 V (V) | 0.888 | 0.843 | 0.934 | |
+| ref_line.vsd_out_v at 1.40 V (V) | 0.608 | 0.596 | 0.605 | |
+| ref_start.settle_fast_us | 3.55 | 3.82 | 2.87 | 20 |
+| ref_start.settle_slow_us | 0 | 0 | 0 | 20 |
+| ref_loop.gain_peak_db | -6.03 | -6.15 | -5.94 | -1 |
+| ref_tc.drift_ppm (ppm/C) | 35 | 24 | 68 | 150 (stretch) |
+| ref_tc.dev_cold_pct (%) | 0.15 | 0.32 | -0.19 | 1.2 (budget) |
+| ref_tc.dev_hot_pct (%) | 0.57 | 0.39 | 0.93 | 1.2 (budget) |
+| ref_tc.v27, vref at 27 C (V) | 0.802 | 0.808 | 0.802 | |
 | por.fall_v (V) | 1.220 | 1.256 | 1.176 | 1.05 to 1.35 |
 | por.rise_v (V) | 1.250 | 1.286 | 1.207 | |
-| ref_ok.ok_trip_v, slow fall (V) | 1.218 | 1.302 | 1.107 | |
-| rail where vref is 2 % low, slow fall (V) | 1.259 | 1.313 | 1.215 | |
-| ref_ok.ok_fall_us, step to 0.85 V | 4.9 | 6.6 | 3.3 | |
-| ref_ok.ok_rise_us, after return to 1.8 V | 34.0 | 37.7 | 28.9 | more than 20 |
-| ref_start.ok_delay_fast_us, after vref settles | 31.5 | 34.4 | 26.9 | more than 20 |
+| ref_ok.ok_trip_v, slow fall (V) | 1.214 | 1.298 | 1.105 | |
+| rail where vref is 2 % low, slow fall (V) | 1.239 | 1.292 | 1.200 | |
+| ref_ok.ok_fall_us, step to 0.85 V | 4.2 | 5.7 | 3.0 | |
+| ref_ok.ok_rise_us, after return to 1.8 V | 32.4 | 36.1 | 26.6 | more than 20 |
+| ref_start.ok_delay_fast_us, after vref settles | 29.3 | 32.1 | 24.7 | more than 20 |
 
 At 1.8 V and tt, bm_ref draws 2.46 uA, including ref_ok. A 100 ns step of the rail from 1.98
 to 1.62 V, or from 1.8 to 1.40 V, leaves `ref_ok` high at every corner. A 0.5 us dip to 0.85 V
@@ -83,7 +87,7 @@ leaves it high at ff_hot but pulls it low at tt and ss_cold. This is expected: t
 about 2 us to recover after such a dip, so the loop is starved for longer than the filter
 time.
 
-We ran eight mismatch samples at two points. At tt, por.fall_v spanned 1.19 to 1.23 V
+We ran eight mismatch samples at two points, with the earlier whole 10/4 mirrors. At tt, por.fall_v spanned 1.19 to 1.23 V
 (sigma 14 mV). At ss_cold, the slow-fall trip of ref_ok spanned 1.285 to 1.306 V (sigma 8 mV),
 and ref_line.dev_pct reached at most 1.46 %. The crossings (ss at 125 C, ff at -40 C) have not
 been run.
@@ -120,6 +124,11 @@ kick kept injecting. We lengthened the pull-up to 20 um and widened the nfet tha
 tt, where `vref` was already 12 % low. The headroom canary and the 0.8 I0 replica now trip when
 `vref` is 2 to 3 % low.
 
+**Mirror units at half current.** Splitting each pfet mirror into two 10/4 units halves the
+current a unit and lowers the Vsg of the canary diode, so `ref_ok` tripped about 40 mV lower on
+a slow fall, and the single 2/20 delay copy would have carried half its current. xcrx grew from
+500 to 700 um, which put the trip back within 5 mV, and the delay copy became two 2/20 units.
+
 **Filter discharge at low rails.** At a 0.85 V rail the filter node fell linearly, limited by a
 0.42/0.5 nfet_01v8 switch. The switch is now a 1/0.5 lvt device and the resistor is 600 kohm.
 
@@ -137,9 +146,9 @@ even alone. The POR uses 0.5/20.
 
 - The `vref` value changed the interface (0.80 V instead of the planned 0.89 V). bm_div now has
   a tap ratio of 0.5333 at code 8, and the comparator benches' stand-in is 0.80 V.
-- On the 1 ms ramp at ff_hot, `ref_ok` rises 36 us before `vref` is within 2 % of its final
-  value. The trip (1.11 V) plus 27 us of delay comes before the rail reaches the 1.21 V where
-  `vref` is within 2 %. At tt it rises 5 us after, and at ss_cold 25 us after.
-- At a 0.85 V rail and ss_cold, `ref_ok` takes 6.6 us to fall, because the logic is slow that
+- On the 1 ms ramp at ff_hot, `ref_ok` rises 30 us before `vref` is within 2 % of its final
+  value. The trip (1.11 V) plus 25 us of delay comes before the rail reaches the 1.20 V where
+  `vref` is within 2 %. At tt it rises 16 us after, and at ss_cold 22 us after.
+- At a 0.85 V rail and ss_cold, `ref_ok` takes 5.7 us to fall, because the logic is slow that
   close to its thresholds.
 - The crossings and the 16-sample POR run of the review have not been run.
