@@ -7,11 +7,13 @@ xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 20 um2 a side, weak inversion
-xinp trim_l inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xinn trim_r inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Four 2.5 um fingers a side, drawn A A B B B B A A, so that the outer columns are tail and
+* the row's dummies sit on tail rather than on one load node.
+xinp trim_l inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xinn trim_r inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
 
 * diode loads, wide lvt so the pair keeps 0.2 V at a 1.40 V rail and ss_cold
-* Loads and copies are 2/4 fingers, interdigitated in one row of the layout.
+* Loads and copies are 2/4 fingers, interdigitated in two rows of the layout.
 xload_l trim_l trim_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xload_r trim_r trim_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
@@ -93,9 +95,11 @@ xrh30 rh29 vss vss sky130_fd_pr__res_high_po_0p35 l=75
 * quarter of the source. The 2/20 units keep their current mismatch near 2 %.
 xhcopy1 hmir hgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhcopy2 hmir hgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhdiode1 hmir hmir vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhdiode2 hmir hmir vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhsink hsw hmir vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The nfet units are two 1/20 fingers each, so that the sink's drain sits between its own
+* fingers in the drawn row (D D S S D D) and no dummy lands on hsw.
+xhdiode1 hmir hmir vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xhdiode2 hmir hmir vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xhsink hsw hmir vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * steering: left when cmp is high, right when low, dumped while hyst_en is low
 xhen_p hyst_enb hyst_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
