@@ -172,19 +172,26 @@ set pair_left [expr {$at(pair) - 10 * 2.29 / 2.0 - 0.8}]
 row tail nfet_01v8_lvt n 2 4 {vss tail vss} {nbias nbias}
 row steer nfet_01v8_lvt n 1 0.5 {trim_l - hsw - trim_r} {up hyst_en hyst_en down}
 set steer_right [expr {$at(steer) + 2 * 0.79}]
-row mirror nfet_01v8_lvt n 1 8 {vss vss fold vss out2 vss out2 vss fold vss vss} \
-    {vss fold fold fold fold fold fold fold fold vss}
-set cursor [expr {$cursor + 2.0}]
-set inverters $cursor
 row ia_n nfet_01v8_lvt n 0.42 4 {up vss} {out2}
 row ib_n nfet_01v8 n 0.42 0.15 {down vss} {up}
 row ic_n nfet_01v8 n 0.84 0.15 {cmp vss} {down}
 row hen_n nfet_01v8 n 0.42 0.15 {hyst_enb vss} {hyst_en}
 row dump nfet_01v8_lvt n 1 0.5 {vdd hsw} {hyst_enb}
+
+# Trunks of the second stage and the logic sit between the inverters and the mirror, which
+# keeps out2, the second stage's high-impedance node, short.
+set x $cursor
+foreach net {out2 fold up down cmp hyst_enb hyst_en hsw} {
+    lappend trunks $net $x
+    set x [expr {$x + 1.0}]
+}
+set cursor [expr {$x + 0.5}]
+row mirror nfet_01v8_lvt n 1 8 {vss vss fold vss out2 vss out2 vss fold vss vss} \
+    {vss fold fold fold fold fold fold fold fold vss}
 set right $cursor
 end_tier
 
-# first pfet tier: load row A, inverter pfets above their nfets, hold
+# first pfet tier: load row A, inverter pfets over their nfets, hold
 # The pair's gate tracks sit between two vss tracks, the upper one a bare shield.
 channel first {nbias vss tail inp inn vss hyst_enb hyst_en down up out2 fold cmp vdd trim_r trim_l}
 tier first second p 2
@@ -288,7 +295,7 @@ channel sixth {vset hgate}
 
 # right trunks
 set x [expr {$right + 1.0}]
-foreach net {fold out2 up down cmp hyst_enb hyst_en hsw hmir bias_ok det leak ota_d hgate vset} {
+foreach net {hmir bias_ok det leak ota_d hgate vset} {
     lappend trunks $net $x
     set x [expr {$x + 1.0}]
 }
@@ -408,7 +415,6 @@ foreach net {vdd vss nbias inp inn hyst_en trim_l trim_r cmp} {
     port make
 }
 
-foreach name [lsort [array names at]] {puts "at $name $at($name)"}
 select top cell
 puts "bm_comp: [box values] (um)"
 gds write $out/bm_comp.gds
