@@ -2,8 +2,10 @@
 """Type out the wiring coupling of bm_comp's first-stage nets as a markdown table.
 
 Usage: python3 doc/coupling.py [build/extracted/bm_comp.spice]
+       python3 doc/coupling.py BEFORE.spice AFTER.spice
 
-The netlist is the flat capacitance-only extraction that `signoff extract` writes.
+Each netlist is the flat capacitance-only extraction that `signoff extract` writes. Given two,
+the table has a before and an after column for each net.
 """
 
 import re
@@ -78,10 +80,38 @@ def table(coupling):
     return "\n".join(lines)
 
 
+def compare(before, after):
+    nets = [net for pair in PAIRS for net in pair]
+    for coupling in (before, after):
+        missing = [net for net in nets if total(coupling, net) == 0.0]
+        if missing:
+            raise NetlistError(f"no wiring capacitance on {', '.join(missing)}")
+    columns = [(net, state, coupling) for pair in PAIRS
+               for state, coupling in (("before", before), ("after", after)) for net in pair]
+    lines = ["| fF | " + " | ".join(f"{net} {state}" for net, state, _ in columns) + " |",
+             "|---|" + "---:|" * len(columns)]
+
+    def row(label, figure):
+        return f"| {label} | " + " | ".join(f"{figure(coupling, net):.2f}"
+                                           for net, _, coupling in columns) + " |"
+
+    lines.append(row("total wiring", total))
+    for other in SWITCHING:
+        lines.append(row(other, lambda coupling, net: between(coupling, net, other)))
+    lines.append(row("switching nets and nbias", lambda coupling, net: sum(
+        between(coupling, net, other) for other in SWITCHING)))
+    return "\n".join(lines)
+
+
 def main(argv):
-    path = Path(argv[1]) if len(argv) > 1 else ROOT / "build/extracted/bm_comp.spice"
+    paths = [Path(arg) for arg in argv[1:]] or [ROOT / "build/extracted/bm_comp.spice"]
     try:
-        print(table(read_couplings(path)))
+        if len(paths) == 1:
+            print(table(read_couplings(paths[0])))
+        elif len(paths) == 2:
+            print(compare(read_couplings(paths[0]), read_couplings(paths[1])))
+        else:
+            raise NetlistError("give one netlist, or two to compare")
     except (OSError, NetlistError) as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1

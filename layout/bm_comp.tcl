@@ -65,9 +65,8 @@ proc place {name device orient x y args} {
 # Channels are listed bottom up, one metal2 track a name. A net listed twice has a lower
 # track for the gates of the tier below and an upper one for the columns of the tier above.
 proc channel {name nets} {
-    global y pitch track order
+    global y pitch track
     set y [expr {$y + 0.5}]
-    set order($name) $nets
     foreach net $nets {
         if {![info exists track($name,$net)]} {set track($name,$net) $y}
         set track($name,$net,up) $y
@@ -147,7 +146,7 @@ proc row {name device kind w l cols gates {centre ""}} {
 set taps {}
 set y 0.0
 
-# Left trunks, first-stage nets between rails. Every other net has its trunk on the right.
+# left trunks, the first-stage nets between rails
 set trunks {vdd 0.5 nbias 1.5 vss 2.5 inp 3.5 inn 4.5 vss 5.5 trim_l 6.5 trim_r 7.5 vdd 8.5}
 set left 10.5
 
@@ -157,7 +156,7 @@ set left 10.5
 set loads_width [expr {2 * (10 * 4.29 / 2.0 + 0.145 + 0.69)}]
 set centre [expr {$left + 1.0 + $loads_width / 2.0}]
 
-# nfet tier: input pair, tail, steering, second-stage mirror, inverters
+# nfet tier: input pair, tail, steering, inverters, second-stage mirror
 # Tracks below it: the first-stage nets at the top, a vss track under them, then the
 # switching nets, which stay right of the first stage.
 channel bottom {cmp down up hyst_enb out2 fold hsw vdd vss trim_l trim_r tail}
@@ -256,21 +255,25 @@ set y [expr {$y + 0.5}]
 set line [expr {$y + max($bar0 + 0.95, 13.2)}]
 set rx [expr {$left + 40.355}]
 place rstring res_high_po_0p35 90 $rx $line l 75 nx $segments guard 1
-set top [expr {$line - $bar0}]
 foreach {x y0 net contact} [list 38.5 [expr {-$bar0}] vss "" -30 [expr {-$bar0 - 0.74}] vss ring] {
     set y1 [expr {$line + $y0}]
     lappend taps [list drop fifth $net [expr {$rx + $x}] $y1 0 $y1 [expr {$contact eq "" ? "" : $y1}]]
 }
+
+# series jumpers, the last one onto the bottom dummy
 for {set i 1} {$i < $segments - 1} {incr i} {
     set end [expr {$i % 2 == 1 ? -38.5 : 38.5}]
     set y_hi [expr {$line + $bar0 - $i * 0.83 + 0.125}]
     set y_lo [expr {$line + $bar0 - ($i + 1) * 0.83 - 0.125}]
     rect m1 [expr {$rx + $end - 0.15}] $y_lo [expr {$rx + $end + 0.15}] $y_hi
 }
+
+# each dummy strapped end to end
 foreach i [list 0 [expr {$segments - 1}]] {
     set ys [expr {$line + $bar0 - $i * 0.83}]
     rect m1 [expr {$rx - 38.65}] [expr {$ys - 0.125}] [expr {$rx + 38.65}] [expr {$ys + 0.125}]
 }
+
 # top dummy to the ring
 set ys [expr {$line + $bar0}]
 rect m1 [expr {$rx - 30.115}] $ys [expr {$rx - 29.885}] [expr {$ys + 0.74}]
