@@ -360,6 +360,22 @@ for 0.7 uA more supply current (1.2 mV, 0.33 us). The `cal` bench then gave -0.6
 at tt, -0.83 to +1.48 mV at ss_cold and -0.05 to +1.48 mV at ff_hot after calibration over 20
 samples each, with bm_ref, bm_comp and bm_dac extracted (`signoff sim` runs of 2026-12-25).
 
+**First stage drawn asymmetrically.** The first layout split the pair over two rows 20.6 um
+apart with switching tracks between its halves, left the upper half 1.5 um from the inverter
+that drives `up`, and ordered its trunks alphabetically. That gave `trim_r` 9.7 fF to `up` and
+6.2 fF to `fold` against 1.7 and 1.2 fF on `trim_l`, and `inn` 3.1 fF to `nbias`. A switching
+net coupled to one side adds an error to each decision that depends on the code and the edge,
+and calibration cannot take it out. We redrew the block with the pair in one row inside one
+guard ring, the loads in two rows with a load of each side at the ends of each row, and the
+tracks and trunks ordered by hand so that the first-stage nets run side by side between rails
+and away from the switching nets. The coupling of `trim_l`, `trim_r`, `inp` and `inn` to the
+switching nets and `nbias` fell from 7.48, 20.32, 0.67 and 5.63 fF to 1.19, 1.41, 0.39 and
+0.40 fF, most of the rest being the copies' own gate-to-drain fringe (table and runs in the
+layout notes). The pair now has four 2.5 um fingers a side, and the hysteresis diode and sink
+units two 1 um fingers each, with W and L unchanged, so that no dummy sits on a load node or on
+`hsw`. The calibrated offset and the hysteresis over the 20 samples of `cal` stay inside their
+rows at every corner (layout notes).
+
 **Offset sigma near 4 mV.** The second-stage nfet mirror was 2/4. We made it 4/8, which moved the
 worst of the four samples from -5.35 to -3.75 mV. The loads and copies are still the largest
 terms after the pair.
@@ -413,4 +429,7 @@ because the layout, `signoff run signoff/bm_comp.toml` and the `cal` runs at thr
 the extracted core did not fit in the time, and ip/bm_comp.spice keeps the present sizes. The
 target is not met. The extracted core still gives 3.03, 3.36 and 2.71 mV, and the best figure
 of this attempt is 8/16 at 2.21 mV on the schematic over twelve samples at tt. The 8/8 version
-is the one that can be drawn without a new floorplan, at about 2.5 mV.
+is the one that can be drawn without a new floorplan, at about 2.5 mV. Since then the loads
+have been redrawn in two rows of ten fingers (`doc/layout_bm_comp.md`). At 8/16 each row would
+be about 165 um long, as long as the hysteresis rows, with the inverter pfets and the error
+amplifier loads beside them moved right. That has not been drawn or run.
