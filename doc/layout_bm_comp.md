@@ -15,8 +15,8 @@ which writes `build/layout/bm_comp.gds`. The picture comes from `$PYTHON_EXE lay
 
 Each matched group is one generator row with its gate contacts on top, so that one row holds
 fingers of several devices and the wiring decides which finger belongs to which device. The
-rows sit in six tiers. The first stage takes the left end of the three lower tiers, and every
-switching node of the block lies to the right of it:
+rows sit in six tiers. The first stage takes the left end of the three lower tiers, and the
+steering switches, the inverters and the logic nets lie to the right of it:
 
 | Tier | Rows, left to right |
 |---|---|
@@ -30,9 +30,9 @@ switching node of the block lies to the right of it:
 The input pair sits under the middle of the two load rows. The tail and the steering switches
 separate it from the first inverter, whose guard ring is 20 um from the pair's.
 
-The script reads as the floorplan. Each row is placed by one `row` call, which names the net of
-every diffusion column and every gate, and the channels between the tiers are listed by hand,
-bottom up, one metal2 track a net. Source and drain columns drop in metal1 to the channel below
+The script reads as the floorplan. Each transistor row is placed by one `row` call, which
+names the net of every diffusion column and every gate, and the channels between the tiers are
+listed by hand, bottom up, one metal2 track a net. Source and drain columns drop in metal1 to the channel below
 their tier and gates rise in metal1 to the channel above. A net listed twice in a channel has
 two tracks, the lower one for gates and the upper one for columns (vdd between the load rows) or
 a bare shield (vss over the pair's gate tracks).
@@ -148,7 +148,9 @@ SIGNOFF PASS, on commit 232ebef (before, the layout of main) and on commit 9cdbe
 | trip.hyst_mv at ss_cold | 35.13 | 36.44 |
 | trip.hyst_mv at ff_hot | 29.41 | 30.56 |
 
-Antenna and density rules were not run. The lock check passed in both runs.
+Antenna and density rules were not run. The lock check passed in both runs. A repeat of the
+run on commit 93a96e6, whose layout is the same as that of 9cdbe37, passed with the same
+figures.
 
 The models configuration simulates the extracted block in every whole-circuit bench. Its `cal`
 bench gives the calibrated offset and the hysteresis over 20 mismatch samples a corner, with
