@@ -271,25 +271,29 @@ with absolute temperature over the res_high_po sheet, as a constant-gm reference
 fed through 290 kohm, the divider's own impedance. All figures are schematic, from `signoff sim`
 runs of `bench/comp_block.sp`, `bench/dac_sweep.sp` and `bench/vi_loop.sp` with fixed seeds.
 Trips and offsets are at the comparator input, and positive means that `inp` must be higher.
+The comparator rows from the offset down to the settling of `inp`, and the two currents, are
+from `signoff sim bench/extra.toml comp_block --corner tt,ss_cold,ff_hot --schematic -j 1` on
+commit c1c7f8d, with the pair and the hysteresis nfet units in their present fingers. The DAC
+and loop rows are from earlier runs and were not repeated.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset at code 16, hysteresis off (mV) | -2.35 | -1.45 | -0.95 |
-| same at a 1.40 V rail (mV) | -1.15 | -0.65 | 0.15 |
-| hysteresis at the input (mV) | 20.4 | 22.3 | 19.0 |
-| same at a 1.40 V rail (mV) | 19.6 | 21.9 | 18.0 |
-| same with `hyst_en` low (mV) | 0.80 | 0.65 | 0.40 |
-| pair Vds, both inputs at vref, 1.40 V rail (mV) | 524 | 402 | 670 |
-| delay, 50 mV step up / down (us) | 0.21 / 0.27 | 0.23 / 0.29 | 0.21 / 0.25 |
+| offset at code 16, hysteresis off (mV) | -1.75 | -0.85 | -1.35 |
+| same at a 1.40 V rail (mV) | -0.65 | -0.15 | -0.15 |
+| hysteresis at the input (mV) | 15.6 | 17.6 | 14.3 |
+| same at a 1.40 V rail (mV) | 15.2 | 17.5 | 13.7 |
+| same with `hyst_en` low (mV) | 0.40 | 0.65 | 0.40 |
+| pair Vds, both inputs at vref, 1.40 V rail (mV) | 534 | 411 | 682 |
+| delay, 50 mV step up / down (us) | 0.15 / 0.19 | 0.17 / 0.19 | 0.15 / 0.17 |
 | cmp 4 us after a 10 us full-scale wrong trial, half an LSB right | correct | correct | correct |
 | cmp with `nbias` at 0 and `inp` 50 mV high (V) | 0.000 | 0.000 | 0.000 |
-| inp settled to 0.2 mV after `cal_en` rises (us) | 0.21 | 0.19 | 0.25 |
+| inp settled to 0.2 mV after `cal_en` rises (us) | 0.21 | 0.18 | 0.24 |
 | DAC LSB (mV) | 1.58 | 1.76 | 1.46 |
 | DAC span, code 0 / code 31 against code 16 (mV) | -25.6 / +23.5 | -28.5 / +26.1 | -23.4 / +21.8 |
 | largest step error (LSB) | 0.10 | 0.12 | 0.07 |
 | shift while `cal_en` is high (LSB) | -0.51 | -0.48 | -0.51 |
-| bm_comp current (uA) | 2.84 | 2.22 | 4.29 |
-| bm_dac current (uA) | 0.37 | 0.32 | 0.56 |
+| bm_comp current (uA) | 3.54 | 2.74 | 5.25 |
+| bm_dac current (uA) | 0.39 | 0.34 | 0.59 |
 | hysteresis loop phase margin (deg) | 72 | 79 | 63 |
 | DAC loop phase margin (deg) | 72 | 79 | 64 |
 
