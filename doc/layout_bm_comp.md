@@ -167,8 +167,9 @@ redraw come from `signoff sim signoff/blurail_monitor.toml cal --corner CORNER -
 | cal.hyst_rail_mv, after | 20 to 50 mV | 28.92 to 36.86 | 31.34 to 42.29 | 27.30 to 33.08 |
 
 The same configuration's `trip` bench, run as `signoff sim signoff/blurail_monitor.toml trip
---corner tt,ss_cold,ff_hot -j 1` on commit 9cdbe37 (bm_ref, bm_comp and bm_dac extracted, the
-rest schematic), gave the figures below against the CI run on commit a510979. The trim codes
+--corner tt,ss_cold,ff_hot -j 1` on commit 9cdbe37, and its `vi_loop` bench, run the same way
+with `-j 2` on commit 67c883f (bm_ref, bm_comp and bm_dac extracted, the rest schematic, and
+the same layout in both), gave the figures below against the CI run on commit a510979. The trim codes
 that it picks are still the ones held in `bench/whole.spice` (`trim_code_held` is 0 at every
 corner).
 
@@ -176,6 +177,7 @@ corner).
 |---|---|---|---|
 | trip.fall_v | 1.45 to 1.55 V | 1.496 / 1.497 / 1.526 | 1.495 / 1.497 / 1.525 |
 | trip.hyst_mv | 20 to 50 mV | 31.82 / 35.48 / 29.59 | 32.98 / 36.76 / 30.61 |
+| vi_loop.pm_comp_deg | at least 45 deg | 68.25 / 75.49 / 59.98 | 68.82 / 75.94 / 60.63 |
 
 The hysteresis rose by about 1.2 mV at every corner, in the block's own configuration as well.
 Part of it comes from the new finger widths of the pair and the hysteresis mirror, which fall
