@@ -179,6 +179,11 @@ corner).
 | trip.hyst_mv | 20 to 50 mV | 31.82 / 35.48 / 29.59 | 32.98 / 36.76 / 30.61 |
 | vi_loop.pm_comp_deg | at least 45 deg | 68.25 / 75.49 / 59.98 | 68.82 / 75.94 / 60.63 |
 
+The `sim` and `iq` benches at tt only (`signoff sim signoff/blurail_monitor.toml sim iq --corner
+tt -j 2` on commit f39fd0c) gave a brown-out assertion delay of 0.951 us (0.966 us in CI), a
+release 84.61 us after power-up (84.61 us) and 9.111 uA of quiescent current (9.111 uA). The
+other corners of those benches were not run.
+
 The hysteresis rose by about 1.2 mV at every corner, in the block's own configuration as well.
 Part of it comes from the new finger widths of the pair and the hysteresis mirror, which fall
 in other model bins. On the schematic, `signoff sim bench/extra.toml comp_block --corner
