@@ -53,8 +53,8 @@ The block is 19,938 um2 (`bm_comp.area_um2`). The hysteresis rows of 20 um finge
 
 ## Shielding of the first stage
 
-The first-stage nets run only at the left end, where no switching net has a track. In the two
-channels next to the pair, the tracks are, bottom up:
+The first-stage nets run only at the left end, where the only switching tracks are those of
+`fold` and `out2`. In the channels next to the pair and the loads, the tracks are, bottom up:
 
 | Channel | Tracks |
 |---|---|
@@ -155,13 +155,15 @@ figures.
 The models configuration simulates the extracted block in every whole-circuit bench. Its `cal`
 bench gives the calibrated offset and the hysteresis over 20 mismatch samples a corner, with
 bm_ref, bm_comp and bm_dac extracted and bm_calsw from its schematic. The figures after the
-redraw come from `signoff sim signoff/blurail_monitor.toml cal --corner CORNER -j 2` on commit
-9cdbe37, and those before are the CI run on commit a510979:
+redraw come from `signoff sim signoff/blurail_monitor.toml cal --corner CORNER -j 2` on commits
+9cdbe37 (tt, ss_cold) and c1c7f8d (ff_hot), whose layouts are the same, and those before are the
+CI run on commit a510979:
 
 | Figure (20 samples) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | cal.offset_mv, before | -2 to 2 mV | -0.68 to 1.46 | -0.83 to 1.49 | -0.05 to 1.48 |
 | cal.offset_mv, after | -2 to 2 mV | -0.63 to 1.18 | -0.95 to 1.42 | -0.56 to 1.24 |
+| cal.offset_raw_mv, before | printed | -5.86 to 6.40 | -5.18 to 8.76 | -4.82 to 5.95 |
 | cal.offset_raw_mv, after | printed | -7.50 to 4.41 | -7.07 to 5.84 | -7.08 to 4.20 |
 | cal.hyst_rail_mv, before | 20 to 50 mV | 28.02 to 36.46 | 30.73 to 42.12 | 26.26 to 32.34 |
 | cal.hyst_rail_mv, after | 20 to 50 mV | 28.92 to 36.86 | 31.34 to 42.29 | 27.30 to 33.08 |
@@ -169,9 +171,9 @@ redraw come from `signoff sim signoff/blurail_monitor.toml cal --corner CORNER -
 The same configuration's `trip` bench, run as `signoff sim signoff/blurail_monitor.toml trip
 --corner tt,ss_cold,ff_hot -j 1` on commit 9cdbe37, and its `vi_loop` bench, run the same way
 with `-j 2` on commit 67c883f (bm_ref, bm_comp and bm_dac extracted, the rest schematic, and
-the same layout in both), gave the figures below against the CI run on commit a510979. The trim codes
-that it picks are still the ones held in `bench/whole.spice` (`trim_code_held` is 0 at every
-corner).
+the same layout in both), gave the figures below against the CI run on commit a510979. The
+trim codes that `trip` picks are still the ones held in `bench/whole.spice` (`trim_code_held`
+is 0 at every corner).
 
 | Figure | Limit | Before, tt / ss_cold / ff_hot | After, tt / ss_cold / ff_hot |
 |---|---|---|---|
