@@ -271,25 +271,29 @@ with absolute temperature over the res_high_po sheet, as a constant-gm reference
 fed through 290 kohm, the divider's own impedance. All figures are schematic, from `signoff sim`
 runs of `bench/comp_block.sp`, `bench/dac_sweep.sp` and `bench/vi_loop.sp` with fixed seeds.
 Trips and offsets are at the comparator input, and positive means that `inp` must be higher.
+The comparator rows from the offset down to the settling of `inp`, and the two currents, are
+from `signoff sim bench/extra.toml comp_block --corner tt,ss_cold,ff_hot --schematic -j 1` on
+commit c1c7f8d, with the pair and the hysteresis nfet units in their present fingers. The DAC
+and loop rows are from earlier runs and were not repeated.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset at code 16, hysteresis off (mV) | -2.35 | -1.45 | -0.95 |
-| same at a 1.40 V rail (mV) | -1.15 | -0.65 | 0.15 |
-| hysteresis at the input (mV) | 20.4 | 22.3 | 19.0 |
-| same at a 1.40 V rail (mV) | 19.6 | 21.9 | 18.0 |
-| same with `hyst_en` low (mV) | 0.80 | 0.65 | 0.40 |
-| pair Vds, both inputs at vref, 1.40 V rail (mV) | 524 | 402 | 670 |
-| delay, 50 mV step up / down (us) | 0.21 / 0.27 | 0.23 / 0.29 | 0.21 / 0.25 |
+| offset at code 16, hysteresis off (mV) | -1.75 | -0.85 | -1.35 |
+| same at a 1.40 V rail (mV) | -0.65 | -0.15 | -0.15 |
+| hysteresis at the input (mV) | 15.6 | 17.6 | 14.3 |
+| same at a 1.40 V rail (mV) | 15.2 | 17.5 | 13.7 |
+| same with `hyst_en` low (mV) | 0.40 | 0.65 | 0.40 |
+| pair Vds, both inputs at vref, 1.40 V rail (mV) | 534 | 411 | 682 |
+| delay, 50 mV step up / down (us) | 0.15 / 0.19 | 0.17 / 0.19 | 0.15 / 0.17 |
 | cmp 4 us after a 10 us full-scale wrong trial, half an LSB right | correct | correct | correct |
 | cmp with `nbias` at 0 and `inp` 50 mV high (V) | 0.000 | 0.000 | 0.000 |
-| inp settled to 0.2 mV after `cal_en` rises (us) | 0.21 | 0.19 | 0.25 |
+| inp settled to 0.2 mV after `cal_en` rises (us) | 0.21 | 0.18 | 0.24 |
 | DAC LSB (mV) | 1.58 | 1.76 | 1.46 |
 | DAC span, code 0 / code 31 against code 16 (mV) | -25.6 / +23.5 | -28.5 / +26.1 | -23.4 / +21.8 |
 | largest step error (LSB) | 0.10 | 0.12 | 0.07 |
 | shift while `cal_en` is high (LSB) | -0.51 | -0.48 | -0.51 |
-| bm_comp current (uA) | 2.84 | 2.22 | 4.29 |
-| bm_dac current (uA) | 0.37 | 0.32 | 0.56 |
+| bm_comp current (uA) | 3.54 | 2.74 | 5.25 |
+| bm_dac current (uA) | 0.39 | 0.34 | 0.59 |
 | hysteresis loop phase margin (deg) | 72 | 79 | 63 |
 | DAC loop phase margin (deg) | 72 | 79 | 64 |
 
@@ -360,6 +364,22 @@ for 0.7 uA more supply current (1.2 mV, 0.33 us). The `cal` bench then gave -0.6
 at tt, -0.83 to +1.48 mV at ss_cold and -0.05 to +1.48 mV at ff_hot after calibration over 20
 samples each, with bm_ref, bm_comp and bm_dac extracted (`signoff sim` runs of 2026-12-25).
 
+**First stage drawn asymmetrically.** The first layout split the pair over two rows 20.6 um
+apart with switching tracks between its halves, left the upper half 1.5 um from the inverter
+that drives `up`, and ordered its trunks alphabetically. That gave `trim_r` 9.7 fF to `up` and
+6.2 fF to `fold` against 1.7 and 1.2 fF on `trim_l`, and `inn` 3.1 fF to `nbias`. A switching
+net coupled to one side adds an error to each decision that depends on the code and the edge,
+and calibration cannot take it out. We redrew the block with the pair in one row inside one
+guard ring, the loads in two rows with a load of each side at the ends of each row, and the
+tracks and trunks ordered by hand so that the first-stage nets run side by side between rails
+and away from the switching nets. The coupling of `trim_l`, `trim_r`, `inp` and `inn` to the
+switching nets and `nbias` fell from 7.48, 20.32, 0.67 and 5.63 fF to 1.19, 1.41, 0.39 and
+0.40 fF, most of the rest being the copies' own gate-to-drain fringe (table and runs in the
+layout notes). The pair now has four 2.5 um fingers a side, and the hysteresis diode and sink
+units two 1 um fingers each, with W and L unchanged, so that no dummy sits on a load node or on
+`hsw`. The calibrated offset and the hysteresis over the 20 samples of `cal` stay inside their
+rows at every corner (layout notes).
+
 **Offset sigma near 4 mV.** The second-stage nfet mirror was 2/4. We made it 4/8, which moved the
 worst of the four samples from -5.35 to -3.75 mV. The loads and copies are still the largest
 terms after the pair.
@@ -413,4 +433,7 @@ because the layout, `signoff run signoff/bm_comp.toml` and the `cal` runs at thr
 the extracted core did not fit in the time, and ip/bm_comp.spice keeps the present sizes. The
 target is not met. The extracted core still gives 3.03, 3.36 and 2.71 mV, and the best figure
 of this attempt is 8/16 at 2.21 mV on the schematic over twelve samples at tt. The 8/8 version
-is the one that can be drawn without a new floorplan, at about 2.5 mV.
+is the one that can be drawn without a new floorplan, at about 2.5 mV. Since then the loads
+have been redrawn in two rows of ten fingers (`doc/layout_bm_comp.md`). At 8/16 each row would
+be about 165 um long, as long as the hysteresis rows, with the inverter pfets and the error
+amplifier loads beside them moved right. That has not been drawn or run.
