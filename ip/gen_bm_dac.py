@@ -3,7 +3,8 @@
 
 import pathlib
 
-UNIT = ("nfet_01v8", 4, 8)          # unit sink, 32 um2 for matching
+UNIT = ("nfet_01v8", 2, 8)          # half sink, two make a unit of 32 um2
+HALVES = 2                          # every unit split, so each bit is point-symmetric
 SWITCH = ("nfet_01v8_lvt", 1, 0.5)  # steering switch
 DIODE_UNITS = 7                     # unit diode width, sets the LSB
 RDAC_SEGMENTS = 30                  # 0p35 segments of l=102, about 3.1 Mohm
@@ -50,7 +51,7 @@ def netlist():
 
     out += ["", "* one source unit of four into the unit diode",
             dev("copy", "ngate", "pgate", "vdd", "vdd", "pfet_01v8_lvt", 2, 8)]
-    for i in range(DIODE_UNITS):
+    for i in range(DIODE_UNITS * HALVES):
         out.append(unit(f"diode{i}", "ngate"))
 
     out += ["", "* bit inverses"]
@@ -61,16 +62,18 @@ def netlist():
 
     for k in range(5):
         out += ["", f"* bit {k}: {2 ** k} unit{'s' if k else ''}, right when set"]
-        for u in range(2 ** k):
+        for u in range(2 ** k * HALVES):
             out.append(unit(f"u{k}_{u}", f"bit{k}"))
         out.append(switch(f"s{k}_l", "trim_l", f"dacb{k}", f"bit{k}"))
         out.append(switch(f"s{k}_r", "trim_r", f"dac{k}", f"bit{k}"))
 
     out += ["", "* zero unit, always left, so that code 16 balances",
-            unit("uzero", "zero"),
+            unit("uzero0", "zero"),
+            unit("uzero1", "zero"),
             switch("szero", "trim_l", "vdd", "zero"),
             "", "* half-LSB unit, left while cal_en is high and dumped to vdd otherwise",
-            unit("uhalf", "half"),
+            unit("uhalf0", "half"),
+            unit("uhalf1", "half"),
             switch("shalf_l", "trim_l", "cal_en", "half"),
             switch("shalf_d", "vdd", "cal_enb", "half"),
             "", ".ends bm_dac"]

@@ -89,124 +89,158 @@ proc stub {x y ty} {
     via2 $x $ty
 }
 
-# unit array: 8 x 5 common centroid, dummies around, rows of ptap under the vss rails
+# unit array: 8 x 10 half units, point-symmetric, dummies around, rows of ptap under the vss rails
+# Every unit is two 2/8 halves at mirror positions through the centre, so every bit, the zero
+# unit, the half unit and the diode have their centroid at the array's centre.
 set unitx0 62.0
 set unitpx 9.2
-set unity0 10.0
-set unitpy 6.0
-set half_rows {
-    {b4 b3 b4 nd b2 b4 b3 b4}
-    {nd b4 b2 b4 b1 b3 b4 nd}
+set unity0 6.0
+set unitpy 3.8
+set upper_rows {
+    {b4 b3 b4 b2 b2 b4 b3 b4}
+    {b3 b4 b2 b4 b4 b2 b4 b3}
+    {b4 b3 b4 b1 nd b4 b3 b4}
+    {b3 b4 nd b4 b4 b1 b4 b3}
+    {nd nd hf b0 zr nd nd nd}
 }
-set centre {b4 hf b3 b0 zr nd b3 b4}
-set grid [list [lindex $half_rows 0] [lindex $half_rows 1] $centre \
-    [lreverse [lindex $half_rows 1]] [lreverse [lindex $half_rows 0]]]
+set grid $upper_rows
+foreach row [lreverse $upper_rows] { lappend grid [lreverse $row] }
 set drainnet {b0 bit0 b1 bit1 b2 bit2 b3 bit3 b4 bit4 zr zero hf half nd ngate}
 set trunks {ngate 151.0 bit0 151.8 bit1 152.6 bit2 153.4 bit3 154.2 bit4 155.0 zero 155.8 half 156.6}
-set trackoff {-1.75 -1.15 -0.55 0.05 0.65 1.25}
-set unitxr [expr {$unitx0 + 9 * $unitpx + 4.42}]
 
-for {set r 0} {$r < 7} {incr r} {
+# Four metal2 tracks over every row, each across the whole row, so that every unit has the
+# same metal above it. A row with three drain nets gets a vss track as its fourth.
+set trackoff {-0.9 -0.4 0.1 0.6}
+set trackorder {ngate bit4 bit3 bit2 bit1 bit0 zero half}
+set unitxl [expr {$unitx0 - 4.4}]
+set unitxr [expr {$unitx0 + 9 * $unitpx + 4.42}]
+set busx [expr {$unitx0 - 5.0}]
+
+for {set r 0} {$r < 12} {incr r} {
     set y [expr {$unity0 + $r * $unitpy}]
+    set active_row [expr {$r >= 1 && $r <= 10}]
+    set codes {}
+    if {$active_row} { set codes [lindex $grid [expr {$r - 1}]] }
+
+    # drain nets of the row, in track order, vss to make four
     set nets {}
+    foreach net $trackorder {
+        foreach code $codes {
+            if {[dict get $drainnet $code] eq $net} { lappend nets $net; break }
+        }
+    }
+    if {$active_row && [llength $nets] < 4} { lappend nets vss }
+
     for {set c 0} {$c < 10} {incr c} {
         set x [expr {$unitx0 + $c * $unitpx}]
-        set active [expr {$r >= 1 && $r <= 5 && $c >= 1 && $c <= 8}]
+        set active [expr {$active_row && $c >= 1 && $c <= 8}]
         if {$active} {
-            set code [lindex $grid [expr {$r - 1}] [expr {$c - 1}]]
-            set net [dict get $drainnet $code]
+            set net [dict get $drainnet [lindex $codes [expr {$c - 1}]]]
             set name "xu_${r}_${c}"
         } else {
             set name "xdummy_${r}_${c}"
         }
-        place $name sky130_fd_pr__nfet_01v8 $x $y w 4 l 8 nf 1 guard 0 topc 1 botc 0
+        place $name sky130_fd_pr__nfet_01v8 $x $y w 2 l 8 nf 1 guard 0 topc 1 botc 0
         # source to the rail
-        rect metal1 [expr {$x - 4.26}] [expr {$y - 2.8}] [expr {$x - 4.03}] [expr {$y - 2.0}]
+        rect metal1 [expr {$x - 4.26}] [expr {$y - 1.8}] [expr {$x - 4.03}] [expr {$y - 1.0}]
         if {$active} {
-            if {[lsearch $nets $net] < 0} { lappend nets $net }
-            set ty [expr {$y + [lindex $trackoff [lsearch $nets $net]]}]
-            via1 [expr {$x + 4.145}] $ty
+            via1 [expr {$x + 4.145}] [expr {$y + [lindex $trackoff [lsearch $nets $net]]}]
         } else {
             # dummy: drain to the rail, gate to the drain
-            rect metal1 [expr {$x + 4.03}] [expr {$y - 2.8}] [expr {$x + 4.26}] [expr {$y - 2.0}]
-            rect metal1 [expr {$x + 3.9}] [expr {$y + 1.8}] [expr {$x + 4.26}] [expr {$y + 2.235}]
+            rect metal1 [expr {$x + 4.03}] [expr {$y - 1.8}] [expr {$x + 4.26}] [expr {$y - 1.0}]
+            rect metal1 [expr {$x + 3.9}] [expr {$y + 0.8}] [expr {$x + 4.26}] [expr {$y + 1.235}]
         }
     }
 
     # vss rail with ptap below it
     set tx1 [expr {$unitx0 - 4.3}]
     set tx2 [expr {$unitxr - 0.2}]
-    rect psubstratepdiff [expr {$tx1 - 0.13}] [expr {$y - 3.08}] [expr {$tx2 + 0.13}] [expr {$y - 2.47}]
-    rect psubstratepcontact $tx1 [expr {$y - 2.95}] $tx2 [expr {$y - 2.6}]
-    rect locali [expr {$tx1 - 0.1}] [expr {$y - 2.95}] [expr {$tx2 + 0.1}] [expr {$y - 2.6}]
-    rect viali $tx1 [expr {$y - 2.95}] $tx2 [expr {$y - 2.6}]
-    rect metal1 [expr {$unitx0 - 5.3}] [expr {$y - 3.05}] $unitxr [expr {$y - 2.5}]
+    rect psubstratepdiff [expr {$tx1 - 0.13}] [expr {$y - 2.08}] [expr {$tx2 + 0.13}] [expr {$y - 1.47}]
+    rect psubstratepcontact $tx1 [expr {$y - 1.95}] $tx2 [expr {$y - 1.6}]
+    rect locali [expr {$tx1 - 0.1}] [expr {$y - 1.95}] [expr {$tx2 + 0.1}] [expr {$y - 1.6}]
+    rect viali $tx1 [expr {$y - 1.95}] $tx2 [expr {$y - 1.6}]
+    rect metal1 [expr {$unitx0 - 5.3}] [expr {$y - 2.05}] $unitxr [expr {$y - 1.5}]
 
-    if {$r >= 1 && $r <= 5} {
+    if {$active_row} {
         # gate line across the active columns, out to the ngate trunk in metal2
-        set gy [expr {$y + 2.12}]
+        set gy [expr {$y + 1.12}]
         rect metal1 [expr {$unitx0 + $unitpx - 4.0}] [expr {$gy - 0.115}] [expr {$unitx0 + 8 * $unitpx + 3.98}] [expr {$gy + 0.115}]
         set gx [expr {$unitx0 + 8 * $unitpx + 3.2}]
         via1h $gx $gy
         hwire metal2 $gx [dict get $trunks ngate] $gy
         via2 [dict get $trunks ngate] $gy
-        # drain tracks out to their trunks
-        set i 0
-        foreach net $nets {
-            set ty [expr {$y + [lindex $trackoff $i]}]
-            set firstx 1e9
-            for {set c 1} {$c <= 8} {incr c} {
-                set code [lindex $grid [expr {$r - 1}] [expr {$c - 1}]]
-                if {[dict get $drainnet $code] eq $net} {
-                    set firstx [expr {min($firstx, $unitx0 + $c * $unitpx + 4.145)}]
-                }
+
+        # drain tracks over the whole row, out to their trunks; the vss track ends on the bus
+        foreach net $nets offset $trackoff {
+            set ty [expr {$y + $offset}]
+            if {$net eq "vss"} {
+                hwire metal2 [expr {$busx - 0.13}] $unitxr $ty
+                via1 $busx $ty
+            } else {
+                hwire metal2 $unitxl [dict get $trunks $net] $ty
+                via2 [dict get $trunks $net] $ty
             }
-            hwire metal2 [expr {$firstx - 0.13}] [dict get $trunks $net] $ty
-            via2 [dict get $trunks $net] $ty
-            incr i
         }
     }
 }
 
 # left vss bus joining the rails, down to the vss track under the array
-set busx [expr {$unitx0 - 5.0}]
-rect metal1 [expr {$busx - 0.3}] 1.3 [expr {$busx + 0.3}] [expr {$unity0 + 6 * $unitpy - 2.5}]
+rect metal1 [expr {$busx - 0.3}] 1.3 [expr {$busx + 0.3}] [expr {$unity0 + 11 * $unitpy - 1.5}]
 via1 $busx 2.0
 stub $busx 2.0 1.6
 track vss 1.6 $busx $busx
 
 # trunks of the array nets; ngate turns to metal4 under the switch channel
+set trunkbottom [expr {$unity0 + $unitpy - 1.4}]
 set trunktop {bit0 50.0 bit1 50.8 bit2 51.6 bit3 52.4 bit4 53.2 zero 54.0 half 54.8}
 dict for {net x} $trunks {
     if {$net eq "ngate"} {
-        vwire metal3 $x [expr {$unity0 + $unitpy - 2.0}] 48.6 0.4
+        vwire metal3 $x $trunkbottom 48.6 0.4
         via3 $x 48.6
         vwire metal4 $x 48.6 84.8 0.4
     } else {
-        vwire metal3 $x [expr {$unity0 + $unitpy - 2.0}] [expr {[dict get $trunktop $net] + 0.17}] 0.4
+        vwire metal3 $x $trunkbottom [expr {[dict get $trunktop $net] + 0.17}] 0.4
     }
 }
 
-# unit resistor: 30 segments side by side, vset at segment 0, vss at segment 29
+# unit resistor: 30 segments side by side, vset at segment 0, vss at segment 29,
+# and a dummy segment at each end with both ends on vss
 set resy 61.0
 set resl 102
-for {set i 0} {$i < 30} {incr i} {
-    set x [expr {2.0 + 1.6 * $i}]
-    place "xr_$i" sky130_fd_pr__res_high_po_0p35 $x $resy l $resl guard 0
+set respx 1.6
+for {set i -1} {$i <= 30} {incr i} {
+    set x [expr {2.0 + $respx * $i}]
+    if {$i < 0 || $i > 29} { set name "xr_dummy_$i" } else { set name "xr_$i" }
+    place $name sky130_fd_pr__res_high_po_0p35 $x $resy l $resl guard 0
 }
 set rtop [expr {$resy + $resl / 2.0 + 1.0}]
 set rbot [expr {$resy - $resl / 2.0 - 1.0}]
 for {set i 0} {$i < 29} {incr i} {
-    set x [expr {2.0 + 1.6 * $i}]
+    set x [expr {2.0 + $respx * $i}]
     if {$i % 2 == 0} { set ry $rtop } else { set ry $rbot }
-    rect metal1 [expr {$x - 0.125}] [expr {$ry - 0.15}] [expr {$x + 1.6 + 0.125}] [expr {$ry + 0.15}]
+    rect metal1 [expr {$x - 0.125}] [expr {$ry - 0.15}] [expr {$x + $respx + 0.125}] [expr {$ry + 0.15}]
 }
 via1 2.0 $rbot
 stub 2.0 $rbot 0.6
 track vset 0.6 2.0 2.0
-via1 [expr {2.0 + 1.6 * 29}] $rbot
-stub [expr {2.0 + 1.6 * 29}] $rbot 1.6
-track vss 1.6 [expr {2.0 + 1.6 * 29}] $busx
+set resend [expr {2.0 + $respx * 29}]
+via1 $resend $rbot
+stub $resend $rbot 1.6
+track vss 1.6 $resend $busx
+
+# dummy segments: a strap outside each joins its two ends, then the bottom goes to vss
+foreach {i side} {-1 -1.0 30 1.0} {
+    set x [expr {2.0 + $respx * $i}]
+    set sx [expr {$x + $side}]
+    vwire metal1 $sx [expr {$rbot - 0.15}] [expr {$rtop + 0.15}]
+    hwire metal1 $x $sx $rtop
+    hwire metal1 $x $sx $rbot
+}
+set dummyx [expr {2.0 - $respx}]
+via1 $dummyx $rbot
+stub $dummyx $rbot 1.6
+track vss 1.6 $dummyx $dummyx
+hwire metal1 $resend [expr {$resend + $respx}] $rbot
 
 # peripheral devices: pins by device type, relative to the centre
 # gate (up), left stripe, right stripe, ring via (down), rail side of the ring
