@@ -96,15 +96,15 @@ set unitx0 62.0
 set unitpx 9.2
 set unity0 6.0
 set unitpy 3.8
-set upper_rows {
+set lower_rows {
     {b4 b3 b4 b2 b2 b4 b3 b4}
     {b3 b4 b2 b4 b4 b2 b4 b3}
     {b4 b3 b4 b1 nd b4 b3 b4}
     {b3 b4 nd b4 b4 b1 b4 b3}
     {nd nd hf b0 zr nd nd nd}
 }
-set grid $upper_rows
-foreach row [lreverse $upper_rows] { lappend grid [lreverse $row] }
+set grid $lower_rows
+foreach row [lreverse $lower_rows] { lappend grid [lreverse $row] }
 set drainnet {b0 bit0 b1 bit1 b2 bit2 b3 bit3 b4 bit4 zr zero hf half nd ngate}
 set trunks {ngate 151.0 bit0 151.8 bit1 152.6 bit2 153.4 bit3 154.2 bit4 155.0 zero 155.8 half 156.6}
 
@@ -162,10 +162,11 @@ for {set r 0} {$r < 12} {incr r} {
     rect metal1 [expr {$unitx0 - 5.3}] [expr {$y - 2.05}] $unitxr [expr {$y - 1.5}]
 
     if {$active_row} {
-        # gate line across the active columns, out to the ngate trunk in metal2
+        # gate line across the active columns, out to the ngate trunk in metal2 from the gap
+        # before the dummy column, so that the gate wire crosses no unit
         set gy [expr {$y + 1.12}]
-        rect metal1 [expr {$unitx0 + $unitpx - 4.0}] [expr {$gy - 0.115}] [expr {$unitx0 + 8 * $unitpx + 3.98}] [expr {$gy + 0.115}]
-        set gx [expr {$unitx0 + 8 * $unitpx + 3.2}]
+        set gx [expr {$unitx0 + 8 * $unitpx + 4.6}]
+        rect metal1 [expr {$unitx0 + $unitpx - 4.0}] [expr {$gy - 0.115}] $gx [expr {$gy + 0.115}]
         via1h $gx $gy
         hwire metal2 $gx [dict get $trunks ngate] $gy
         via2 [dict get $trunks ngate] $gy
