@@ -96,6 +96,8 @@ set unitx0 62.0
 set unitpx 9.2
 set unity0 6.0
 set unitpy 3.8
+
+# rows 1 to 5 from the bottom; rows 6 to 10 repeat them turned through 180 degrees
 set lower_rows {
     {b4 b3 b4 b2 b2 b4 b3 b4}
     {b3 b4 b2 b4 b4 b2 b4 b3}

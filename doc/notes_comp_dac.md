@@ -88,8 +88,9 @@ rather than 0.534). We have not separated the two.
 
 The DAC has the same kind of vref-to-current loop as the hysteresis. It forces `vref` across
 3.1 Mohm (30 segments of res_high_po_0p35, l = 102) through four 2/8 pfet units, about 0.26 uA.
-One unit copies into a diode of seven nfet_01v8 4/8 units, so each unit sink carries about 10 nA
-at tt. The binary array holds 1, 2, 4, 8 and 16 units for `dac0` to `dac4`. Each group goes
+One unit copies into a diode of seven nfet_01v8 units, so each unit sink carries about 10 nA
+at tt. A unit is two 2/8 halves in parallel (32 um2 together), so that the layout can place the
+halves of every unit at mirror positions through the array's centre (`doc/layout_bm_dac.md`). The binary array holds 1, 2, 4, 8 and 16 units for `dac0` to `dac4`. Each group goes
 through an lvt switch to `trim_r` when its bit is set and to `trim_l` when it is clear. A zero unit
 always sinks from `trim_l`, so code 16 is balanced. A half-LSB unit sinks from `trim_l` while
 `cal_en` is high and is dumped to vdd otherwise. `ip/gen_bm_dac.py` types out the netlist. The
@@ -101,7 +102,8 @@ code. With both inputs at vref, code 31 drives `cmp` low and code 0 drives it hi
 `cal_en` is high the trip is half an LSB lower, so the search ends at most half an LSB from
 zero once `cal_en` falls.
 
-The unit sinks are weak-inversion nfet_01v8 devices of 32 um2 (4/8). The first units were 1/8
+The unit sinks are weak-inversion nfet_01v8 of 32 um2, first as one 4/8 device and now as two
+2/8 halves at the same current density. The first units were 1/8
 (8 um2), whose step errors reached 0.36 LSB over 20 samples at tt. Four times the gate area at
 the same current density brings that to 0.26 LSB. The resistor is 8 % shorter than the first
 3.3 Mohm, so the unit current and the LSB are 8 % larger, which lifts the lowest positive span
@@ -115,7 +117,7 @@ with a 3.0 Mohm resistor, against up to 0.98 mV for the first design and 1.56 mV
 3.3 Mohm. The unit size made no clear difference there (1/8 units on 3.3 Mohm gave 1.37 mV in the
 same sample), since each variant draws its own DAC mismatch.
 
-Note that the gate node `ngate` now carries about 40 units of 32 um2 against a diode of 65 nA,
+Note that the gate node `ngate` now carries about 40 units of 32 um2 (80 halves) against a diode of 65 nA,
 so it settles with a time constant near 3 us at ss_cold. Only power-up moves it, and the search
 starts well after that.
 
@@ -242,6 +244,10 @@ With the 3.3 Mohm resistor the same bench on the extracted block gave -1.24 to +
 -0.94 to +1.11 mV (ss_cold) and -0.58 to +1.01 mV (ff_hot) after calibration (`signoff sim
 signoff/bm_dac.toml cal`, runs `build/sim_dac*`), at about 42 s of CPU a run at tt.
 
+With every unit split into two 2/8 halves for the point-symmetric array (commit 2ec0261), the
+locked row gave -0.80 to +1.09 mV (tt), -0.76 to +1.51 mV (ss_cold) and -0.63 to +1.10 mV (ff_hot)
+on the extracted bm_dac (`signoff run signoff/bm_dac.toml -j 2`, SIGNOFF PASS).
+
 Note that the rows about the DAC in the results table below predate the 4/8 units and came
 from the stand-in bias.
 
@@ -359,6 +365,12 @@ schematic. We placed the inverter devices next to the pair and the loads, which 
 for 0.7 uA more supply current (1.2 mV, 0.33 us). The `cal` bench then gave -0.68 to +1.46 mV
 at tt, -0.83 to +1.48 mV at ss_cold and -0.05 to +1.48 mV at ff_hot after calibration over 20
 samples each, with bm_ref, bm_comp and bm_dac extracted (`signoff sim` runs of 2026-12-25).
+
+**DAC units off the array's centre.** The drawn array of whole 4/8 units could not centre bit 0,
+the zero unit, the half unit or the odd diode unit, since an even array has no centre position,
+and its centre row also left bit 3 1.15 um off (the half unit 23 um off). Every unit is now two 2/8
+halves at mirror positions, which centres every group and keeps each unit's gate area and current
+density. The figures of `dac_steps` before and after are in `doc/layout_bm_dac.md`.
 
 **Offset sigma near 4 mV.** The second-stage nfet mirror was 2/4. We made it 4/8, which moved the
 worst of the four samples from -5.35 to -3.75 mV. The loads and copies are still the largest
