@@ -131,9 +131,8 @@ antenna rules were not run (the tool runs neither on a block like this).
 
 ## DAC steps over mismatch
 
-`dac_steps` (in `bench/extra.toml`) was run over 20 mismatch samples at each corner on the models
-configuration of `bench/extra.toml`, with bm_ref, bm_comp and bm_dac extracted and bm_calsw
-schematic, as
+`dac_steps` was run from `bench/extra.toml` over 20 mismatch samples at each corner, with bm_ref,
+bm_comp and bm_dac extracted and bm_calsw schematic, as
 
     signoff sim bench/extra.toml dac_steps --corner C --samples 20 -j 2 --out build/ds_C
 
@@ -155,11 +154,24 @@ The averages did not move. At tt the LSB averaged 1.695 mV before and now, the s
 +25.3 mV and the span at code 0 -27.2 mV, and the other corners agree within 0.2 mV. The
 comparator's draws stayed the same (the code-16 trip agrees sample by sample within 0.45 mV), so
 the changes in the spreads come from the DAC's own draws, which the split changes because the
-netlist holds other devices. The unit current spread fell at every corner, while the largest step
-error rose by 0.04 to 0.09 LSB and the lowest span by 1.0 to 1.9 mV. The averages of the step
-error were 0.11, 0.13 and 0.09 LSB now against 0.12, 0.12 and 0.11 LSB before, so we read the
-tails as the other draw rather than a worse array. The largest step error stays under the
-0.5 LSB aim, and every span stays above 20 mV.
+netlist holds other devices. Over these 20 samples the unit current spread fell at every corner,
+while the largest step error rose by 0.04 to 0.09 LSB and the lowest span by 0.9 to 1.9 mV.
+
+To see how much of that is the draw, we ran 60 samples at ss_cold on both commits, with the same
+command and `--samples 60`.
+
+| Figure (60 samples, ss_cold, extracted) | Before | Now |
+|---|---|---|
+| largest step error (LSB) | 0.27 | 0.30 |
+| step error, average of the per-sample largest (LSB) | 0.108 | 0.121 |
+| span at code 31 against code 16, lowest (mV) | +21.6 | +21.9 |
+| span at code 0 against code 16, highest (mV) | -23.1 | -23.8 |
+| unit current spread (%) | 5.51 | 4.44 |
+
+Over the wider set the spans are about the same, so the lower spans of the first 20 samples were the
+draw. The step error is about a tenth larger on average, which is 1.3 standard errors of that
+average, so it may be a small real cost of the 2/8 halves or still the draw. The largest step
+error stays under the 0.5 LSB aim, and every span stays above 20 mV.
 
 ## Problems met
 
