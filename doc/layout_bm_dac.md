@@ -105,7 +105,8 @@ for a few mV, and it moves every unit alike.
 ## Sign-off
 
 The figures below are from `signoff run signoff/bm_dac.toml -j 2` on branch lay_dac, commit
-2ec0261 (signoff 1.6c), with the offset row on the extracted bm_dac.
+a59daf6 (signoff 1.6c), with the offset row on the extracted bm_dac. A run on commit 2ec0261, whose
+script differs only by a comment, gave the same figures.
 
 | Check | Result |
 |---|---|

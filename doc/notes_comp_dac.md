@@ -244,7 +244,7 @@ With the 3.3 Mohm resistor the same bench on the extracted block gave -1.24 to +
 -0.94 to +1.11 mV (ss_cold) and -0.58 to +1.01 mV (ff_hot) after calibration (`signoff sim
 signoff/bm_dac.toml cal`, runs `build/sim_dac*`), at about 42 s of CPU a run at tt.
 
-With every unit split into two 2/8 halves for the point-symmetric array (commit 2ec0261), the
+With every unit split into two 2/8 halves for the point-symmetric array (commit a59daf6), the
 locked row gave -0.80 to +1.09 mV (tt), -0.76 to +1.51 mV (ss_cold) and -0.63 to +1.10 mV (ff_hot)
 on the extracted bm_dac (`signoff run signoff/bm_dac.toml -j 2`, SIGNOFF PASS).
 
