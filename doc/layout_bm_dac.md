@@ -75,7 +75,7 @@ whole 4/8 units on an 8 by 5 grid (9.2 by 6.0 um pitch) whose centre row was not
 | half unit | 1 | 23.0 | 0 |
 | diode | 7 | 1.97 | 0 |
 
-"Before" is the layout of commit 93cd4a1 and "now" that of commit 2ec0261, both built with
+"Before" is the layout of commit 93cd4a1 and "now" that of commit c2fbda5, both built with
 `make layout`. The earlier offsets were all along x, since every group had as many units in each
 row as in its mirror row.
 
@@ -105,8 +105,7 @@ for a few mV, and it moves every unit alike.
 ## Sign-off
 
 The figures below are from `signoff run signoff/bm_dac.toml -j 2` on branch lay_dac, commit
-a59daf6 (signoff 1.6c), with the offset row on the extracted bm_dac. A run on commit 2ec0261, whose
-script differs only by a comment, gave the same figures.
+c2fbda5 (signoff 1.6c), with the offset row on the extracted bm_dac.
 
 | Check | Result |
 |---|---|
@@ -137,7 +136,7 @@ bm_comp and bm_dac extracted and bm_calsw schematic, as
 
     signoff sim bench/extra.toml dac_steps --corner C --samples 20 -j 2 --out build/ds_C
 
-"Before" is commit 93cd4a1 (main, the earlier array), "now" is commit 2ec0261 on branch lay_dac.
+"Before" is commit 93cd4a1 (the earlier array), "now" is commit c2fbda5 on branch lay_dac.
 Each cell gives the lowest and highest value over the 20 samples, and the unit current spread is
 the standard deviation of `lsb_na` over its mean.
 

@@ -90,8 +90,9 @@ The DAC has the same kind of vref-to-current loop as the hysteresis. It forces `
 3.1 Mohm (30 segments of res_high_po_0p35, l = 102) through four 2/8 pfet units, about 0.26 uA.
 One unit copies into a diode of seven nfet_01v8 units, so each unit sink carries about 10 nA
 at tt. A unit is two 2/8 halves in parallel (32 um2 together), so that the layout can place the
-halves of every unit at mirror positions through the array's centre (`doc/layout_bm_dac.md`). The binary array holds 1, 2, 4, 8 and 16 units for `dac0` to `dac4`. Each group goes
-through an lvt switch to `trim_r` when its bit is set and to `trim_l` when it is clear. A zero unit
+halves of every unit at mirror positions through the array's centre (`doc/layout_bm_dac.md`).
+The binary array holds 1, 2, 4, 8 and 16 units for `dac0` to `dac4`. Each group goes through
+an lvt switch to `trim_r` when its bit is set and to `trim_l` when it is clear. A zero unit
 always sinks from `trim_l`, so code 16 is balanced. A half-LSB unit sinks from `trim_l` while
 `cal_en` is high and is dumped to vdd otherwise. `ip/gen_bm_dac.py` types out the netlist. The
 subcircuit has no wire-estimate capacitors, since the block is drawn (`doc/layout_bm_dac.md`).
@@ -117,8 +118,8 @@ with a 3.0 Mohm resistor, against up to 0.98 mV for the first design and 1.56 mV
 3.3 Mohm. The unit size made no clear difference there (1/8 units on 3.3 Mohm gave 1.37 mV in the
 same sample), since each variant draws its own DAC mismatch.
 
-Note that the gate node `ngate` now carries about 40 units of 32 um2 (80 halves) against a diode of 65 nA,
-so it settles with a time constant near 3 us at ss_cold. Only power-up moves it, and the search
+Note that the gate node `ngate` now carries about 40 units of 32 um2 (80 halves) against a
+diode of 65 nA, so it settles with a time constant near 3 us at ss_cold. Only power-up moves it, and the search
 starts well after that.
 
 Both vref-to-current loops are two-stage Miller loops (error amplifier, pfet source into the
@@ -244,7 +245,7 @@ With the 3.3 Mohm resistor the same bench on the extracted block gave -1.24 to +
 -0.94 to +1.11 mV (ss_cold) and -0.58 to +1.01 mV (ff_hot) after calibration (`signoff sim
 signoff/bm_dac.toml cal`, runs `build/sim_dac*`), at about 42 s of CPU a run at tt.
 
-With every unit split into two 2/8 halves for the point-symmetric array (commit a59daf6), the
+With every unit split into two 2/8 halves for the point-symmetric array (commit c2fbda5), the
 locked row gave -0.80 to +1.09 mV (tt), -0.76 to +1.51 mV (ss_cold) and -0.63 to +1.10 mV (ff_hot)
 on the extracted bm_dac (`signoff run signoff/bm_dac.toml -j 2`, SIGNOFF PASS).
 
