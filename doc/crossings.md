@@ -7,6 +7,9 @@ ff with -40 C, at the corner's own rail (1.62 V and 1.98 V). It also runs the PO
 mismatch samples there. The target runs `signoff sim` with `--at temp=...`, and the rows it
 prints are judged against the same limits as at the sign-off corners.
 
+The crossings were not run again after bm_ref, bm_comp and bm_dac were redrawn (merged in
+commit 886559a), so the figures below are of the earlier layouts and schematics.
+
 The run below is `make crossings` of 2026-12-25 on the sources of commit ead9864 (bm_ref and bm_comp
 extracted in the models configuration's benches, the other blocks as schematics), run folders
 `build/crossings/*`. It took 15 CPU minutes. After bm_dac got its 4/8 units and 3.1 Mohm
