@@ -24,7 +24,7 @@ rsrc drive clk 1k
 
 * Rail inside the hysteresis band, a third of the way up from the falling trip, from the
 * trip bench's falling trip and hysteresis at each corner at the codes above
-.param band_return = {vdd < 1.7 ? 1.509 : (vdd > 1.9 ? 1.536 : 1.507)}
+.param band_return = {vdd < 1.7 ? 1.511 : (vdd > 1.9 ? 1.538 : 1.509)}
 
 * trim pins tied to the rail or ground through 1 kohm, as a static code
 .subckt bench_trim vdd vss trim3 trim2 trim1 trim0 params: code=8

@@ -195,3 +195,87 @@ findings, but each was run once with its mechanism removed, by a patch on a scra
    * - ``model_agreement``
      - The model's falling trip within 10 mV of the whole circuit's at tt
      - ``model_no_hysteresis.patch`` (the model's threshold without hysteresis): 14.6 mV
+
+Review of the signed-off circuit
+--------------------------------
+
+Three readers went through the signed-off circuit, each in one field: the design between
+blocks, the drawn core, and the model, flow and documents. Each finding below names its test.
+"Shown to fail" means that the row was run once outside CI on a copy of the project with the
+mechanism taken out by the patch named (``tests/faults/``), and the figure it gave is quoted.
+Figures marked (in CI) are in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R25
+     - A rail disturbance just before a decision of the search could flip it, and nothing restarts the search
+     - checked
+     - None asked. Steps to 1.62 V through the search at tt and ff_hot and a dip below ref_ok's trip at ss_cold left the code unchanged in the reviewer's runs
+     - No test added
+   * - R26
+     - ``dip_release_hold`` returned to 1.48 V, below the falling trip at every corner, so it could not show a release inside the band
+     - serious
+     - ``events`` returns to the falling trip plus a third of the hysteresis at each corner (``band_return`` in ``bench/whole.spice``) and prints the rail it reached (``dip_return_v``); row ``dip_return_in_band`` checks that share against the trip bench's trips
+     - Rows ``dip_release_hold`` and ``dip_return_in_band`` at every corner (in CI). Run outside CI at ss_cold (``signoff sim ... events`` on the sources of commits 93cd4a1 and cf9532f, whose circuits and benches are the same, with bm_ref, bm_comp and bm_dac extracted unless named): the design held reset at 0.18 mV. With ``out_no_ref_ok.patch`` and ``comp_no_bias_guard.patch`` together (bm_comp from its schematic, since the guard's patch is on the schematic) it still held, 8.9 uV. A probe of that run showed why: at 1.28 V vref stays at 0.792 V and ``nbias`` at 0.553 V, so the no-bias guard never acts, and the tap (0.683 V) lies below vref, so ``cmp`` is low because the rail is below the trip. On the return (tap 0.805 V, vref 0.806 V) the comparator stays low inside the band. With ``out_no_ref_ok.patch`` and ``comp_no_hysteresis.patch`` it held too (6.9 uV), since the return lies just below the threshold without hysteresis. The mechanisms are therefore ``cmp`` and ``ref_ok``. Shown to fail: ``out_no_cmp.patch`` alone, 1.553 V (``ref_ok`` releases 30 us after the return, inside the band); ``out_no_ref_ok.patch`` with ``out_no_cmp.patch``, no figure (reset never asserts on the dip, so the row is not measured, which fails)
+   * - R27
+     - ``reset_hold_on_ramp`` stopped its re-ramp at 1.45 V, short of the rising trip
+     - moderate
+     - The ramp bench sweeps each part to its own falling and rising trip first (``fall_v``, ``rise_v``) and ends the re-ramp window at that rising trip
+     - Row ``reset_hold_on_ramp`` over 16 samples at ss_cold (in CI)
+   * - R28
+     - bm_ref's pfet mirrors were whole devices side by side, and xro sat three resistors from xrs
+     - moderate
+     - Each mirror device is two 10/4 units; the ten units sit in one row, one orientation, in mirror order about the centre, with dummies at the ends. xro is beside xrs in one ring with a dummy segment at each end; xdcs is two 2/20 units and xcrx is longer, to keep ``ref_ok``'s trip (``doc/layout_bm_ref.md``)
+     - LVS and ``ref_line`` on the extracted block (``signoff/bm_ref.toml``, in CI). Before and after at tt, ss_cold and ff_hot (extracted, commits 93cd4a1 and 002123e): ``ref_line`` 1.315/1.401/1.259 to 1.304/1.380/1.251 %, fast settling 3.15/3.63/2.29 to 3.90/4.26/3.09 us, ``ref_tc`` 32.6/22.0/64.3 to 34.7/23.7/67.9 ppm/C, release after 1.62 V 84.61/87.61/78.60 to 82.61/85.61/77.60 us
+   * - R29
+     - bm_comp's first stage was drawn asymmetrically, with switching nets coupled to one side
+     - serious
+     - The pair in one row inside one guard ring, away from the inverters; loads in two rows with a load of each side at each end; tracks and trunks ordered by hand with ``trim_l``/``trim_r`` and ``inp``/``inn`` side by side and shielded from switching nets
+     - Coupling table in ``doc/layout_bm_comp.md`` from ``doc/coupling.py``: switching nets and ``nbias`` on ``trim_l``, ``trim_r``, ``inp``, ``inn`` went from 7.48, 20.32, 0.67, 5.63 fF to 1.19, 1.41, 0.39, 0.40 fF (extracted, commits 232ebef and 9cdbe37). ``hysteresis`` on the extracted block (``signoff/bm_comp.toml``) and ``offset_after_cal`` (in CI)
+   * - R30
+     - No resistor string had end dummies; the DAC's centre row was not point-symmetric; metal2 crossed the DAC units unevenly; the hysteresis diode row had a dummy on the switched node
+     - moderate
+     - Dummy segments at both ends of every resistor string of the drawn blocks. bm_dac: every unit is two 2/8 halves at mirror positions through the array's centre, so every bit is centred (bit 3 was 1.15 um off, the half unit 23 um), and every unit row has four full-width tracks. bm_comp: diode row ``D D S S D D`` between dummies on vss
+     - LVS of each block (in CI). ``dac_steps`` over 20 samples a corner (``bench/extra.toml``, extracted, commits 93cd4a1 and c2fbda5): largest step error 0.22/0.21/0.20 to 0.29/0.30/0.24 LSB at tt/ss_cold/ff_hot, lowest span +23.2/+25.2/+22.5 to +21.9/+23.3/+21.4 mV, unit current spread 4.8/5.9/4.0 to 4.1/5.1/3.5 % (``doc/layout_bm_dac.md``). The unit sigma stays open (``dac_unit_sigma``)
+   * - R31
+     - The wiring between blocks is not extracted
+     - moderate
+     - The top level drawn
+     - Open: ``blurail_monitor_top`` in ``signoff/pending``
+   * - R32
+     - The model met the transistors at one point, and the yield drew its offset from 12 copies while labelled 20
+     - moderate
+     - The model bench also compares the rising trip, the falling trip at divider codes 0 and 15 and the power-up release with the whole circuit; 20 copies; ref_ok's release waits for the loop's start on a fast ramp (``doc/notes_model.md``)
+     - Rows ``model_rise_agreement``, ``model_code0_agreement``, ``model_code15_agreement`` and ``model_release_agreement`` at tt (in CI). Shown to fail: ``model_no_hysteresis.patch`` (sources of commit 0811fd1), 15.67 mV on ``model_rise_agreement``, and 14.59, 14.44 and 16.02 mV on the falling trip at the trimmed code, code 0 and code 15
+   * - R33
+     - The flow timed the sequencer at 1.60 V with one extraction
+     - moderate
+     - Slow corner ``ss_n40C_1v28`` with the worst wiring RC, fast corner ``ff_n40C_1v95`` with the best, one extraction each (``doc/notes_flow.md``)
+     - Rows ``flow_setup_slack``, ``flow_hold_slack`` and ``flow_route_violations`` (in CI); the bench prints each corner's setup and hold slack
+   * - R34
+     - The whole-circuit benches run at trim codes typed into ``bench/whole.spice`` that a change could leave stale
+     - minor
+     - The ``trip`` bench prints the code held for the corner beside the code it picks
+     - Row ``trim_code_held`` at every corner (in CI)
+   * - R35
+     - Statements that the files contradicted
+     - minor
+     - The ``about`` of ``no_search_on_starved_ref``, the Miller capacitor in the layout notes, the datasheet's trim step (now from the model's fit), the copies of the yield, the sequencer's interface in the datasheet's pin list, the quiescent current said to leave out the sequencer's leakage, ``notes_flow.md``'s rail, and ``make sim``'s sources in the README. Run names in the README and the datasheet are read from the run's record (``build/signoff/run.txt``, written by ``make signoff``) and signoff's reports
+     - Read through, not tested
+   * - R36
+     - bm_comp's layout script had become a general tier placer and channel router
+     - minor
+     - ``layout/bm_comp.tcl`` rewritten with one explicit call a row, hand-written track orders and trunk lists
+     - LVS and DRC of the block (in CI)
+   * - R37
+     - ``make mc`` did not print the lowest rail at which reset holds
+     - minor
+     - The ramp bench prints ``floor_v``, the highest rail below the rising trip at which ``rst_n`` is still above 0.2 V, and ``low_rst_max_v``, the highest reset below a 1.0 V rail; ``make mc`` prints ``floor_v`` per sample
+     - ``ramp_hold`` over 16 samples at ss_cold (in CI, printed). ``make mc CORNER=ss TEMP=-40`` was not run; two samples at ss_cold gave a floor of 0 (``rst_n`` never above 0.2 V)
