@@ -468,6 +468,9 @@ wrdata por.txt v(vdd) v(por_ok) v(ref_ok)
 # mismatch of the reference, the divider and the comparator path
 
 MISMATCH_CODES = (16, 17, 18, 20, 24, 0)
+# Five sigmas of the raw offset (3.2 mV at tt in the cal bench), beyond each nominal trip, so
+# that the coarse pass finds every copy's trips.
+COARSE_MARGIN = 16e-3
 
 
 def mismatch_copy(folder, header, netlist, n, schedule, tag, step):
@@ -512,9 +515,10 @@ def run_mismatch(folder, header, netlist, thresholds, hyst_rise, hyst_fall):
     for code in MISMATCH_CODES:
         centre = thresholds[code]
         # a third of the code's distance from mid code covers four sigmas of the DAC's gain
-        span = 12e-3 + 0.3 * abs(centre - thresholds[16])
+        span = COARSE_MARGIN + 0.3 * abs(centre - thresholds[16])
         coarse.triangle(centre - span, centre + span, 4e3, settle=5e-6, **code_levels(code, chys=0.0))
-    coarse.triangle(thresholds[16] - hyst_fall - 12e-3, thresholds[16] + hyst_rise + 12e-3, 4e3,
+    coarse.triangle(thresholds[16] - hyst_fall - COARSE_MARGIN,
+                    thresholds[16] + hyst_rise + COARSE_MARGIN, 4e3,
                     settle=5e-6, **code_levels(16, chys=1.0))
 
     def copy(n):

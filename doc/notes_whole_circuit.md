@@ -62,9 +62,11 @@ ref_ok fell to -12 mV during the dip while por_ok stayed at 1.276 V, and `rst_n`
 `recover` runs with the clock going. A brown-out to 1.40 V for 10 us asserts reset, and reset
 comes back 0.16 to 0.19 us after the rail returns, with no new search (cal_en stayed below
 0.11 mV). A 20 us dip to 0.8 V holds reset, runs a new search and releases 75.8 to 85.8 us after
-the rail is back at 1.62 V. `search_dip` dips the rail 5 us into a running search. At ss_cold
-(1.28 V) ref_ok restarts the search, at tt and ff_hot (1.10 V) the POR does, and reset is
-released 75.2 to 83.3 us after the rail is back.
+the rail is back at 1.62 V. `search_dip` dips the rail for 10 us into a running search. At
+ss_cold (1.28 V) ref_ok restarts the search, at tt and ff_hot (1.10 V) the POR does. In runs on
+the sources of commit edf9367 with the redrawn blocks (`signoff sim ... search_dip`, bench of the
+next commit) ref_ok fell 5.8, 3.6 and 4.6 us into the dip at ss_cold, tt and ff_hot
+(`okfall_us`), and reset was released 82.3, 79.2 and 74.2 us after the rail was back.
 
 ## Slow ramps
 
@@ -149,6 +151,13 @@ to the new output, ngspice then retried at an earlier time, and the Icarus shim 
 back. A smaller time step (20 ns) failed the same way. With the sequencer's outputs delayed by
 100 ns, which is the largest step of most benches, d_cosim passes each output on without cutting
 the step, and every bench runs through.
+
+**A dip that ref_ok only just saw.** `search_dip` first dipped to 1.28 V for 4.5 us. At ss_cold
+that rail lies about 10 mV below ref_ok's trip, and at so small an overdrive ref_ok took 5.4 us
+to fall (bm_ref before its redraw) and 5.8 us after it. The earlier block still restarted the
+search, because its fall, once begun, ran on after the rail was back. After the redraw it did
+not, and the CI run of commit edf9367 missed `dip_search_restart` at ss_cold with no figure.
+The dip now lasts 10 us and the bench prints `okfall_us`, so the margin can be seen.
 
 **The trim span fell short of +10 %.** The steps were 1/75 of the trip, so code 15 reached only
 +9.8 % (+9.82 % in `trim` at tt with `div_short_span.patch`). They are now 1/69.
