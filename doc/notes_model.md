@@ -170,6 +170,14 @@ double. The fault is aimed at the model bench's `dac_lsb` row; the calibration r
 run with it. On a scratch copy with the patch (the same bench at tt, sources of commit 1e1fa39)
 the mean LSB read 3.72 mV against the 2 mV of `dac_lsb`, and the spans +54.5 / -60.9 mV.
 
+**A copy's hysteresis trip outside the coarse window.** The coarse pass reached 12 mV beyond
+each nominal trip, five sigmas of the 2.4 mV offset the first comparator had. After bm_comp was
+redrawn, one copy's falling trip with hysteresis lay 20.4 mV below the nominal threshold, at the
+window's very end, and the CI run of commit edf9367 stopped the bench there. The window is now
+16 mV, five sigmas of the 3.2 mV that the `cal` bench gives at tt. A run on commit 8eadfde
+(`signoff sim ... model --corner tt`) met every model row: 0.42, 0.58, 1.21 and 0.80 mV on the
+trips and 1.11 us on the release.
+
 ## Rows shown to fail
 
 Each row of the model bench was run once with its mechanism removed, by a patch on a scratch

@@ -64,8 +64,8 @@ comes back 0.16 to 0.19 us after the rail returns, with no new search (cal_en st
 0.11 mV). A 20 us dip to 0.8 V holds reset, runs a new search and releases 75.8 to 85.8 us after
 the rail is back at 1.62 V. `search_dip` dips the rail for 10 us into a running search. At
 ss_cold (1.28 V) ref_ok restarts the search, at tt and ff_hot (1.10 V) the POR does. In runs on
-the sources of commit edf9367 with the redrawn blocks (`signoff sim ... search_dip`, bench of the
-next commit) ref_ok fell 5.8, 3.6 and 4.6 us into the dip at ss_cold, tt and ff_hot
+the sources of commit 8eadfde with the redrawn blocks (`signoff sim ... search_dip`), ref_ok
+fell 5.8, 3.6 and 4.6 us into the dip at ss_cold, tt and ff_hot
 (`okfall_us`), and reset was released 82.3, 79.2 and 74.2 us after the rail was back.
 
 ## Slow ramps
