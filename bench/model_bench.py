@@ -55,6 +55,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class CrossingError(BenchError):
+    """A triangle that the output did not follow both ways."""
+
+
 # ngspice
 
 def ngspice(folder, name, text):
@@ -212,7 +216,7 @@ def trips(waves, output, period):
     up = crossings_in(*args, t0, t_mid, True)
     down = crossings_in(*args, t_mid, t_end, False)
     if not up or not down:
-        raise BenchError(f"{output}: no crossing both ways in the triangle from {t0 * 1e6:.1f} us")
+        raise CrossingError(f"{output}: no crossing both ways in the triangle from {t0 * 1e6:.1f} us")
     return up[0], down[0]
 
 
@@ -511,18 +515,30 @@ def run_mismatch(folder, header, netlist, thresholds, hyst_rise, hyst_fall):
     then ramps slowly through a narrow window around it, since the bit-0 weight is only
     about 1.7 mV.
     """
-    coarse = Schedule()
-    for code in MISMATCH_CODES:
-        centre = thresholds[code]
-        # a third of the code's distance from mid code covers four sigmas of the DAC's gain
-        span = COARSE_MARGIN + 0.3 * abs(centre - thresholds[16])
-        coarse.triangle(centre - span, centre + span, 4e3, settle=5e-6, **code_levels(code, chys=0.0))
-    coarse.triangle(thresholds[16] - hyst_fall - COARSE_MARGIN,
-                    thresholds[16] + hyst_rise + COARSE_MARGIN, 4e3,
-                    settle=5e-6, **code_levels(16, chys=1.0))
+    def coarse(margin):
+        schedule = Schedule()
+        for code in MISMATCH_CODES:
+            centre = thresholds[code]
+            # a third of the code's distance from mid code covers four sigmas of the DAC's gain
+            span = margin + 0.3 * abs(centre - thresholds[16])
+            schedule.triangle(centre - span, centre + span, 4e3, settle=5e-6,
+                              **code_levels(code, chys=0.0))
+        schedule.triangle(thresholds[16] - hyst_fall - margin, thresholds[16] + hyst_rise + margin,
+                          4e3, settle=5e-6, **code_levels(16, chys=1.0))
+        return schedule
 
     def copy(n):
-        ratio, vref, found = mismatch_copy(folder, header, netlist, n, coarse, "coarse", 0.4e-6)
+        # A copy whose trips lie beyond the window gets the coarse pass again, twice as wide,
+        # up to twice; the count is printed.
+        for widening in range(3):
+            try:
+                ratio, vref, found = mismatch_copy(folder, header, netlist, n,
+                                                   coarse(COARSE_MARGIN * 2 ** widening),
+                                                   "coarse", 0.4e-6)
+                break
+            except CrossingError:
+                if widening == 2:
+                    raise
         fine = Schedule()
         for code, (up, down) in zip(MISMATCH_CODES, found):
             centre = 0.5 * (up + down)
@@ -535,14 +551,14 @@ def run_mismatch(folder, header, netlist, thresholds, hyst_rise, hyst_fall):
         ratio_fine, vref_fine, found = mismatch_copy(folder, header, netlist, n, fine, "fine", 0.2e-6)
         if abs(vref_fine - vref) > 1e-6 or abs(ratio_fine - ratio) > 1e-6:
             raise BenchError(f"copy {n}: the second pass drew other mismatch")
-        return ratio, vref, found
+        return ratio, vref, found, widening
 
     # each copy writes files of its own name, so copies share the folder
     with ThreadPoolExecutor(WORKERS) as pool:
         copies = list(pool.map(copy, range(COPIES)))
 
     ratios, vrefs, mid, toggled, rises, falls = [], [], [], [], [], []
-    for ratio, vref, found in copies:
+    for ratio, vref, found, _ in copies:
         ratios.append(ratio)
         vrefs.append(vref)
         levels = [0.5 * (up + down) for up, down in found[:-1]]
@@ -563,7 +579,7 @@ def run_mismatch(folder, header, netlist, thresholds, hyst_rise, hyst_fall):
         "UNIT_SIGMA": unit_sigma,
         "HYST_RISE_SIGMA": fit.spread(rises),
         "HYST_FALL_SIGMA": fit.spread(falls),
-    }
+    }, sum(1 for entry in copies if entry[3] > 0)
 
 
 # model runs in Icarus
@@ -722,8 +738,8 @@ def main():
     origin.update({k: source("bm_por") if k.startswith("POR") else source("bm_ref") for k in por})
 
     # spreads
-    spreads = run_mismatch(folder, header, netlist, thresholds, params["HYST_RISE"],
-                           params["HYST_FALL"])
+    spreads, widened = run_mismatch(folder, header, netlist, thresholds, params["HYST_RISE"],
+                                    params["HYST_FALL"])
     params.update(spreads)
     origin.update({k: f"{COPIES}-copy mismatch run, " + source("bm_ref", "bm_div", "bm_calsw",
                                                                  "bm_comp", "bm_dac")
@@ -836,6 +852,7 @@ def main():
         ("delay_rise_us", f"{comp['delay_rise'] * 1e6:.3f}", comparator + ", 50 mV step"),
         ("delay_fall_us", f"{comp['delay_fall'] * 1e6:.3f}", comparator + ", 50 mV step"),
         ("offset_sigma_mv", f"{params['OFFSET_SIGMA'] * 1e3:.3f}", f"{COPIES}-copy mismatch run, {comparator}"),
+        ("coarse_widened", f"{widened}", f"copies whose coarse pass was widened, of {COPIES}"),
         ("fall_min_v", f"{min(every):.4f}", f"model, {YIELD_SAMPLES} parts at -40, 27 and 125 C"),
         ("fall_max_v", f"{max(every):.4f}", f"model, {YIELD_SAMPLES} parts at -40, 27 and 125 C"),
         ("yield_fixed_code_pct", f"{yield_fixed:.2f}", f"model, {YIELD_SAMPLES} parts at 27 C, one code"),

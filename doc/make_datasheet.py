@@ -656,7 +656,9 @@ class Sheet:
     def pins(self):
         step = "about 1.5 %"
         if self.model is not None:
-            step = f"{self.model['params']['DIV_STEP'] * 100:.2f} % (model fit at tt)"
+            # trim_trips scales with the anchor, so any trip serves to read the step
+            table = trim_trips(self.model["params"], MID_CODE, 1.5)
+            step = f"{table[MID_CODE + 1][3]:+.2f} % at code 9 (model fit at tt, trim table)"
         self.add("## Pins", "",
                  "| Pin | Direction | Levels | Function |",
                  "|---|---|---|---|",
