@@ -267,7 +267,7 @@ Figures marked (in CI) are in the README's results.
    * - R35
      - Statements that the files contradicted
      - minor
-     - The ``about`` of ``no_search_on_starved_ref``, the Miller capacitor in the layout notes, the datasheet's trim step (now from the model's fit), the copies of the yield, the sequencer's interface in the datasheet's pin list, the quiescent current said to leave out the sequencer's leakage, ``notes_flow.md``'s rail, and ``make sim``'s sources in the README. Run names in the README and the datasheet are read from the run's record (``build/signoff/run.txt``, written by ``make signoff``) and signoff's reports
+     - The ``about`` of ``no_search_on_starved_ref`` and of ``pause_release``, the Miller capacitor in the layout notes, the datasheet's trim step (now from the model's fit), the copies of the yield, the sequencer's interface in the datasheet's pin list, the quiescent current said to leave out the sequencer's leakage, ``notes_flow.md``'s rail, and ``make sim``'s sources in the README. Run names in the README and the datasheet are read from the run's record (``build/signoff/run.txt``, written by ``make signoff``) and signoff's reports
      - Read through, not tested
    * - R36
      - bm_comp's layout script had become a general tier placer and channel router

@@ -1035,6 +1035,10 @@ class Sheet:
         if absent:
             lines.append(f"- Not measured in these runs: {', '.join(absent)}.")
         lines += [f"- {text}" for text in self.missing]
+        pending = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+                   if line.strip()]
+        if pending:
+            lines.append(f"- Open in `signoff/pending`, each with its reason: {', '.join(pending)}.")
         runs = {self.run, self.model_run, self.recover_run}
         if len(runs) > 1:
             lines.append(f"- The tables and plots draw on {len(runs)} runs, and each is named "

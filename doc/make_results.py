@@ -112,6 +112,10 @@ def source(spec_folder, bench):
 BENCH_SOURCE = {"logic": "Icarus", "flow": "OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty"}
 FIGURE_SOURCE = {
     "model.trip_err_mv": "model against the whole circuit ({cells})",
+    "model.rise_err_mv": "model against the whole circuit ({cells})",
+    "model.fall_code0_err_mv": "model against the whole circuit ({cells})",
+    "model.fall_code15_err_mv": "model against the whole circuit ({cells})",
+    "model.release_err_us": "model against the whole circuit ({cells})",
     "model.yield_pct": "model, fitted on {cells}",
 }
 

@@ -36,80 +36,86 @@ stand for the findings of the design review (`doc/design_review.rst`) and the DA
 step.
 
 <!-- results: typed out by doc/make_results.py -->
-Figures from the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit a510979 with an empty HOME, signoff 1.6c, 22 minutes on 8 cores; verdicts SIGNOFF PASS for `blurail_monitor`, `bm_ref`, `bm_comp` and `bm_dac`). A blank cell was not measured there.
+Figures from the CI run of 2026-12-26 (commit d4e023e, signoff 1.6c). A blank cell was not measured there.
 
 Configuration `signoff/blurail_monitor.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| ref_line_regulation | ref_line.dev_pct | at most 2 % | 1.315 | 1.401 | 1.259 | extracted |
-| ref_settle_fast_ramp | ref_start.settle_fast_us | at most 20 us | 3.147 | 3.632 | 2.289 | extracted |
-| ref_settle_slow_ramp | ref_start.settle_slow_us | at most 20 us | 0 | 6.745 | 0 | extracted |
-| ref_loop_stability | ref_loop.gain_peak_db | at most -1 dB | -6.011 | -6.126 | -5.925 | extracted |
-| ref_drift | ref_tc.drift_ppm | at most 150 ppm/C (stretch) | 32.59 | 22.03 | 64.25 | extracted |
+| ref_line_regulation | ref_line.dev_pct | at most 2 % | 1.304 | 1.38 | 1.251 | extracted |
+| ref_settle_fast_ramp | ref_start.settle_fast_us | at most 20 us | 3.902 | 4.258 | 3.088 | extracted |
+| ref_settle_slow_ramp | ref_start.settle_slow_us | at most 20 us | 0 | 0 | 0 | extracted |
+| ref_loop_stability | ref_loop.gain_peak_db | at most -1 dB | -6.029 | -6.147 | -5.939 | extracted |
+| ref_drift | ref_tc.drift_ppm | at most 150 ppm/C (stretch) | 34.7 | 23.68 | 67.92 | extracted |
 | por_falling_threshold | por.fall_v | 1.05 to 1.35 V | 1.22 | 1.256 | 1.176 | schematic |
-| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.6809 to 1.461 (20 samples) | -0.8347 to 1.485 (20 samples) | -0.05177 to 1.482 (20 samples) | extracted ref, comp, dac; schematic calsw |
-| offset_before_cal | cal.offset_raw_mv | printed mV (stretch) | -5.857 to 6.396 (20 samples) | -5.18 to 8.755 (20 samples) | -4.823 to 5.946 (20 samples) | extracted ref, comp, dac; schematic calsw |
-| trip_falling | trip.fall_v | 1.45 to 1.55 V | 1.496 | 1.497 | 1.526 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| hysteresis | trip.hyst_mv | 20 to 50 mV | 31.82 | 35.48 | 29.59 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| reset_hold_on_ramp | ramp_hold.rst_max_v | at most 0.2 V |  | 1.362e-05 to 0.0002037 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_assert_delay | sim.assert_us | at most 10 us | 0.9657 | 1.127 | 0.673 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_hold | sim.hold_max_v | at most 0.2 V | 0.0006179 | 0.0003901 | 0.0007544 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| function_typical | sim.release_fast_us | at most 100 us | 84.61 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| function_corners | sim.release_fast_us | at most 100 us | 84.61 | 87.61 | 78.6 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| quiescent_current | iq.idd_ua | at most 20 uA | 9.111 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| model_agreement | model.trip_err_mv | at most 10 mV | 0.39 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
+| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.7356 to 0.9421 (20 samples) | -1.032 to 1.135 (20 samples) | -0.6232 to 0.9456 (20 samples) | extracted ref, comp, dac; schematic calsw |
+| offset_before_cal | cal.offset_raw_mv | printed mV (stretch) | -9.794 to 3.042 (20 samples) | -9.618 to 4.643 (20 samples) | -9.08 to 3.162 (20 samples) | extracted ref, comp, dac; schematic calsw |
+| trip_falling | trip.fall_v | 1.45 to 1.55 V | 1.498 | 1.498 | 1.528 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.87 | 36.65 | 30.66 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| reset_hold_on_ramp | ramp_hold.rst_max_v | at most 0.2 V |  | 1.313e-05 to 0.0002046 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_assert_delay | sim.assert_us | at most 10 us | 1.105 | 1.233 | 0.7612 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_hold | sim.hold_max_v | at most 0.2 V | 0.0006651 | 0.0003956 | 0.0007556 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| function_typical | sim.release_fast_us | at most 100 us | 82.61 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| function_corners | sim.release_fast_us | at most 100 us | 82.61 | 85.61 | 77.6 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| quiescent_current | iq.idd_ua | at most 20 uA | 9.134 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| model_agreement | model.trip_err_mv | at most 10 mV | 0.42 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
 | trip_yield | model.yield_pct | at least 99.9 % (stretch) | 100 |  |  | model, fitted on extracted ref, comp, dac; schematic div, calsw, por, out |
 | logic_bench | logic.failures | at most 0 | 0 |  |  | Icarus |
 | logic_reset_unknowns | logic.reset_unknowns | at most 0 | 0 |  |  | Icarus |
-| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.538 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
-| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.0875 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 3.124 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1586 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
 | flow_route_violations | flow.route_violations | at most 0 | 0 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
 | range_step_no_reset | events.step_rst_min_v | at least 1.4 V | 1.62 | 1.62 | 1.62 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_release_hold | events.dip_rst_max_v | at most 0.2 V | 2.503e-06 | 0.0001752 | 2.553e-06 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_release_hold | events.dip_rst_max_v | at most 0.2 V | 1.038e-05 | 0.0002912 | 1.314e-05 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_return_in_band | trip.band_return_share | 0.2 to 0.8 share of the hysteresis | 0.349 | 0.346 | 0.323 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| trim_code_held | trip.code_diff | 0 to 0 codes | 0 | 0 | 0 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | no_search_on_starved_ref | pause.cal_rail_min_v | at least 1.45 V | 1.795 | 1.796 | 1.795 | extracted ref, comp, dac; schematic div, calsw, por, out |
 | pause_release | pause.release_us | at most 100 us | 43.6 | 44.6 | 44.6 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| step_vref_margin | sim.vref_margin_mv | at least 0 mV |  |  | 53.8 to 93.26 (8 samples) | extracted ref, comp, dac; schematic div, calsw, por, out |
-| starved_pause_mismatch | pause.cal_rail_min_v | at least 1.45 V |  | 1.795 to 1.796 (8 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| step_vref_margin | sim.vref_margin_mv | at least 0 mV |  |  | 65.4 to 88.94 (8 samples) | extracted ref, comp, dac; schematic div, calsw, por, out |
+| starved_pause_mismatch | pause.cal_rail_min_v | at least 1.45 V |  | 1.796 to 1.796 (8 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | dip_search_hit | search_dip.cal_en_at_dip_v | at least 1.0 V | 1.8 | 1.8 | 1.8 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_search_restart | search_dip.recal_start_us | at least 0 us | 45.1 | 49.1 | 40.1 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_search_release | search_dip.release_us | at most 100 us | 81.23 | 85.28 | 76.23 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| ramp_1v62_release | ramp_hold.release_us | at most 100 us |  | 76.71 to 84.69 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_recovery_hold | recover.bo_rst_max_v | at most 0.2 V | 1.136e-05 | 5.591e-06 | 1.436e-05 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_recovery_release | recover.bo_release_us | at most 10 us | 0.2503 | 0.2971 | 0.2459 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_no_recalibration | recover.bo_cal_en_max_v | at most 0.2 V | 0.000184 | 0.0001752 | 0.0002374 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_recovery_hold | recover.dip_rst_max_v | at most 0.2 V | 0.0002185 | 3.138e-05 | 0.0003865 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_recalibrates | recover.dip_cal_en_max_v | at least 1.0 V | 1.891 | 1.873 | 1.872 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_recovery_release | recover.dip_release_us | at most 100 us | 83.79 | 88.79 | 76.78 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| trim_span_high | trim.span_high_pct | at least 10 % | 10.73 | 10.78 | 10.68 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| trim_span_low | trim.span_low_pct | at most -10 % | -12.26 | -12.56 | -12.14 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dac_span_high | model.dac_span_high_mv | at least 20 mV | 25.22 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dac_span_low | model.dac_span_low_mv | at least 20 mV | 27.36 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dac_lsb | model.lsb_mv | at most 2 mV | 1.696 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| hyst_mismatch | cal.hyst_rail_mv | 20 to 50 mV | 28.02 to 36.46 (20 samples) | 30.73 to 42.12 (20 samples) | 26.26 to 32.34 (20 samples) | extracted ref, comp, dac; schematic calsw |
-| slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.383 | -2.664 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_search_restart | search_dip.recal_start_us | at least 0 us | 43.1 | 46.1 | 38.1 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_search_release | search_dip.release_us | at most 100 us | 79.23 | 82.28 | 74.23 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| ramp_1v62_release | ramp_hold.release_us | at most 100 us |  | 73.71 to 80.71 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_recovery_hold | recover.bo_rst_max_v | at most 0.2 V | 1.107e-05 | 5.478e-06 | 1.399e-05 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_recovery_release | recover.bo_release_us | at most 10 us | 0.2274 | 0.2816 | 0.2222 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| brownout_no_recalibration | recover.bo_cal_en_max_v | at most 0.2 V | 0.0001828 | 0.0001745 | 0.0002354 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_recovery_hold | recover.dip_rst_max_v | at most 0.2 V | 0.0002279 | 2.308e-05 | 0.0002956 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_recalibrates | recover.dip_cal_en_max_v | at least 1.0 V | 1.892 | 1.873 | 1.872 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dip_recovery_release | recover.dip_release_us | at most 100 us | 81.79 | 85.79 | 74.78 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| trim_span_high | trim.span_high_pct | at least 10 % | 10.7 | 10.76 | 10.65 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| trim_span_low | trim.span_low_pct | at most -10 % | -12.2 | -12.34 | -12.12 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| model_rise_agreement | model.rise_err_mv | at most 10 mV | 0.58 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
+| model_code0_agreement | model.fall_code0_err_mv | at most 10 mV | 1.21 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
+| model_code15_agreement | model.fall_code15_err_mv | at most 10 mV | 0.8 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
+| model_release_agreement | model.release_err_us | at most 10 us | 1.11 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
+| dac_span_high | model.dac_span_high_mv | at least 20 mV | 25.39 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dac_span_low | model.dac_span_low_mv | at least 20 mV | 27.37 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| dac_lsb | model.lsb_mv | at most 2 mV | 1.702 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| hyst_mismatch | cal.hyst_rail_mv | 20 to 50 mV | 29.34 to 36.99 (20 samples) | 32.01 to 42.73 (20 samples) | 27.55 to 33.03 (20 samples) | extracted ref, comp, dac; schematic calsw |
+| slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.485 | -2.582 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | slow_ramp_single_release | slow_ramp.released_min_share | at least 0.9 share of the rail | 0.9998 | 0.9998 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| slow_fall_hold | fall.rst_max_v | at most 0.2 V |  | 0.0003956 to 0.0006042 (2 values) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| vi_loop_stability_comp | vi_loop.pm_comp_deg | at least 45 deg | 68.25 | 75.49 | 59.98 | extracted ref, comp, dac; schematic div, calsw |
-| vi_loop_stability_dac | vi_loop.pm_dac_deg | at least 45 deg | 67.05 | 74.3 | 58.68 | extracted ref, comp, dac; schematic div, calsw |
+| slow_fall_hold | fall.rst_max_v | at most 0.2 V |  | 0.000438 to 0.0005813 (2 values) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| vi_loop_stability_comp | vi_loop.pm_comp_deg | at least 45 deg | 68.72 | 75.88 | 60.49 | extracted ref, comp, dac; schematic div, calsw |
+| vi_loop_stability_dac | vi_loop.pm_dac_deg | at least 45 deg | 66.92 | 74.22 | 58.49 | extracted ref, comp, dac; schematic div, calsw |
 
 Configuration `signoff/bm_comp.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| hysteresis | trip.hyst_mv | 20 to 50 mV | 31.56 | 35.13 | 29.41 | extracted |
+| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.57 | 36.24 | 30.49 | extracted |
 
 Configuration `signoff/bm_dac.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.8611 to 1.093 (20 samples) | -0.6185 to 1.495 (20 samples) | -0.4531 to 1.152 (20 samples) | extracted |
+| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.3517 to 1.084 (20 samples) | -1.268 to 1.527 (20 samples) | -0.653 to 1.056 (20 samples) | extracted |
 
 Configuration `signoff/bm_ref.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| ref_line_regulation | ref_line.dev_pct | at most 2 % | 1.315 | 1.401 | 1.259 | extracted |
+| ref_line_regulation | ref_line.dev_pct | at most 2 % | 1.304 | 1.38 | 1.251 | extracted |
 
 <!-- end of results -->
 
@@ -159,51 +165,52 @@ CI (`.ci/run`) installs what it needs, runs `make test` and `make signoff`, and 
 
 ## CI time
 
-The CI run named above took 22 minutes on 8 cores, and the shell's `times` at its end reported
-150 CPU minutes of user time for `make test` and `make signoff` together. The four
+The CI run named above (`.ci/run` on a fresh clone with an empty HOME) took 32 minutes on 8
+cores, and the shell's `times` at its end reported 228 CPU minutes of user time for `make test`
+and `make signoff` together. The four
 configurations run side by side, each with as many runs as there are cores. The models
 configuration runs at normal priority and the three block configurations at a lower one, since
 the models configuration holds the longest chain: its planted faults, among them a second run of
-the four-minute `model` bench, start only once its rows are done. Its benches start longest
+the `model` bench, start only once its rows are done. Its benches start longest
 first (`model`, `slow_ramp`, `trip`), so that the 60 short `cal` runs fill the cores at the end.
 
 The table below gives, for each bench, the number of run folders and their summed wall-clock
 seconds, read from the file times of each run's deck and log. A command bench such as `trip`
-makes two simulator runs in one folder, and `model` about forty. Since more runs than cores
+makes two simulator runs in one folder, and `model` about sixty. Since more runs than cores
 were going at once, each run's wall time is longer than its CPU time, and the sum is larger
 than the CPU minutes above. The shares are still a fair guide: the two calibration benches, with
 60 runs each, take about three fifths of the time.
 
 <!-- bench time: typed out by doc/make_results.py -->
-Run folders of the CI run of 2026-12-25 (`.ci/run` on a fresh clone of commit a510979 with an empty HOME, signoff 1.6c, 22 minutes on 8 cores; verdicts SIGNOFF PASS for `blurail_monitor`, `bm_ref`, `bm_comp` and `bm_dac`).
+Run folders of the CI run of 2026-12-26 (commit d4e023e, signoff 1.6c); 32 minutes from the start of the signoff runs to the last report, verdicts SIGNOFF PASS for `blurail_monitor`, SIGNOFF PASS for `bm_comp`, SIGNOFF PASS for `bm_dac`, SIGNOFF PASS for `bm_ref`.
 
 | Configuration: bench | Runs | Seconds |
 |---|---|---|
-| bm_dac: cal | 60 | 8942 |
-| bm_comp: trip | 3 | 2876 |
-| blurail_monitor: cal | 60 | 2652 |
-| blurail_monitor: ramp_hold | 16 | 945 |
-| blurail_monitor: pause | 11 | 909 |
-| blurail_monitor: sim | 11 | 582 |
-| blurail_monitor: slow_ramp | 2 | 374 |
-| blurail_monitor: model | 1 | 372 |
-| blurail_monitor: trip | 3 | 316 |
-| blurail_monitor: recover | 3 | 306 |
-| blurail_monitor: search_dip | 3 | 243 |
-| blurail_monitor: events | 3 | 185 |
-| blurail_monitor: trim | 3 | 157 |
-| blurail_monitor: fall | 2 | 92 |
-| blurail_monitor: flow | 1 | 91 |
-| blurail_monitor: iq | 1 | 60 |
-| bm_ref: ref_line | 3 | 14 |
-| blurail_monitor: logic | 1 | 8 |
-| blurail_monitor: ref_start | 3 | 6 |
-| blurail_monitor: por | 3 | 5 |
-| blurail_monitor: vi_loop | 3 | 4 |
-| blurail_monitor: ref_tc | 3 | 4 |
+| bm_dac: cal | 60 | 14063 |
+| bm_comp: trip | 3 | 4462 |
+| blurail_monitor: cal | 60 | 3642 |
+| blurail_monitor: ramp_hold | 16 | 1583 |
+| blurail_monitor: pause | 11 | 1577 |
+| blurail_monitor: sim | 11 | 1428 |
+| blurail_monitor: trip | 3 | 613 |
+| blurail_monitor: slow_ramp | 2 | 518 |
+| blurail_monitor: model | 1 | 512 |
+| blurail_monitor: recover | 3 | 426 |
+| blurail_monitor: events | 3 | 375 |
+| blurail_monitor: search_dip | 3 | 347 |
+| blurail_monitor: trim | 3 | 200 |
+| blurail_monitor: flow | 1 | 127 |
+| blurail_monitor: fall | 2 | 111 |
+| blurail_monitor: iq | 1 | 86 |
+| bm_ref: ref_line | 3 | 10 |
+| blurail_monitor: logic | 1 | 10 |
+| blurail_monitor: vi_loop | 3 | 5 |
+| blurail_monitor: ref_start | 3 | 5 |
+| blurail_monitor: por | 3 | 4 |
 | blurail_monitor: ref_line | 3 | 4 |
+| blurail_monitor: ref_tc | 3 | 3 |
 | blurail_monitor: ref_loop | 3 | 1 |
-| total | 205 | 19149 |
+| total | 205 | 30111 |
 
 <!-- end of bench time -->
 

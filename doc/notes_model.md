@@ -176,7 +176,12 @@ redrawn, one copy's falling trip with hysteresis lay 20.4 mV below the nominal t
 window's very end, and the CI run of commit edf9367 stopped the bench there. The window is now
 16 mV, five sigmas of the 3.2 mV that the `cal` bench gives at tt. A run on commit 8eadfde
 (`signoff sim ... model --corner tt`) met every model row: 0.42, 0.58, 1.21 and 0.80 mV on the
-trips and 1.11 us on the release.
+trips and 1.11 us on the release. The CI run of commit 2651a91 then stopped on the planted
+`dac_unit_resistor.patch`, whose doubled unit current widens the copies' spread, so the row it
+guards gave no value instead of a miss. A copy whose trips lie beyond the window now gets the
+coarse pass again at twice and then four times the width, and the bench prints how many copies
+needed it (`coarse_widened`). With the patch on a copy of commit d4e023e, two copies were
+widened and `dac_lsb` read 3.705 mV, missed.
 
 ## Rows shown to fail
 
