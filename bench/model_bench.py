@@ -472,8 +472,8 @@ wrdata por.txt v(vdd) v(por_ok) v(ref_ok)
 # mismatch of the reference, the divider and the comparator path
 
 MISMATCH_CODES = (16, 17, 18, 20, 24, 0)
-# Five sigmas of the raw offset (3.2 mV at tt in the cal bench), beyond each nominal trip, so
-# that the coarse pass finds every copy's trips.
+# About five sigmas of the raw offset (3.2 to 3.5 mV at tt in the cal bench) beyond each
+# nominal trip; a copy outside it gets a wider pass (run_mismatch).
 COARSE_MARGIN = 16e-3
 
 
@@ -666,7 +666,7 @@ def transistor_runs(header, netlist, folder, code, temp):
         found = dict(zip(runs, pool.map(one, runs)))
 
     waves = read_wrdata(folder / "transistors" / "transistors.txt", ["vdd", "rst_n"])
-    released = [t for t in crossings(waves["time"], waves["rst_n"], 0.9, "rise")]
+    released = crossings(waves["time"], waves["rst_n"], 0.9, "rise")
     if not released:
         raise BenchError("transistors: reset never released on the power-up")
     release_us = released[0] * 1e6 - RAMP_US * RELEASE_RAIL / 1.8

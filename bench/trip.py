@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.trim import MID_CODE, choose_code, code_pins, held_value  # noqa: E402
-from meas.waves import MeasureError, logic_edges, read_wrdata, trip_points, value_at  # noqa: E402
+from meas.waves import MeasureError, read_wrdata, trip_points  # noqa: E402
 
 TARGET_27C = 1.50
 SPICEINIT = """set num_threads=1
@@ -83,13 +83,8 @@ def run(header, netlist, code, temp, sweep, folder, name, schematics, falling_on
     waves = read_wrdata(folder / f"{name}.txt", ["vdd", "rst_n", "cal_done"])
     if max(waves["cal_done"]) < 0.5 * 1.8:
         raise MeasureError(f"{name}: calibration never finished")
-    if falling_only:
-        falls = [t for t in logic_edges(waves["time"], waves["vdd"], waves["rst_n"], "fall")
-                 if t >= CAL_END_US * 1e-6]
-        if not falls:
-            raise MeasureError(f"{name}: the output never falls after calibration")
-        return value_at(waves["time"], waves["vdd"], falls[0]), None
-    return trip_points(waves["time"], waves["vdd"], waves["rst_n"], start=CAL_END_US * 1e-6)
+    return trip_points(waves["time"], waves["vdd"], waves["rst_n"], start=CAL_END_US * 1e-6,
+                       rising=not falling_only)
 
 
 def main():

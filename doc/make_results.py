@@ -20,20 +20,30 @@ MARKS = {
 }
 
 
-def run_name(folder):
-    """The run's name, from the record that make signoff leaves and signoff's own report."""
+def run_record(folder):
+    """Fields of the record that make signoff leaves, and signoff's report of each configuration."""
     record = Path(folder) / "run.txt"
     try:
         fields = dict(line.split(" ", 1) for line in record.read_text().splitlines() if line)
-        kind, date, commit = fields["kind"], fields["date"], fields["commit"]
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError) as error:
         sys.exit(f"no run record in {record} ({error}); make signoff writes it")
-    versions = set()
-    for report in sorted(Path(folder).glob("*/report.json")):
+    reports = {}
+    for path in sorted(Path(folder).glob("*/report.json")):
         try:
-            versions.add(json.loads(report.read_text())["version"])
-        except (OSError, ValueError, KeyError) as error:
-            sys.exit(f"unreadable report {report}: {error}")
+            reports[path] = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            sys.exit(f"unreadable report {path}: {error}")
+    return fields, reports
+
+
+def run_name(folder):
+    """The run's name, from its record and signoff's own reports."""
+    fields, reports = run_record(folder)
+    try:
+        kind, date, commit = fields["kind"], fields["date"], fields["commit"]
+        versions = {report["version"] for report in reports.values()}
+    except KeyError as error:
+        sys.exit(f"the run in {folder} gives no {error}")
     if len(versions) != 1:
         sys.exit(f"the reports in {folder} give signoff versions {sorted(versions) or 'none'}")
     return f"the {kind} run of {date} (commit {commit}, signoff {versions.pop()})"
@@ -41,14 +51,12 @@ def run_name(folder):
 
 def run_summary(folder):
     """Verdicts from signoff's reports, and the minutes from the record to the last report."""
-    record = Path(folder) / "run.txt"
-    fields = dict(line.split(" ", 1) for line in record.read_text().splitlines() if line)
-    reports = sorted(Path(folder).glob("*/report.json"))
-    verdicts = ", ".join(f"SIGNOFF {json.loads(r.read_text())['verdict']} for `{r.parent.name}`"
-                         for r in reports)
+    fields, reports = run_record(folder)
+    verdicts = ", ".join(f"SIGNOFF {report['verdict']} for `{path.parent.name}`"
+                         for path, report in reports.items())
     text = f"verdicts {verdicts}"
     if "start" in fields:
-        minutes = (max(r.stat().st_mtime for r in reports) - float(fields["start"])) / 60
+        minutes = (max(path.stat().st_mtime for path in reports) - float(fields["start"])) / 60
         text = f"{minutes:.0f} minutes from the start of the signoff runs to the last report, " + text
     return text
 

@@ -100,17 +100,20 @@ def logic_edges(time, rail, signal, edge, share=0.5):
     return crossings(time, relative, share, edge)
 
 
-def trip_points(time, rail, output, start=0.0):
+def trip_points(time, rail, output, start=0.0, rising=True):
     """Falling and rising trips of a detector whose output follows the rail.
 
     The output falls when the rail falls through the falling trip and rises
     when it rises through the rising trip. Returns (falling, rising), the rail
-    at the first such edge of each kind after start.
+    at the first such edge of each kind after start; rising is None when it is
+    not asked for.
     """
     falls = [t for t in logic_edges(time, rail, output, "fall") if t >= start]
-    rises = [t for t in logic_edges(time, rail, output, "rise") if t >= start]
     if not falls:
         raise MeasureError("the output never falls after the start")
+    if not rising:
+        return value_at(time, rail, falls[0]), None
+    rises = [t for t in logic_edges(time, rail, output, "rise") if t >= start]
     if not rises:
         raise MeasureError("the output never rises after the start")
     return value_at(time, rail, falls[0]), value_at(time, rail, rises[0])
