@@ -223,12 +223,12 @@ Figures marked (in CI) are in the README's results.
      - ``dip_release_hold`` returned to 1.48 V, below the falling trip at every corner, so it could not show a release inside the band
      - serious
      - ``events`` returns to the falling trip plus a third of the hysteresis at each corner (``band_return`` in ``bench/whole.spice``) and prints the rail it reached (``dip_return_v``); row ``dip_return_in_band`` checks that share against the trip bench's trips
-     - Rows ``dip_release_hold`` and ``dip_return_in_band`` at every corner (in CI). Run outside CI at ss_cold (``signoff sim ... events`` on the sources of commits 93cd4a1 and cf9532f, whose circuits and benches are the same, with bm_ref, bm_comp and bm_dac extracted unless named): the design held reset at 0.18 mV. With ``out_no_ref_ok.patch`` and ``comp_no_bias_guard.patch`` together (bm_comp from its schematic, since the guard's patch is on the schematic) it still held, 8.9 uV. A probe of that run showed why: at 1.28 V vref stays at 0.792 V and ``nbias`` at 0.553 V, so the no-bias guard never acts, and the tap (0.683 V) lies below vref, so ``cmp`` is low because the rail is below the trip. On the return (tap 0.805 V, vref 0.806 V) the comparator stays low inside the band. With ``out_no_ref_ok.patch`` and ``comp_no_hysteresis.patch`` it held too (6.9 uV), since the return lies just below the threshold without hysteresis. The mechanisms are therefore ``cmp`` and ``ref_ok``. Shown to fail: ``out_no_cmp.patch`` alone, 1.553 V (``ref_ok`` releases 30 us after the return, inside the band); ``out_no_ref_ok.patch`` with ``out_no_cmp.patch``, no figure (reset never asserts on the dip, so the row is not measured, which fails)
+     - Rows ``dip_release_hold`` and ``dip_return_in_band`` at every corner (in CI). Run outside CI at ss_cold (``signoff sim ... events`` on the sources of commits 93cd4a1 and cf9532f, whose circuits and benches are the same, with bm_ref, bm_comp and bm_dac extracted unless named): the design held reset at 0.18 mV. With ``out_no_ref_ok.patch`` and ``comp_no_bias_guard.patch`` together (bm_comp from its schematic, since the guard's patch is on the schematic) it still held, 8.9 uV. A probe of that run showed why: at 1.28 V vref stays at 0.792 V and ``nbias`` at 0.553 V, so the no-bias guard never acts, and the tap (0.683 V) lies below vref, so ``cmp`` is low because the rail is below the trip. On the return (tap 0.805 V, vref 0.806 V) the comparator stays low inside the band. With ``out_no_ref_ok.patch`` and ``comp_no_hysteresis.patch`` it held too (6.9 uV), since the return lies just below the threshold without hysteresis. The mechanisms are therefore ``cmp`` and ``ref_ok``. Shown to fail: ``out_no_cmp.patch`` alone, 1.553 V (``ref_ok`` releases 30 us after the return, inside the band); ``out_no_ref_ok.patch`` with ``out_no_cmp.patch``, no figure (reset never asserts on the dip, so the row is not measured, which fails). Row ``dip_return_in_band`` shown to fail with ``whole_stale_values.patch`` (the old return of 1.48 V at tt, ``trip`` at tt on the sources of commit c8e14ec): -0.533 of the hysteresis
    * - R27
      - ``reset_hold_on_ramp`` stopped its re-ramp at 1.45 V, short of the rising trip
      - moderate
      - The ramp bench sweeps each part to its own falling and rising trip first (``fall_v``, ``rise_v``) and ends the re-ramp window at that rising trip
-     - Row ``reset_hold_on_ramp`` over 16 samples at ss_cold (in CI)
+     - Row ``reset_hold_on_ramp`` over 16 samples at ss_cold (in CI). Not shown to fail: the window ends at the rising trip measured on the same part, so a patch that moves the comparator's trip moves the window with it, and no patch was run that releases reset below the rising trip on the re-ramp alone
    * - R28
      - bm_ref's pfet mirrors were whole devices side by side, and xro sat three resistors from xrs
      - moderate
@@ -263,7 +263,7 @@ Figures marked (in CI) are in the README's results.
      - The whole-circuit benches run at trim codes typed into ``bench/whole.spice`` that a change could leave stale
      - minor
      - The ``trip`` bench prints the code held for the corner beside the code it picks
-     - Row ``trim_code_held`` at every corner (in CI)
+     - Row ``trim_code_held`` at every corner (in CI). Shown to fail with ``whole_stale_values.patch`` (code 8 held at tt, where the bench picks 9; the same run as R26's): 1 code
    * - R35
      - Statements that the files contradicted
      - minor
