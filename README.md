@@ -36,7 +36,7 @@ stand for the findings of the design review (`doc/design_review.rst`) and the DA
 step.
 
 <!-- results: typed out by doc/make_results.py -->
-Figures from the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c). A blank cell was not measured there.
+Figures from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). A blank cell was not measured there.
 
 Configuration `signoff/blurail_monitor.toml`:
 
@@ -165,8 +165,8 @@ CI (`.ci/run`) installs what it needs, runs `make test` and `make signoff`, and 
 
 ## CI time
 
-The CI run named above (`.ci/run` on a fresh clone with an empty HOME) took 27 minutes on 8
-cores, and the shell's `times` at its end reported 200 CPU minutes of user time for `make test`
+The CI run named above (`.ci/run` on a fresh clone with an empty HOME) took 28 minutes on 8
+cores, and the shell's `times` at its end reported 208 CPU minutes of user time for `make test`
 and `make signoff` together. The four
 configurations run side by side, each with as many runs as there are cores. The models
 configuration runs at normal priority and the three block configurations at a lower one, since
@@ -182,35 +182,35 @@ than the CPU minutes above. The shares are still a fair guide: the two calibrati
 60 runs each, take about three fifths of the time.
 
 <!-- bench time: typed out by doc/make_results.py -->
-Run folders of the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c); 28 minutes from the start of the signoff runs to the last report, verdicts SIGNOFF PASS for `blurail_monitor`, SIGNOFF PASS for `bm_comp`, SIGNOFF PASS for `bm_dac`, SIGNOFF PASS for `bm_ref`.
+Run folders of the CI run of 2026-12-26 (commit c407b99, signoff 1.6c); 29 minutes from the start of the signoff runs to the last report, verdicts SIGNOFF PASS for `blurail_monitor`, SIGNOFF PASS for `bm_comp`, SIGNOFF PASS for `bm_dac`, SIGNOFF PASS for `bm_ref`.
 
 | Configuration: bench | Runs | Seconds |
 |---|---|---|
-| bm_dac: cal | 60 | 11811 |
-| bm_comp: trip | 3 | 3816 |
-| blurail_monitor: cal | 60 | 2931 |
-| blurail_monitor: pause | 11 | 1330 |
-| blurail_monitor: ramp_hold | 16 | 1267 |
-| blurail_monitor: sim | 11 | 1080 |
-| blurail_monitor: slow_ramp | 2 | 534 |
-| blurail_monitor: trip | 3 | 489 |
-| blurail_monitor: model | 1 | 445 |
-| blurail_monitor: recover | 3 | 398 |
-| blurail_monitor: events | 3 | 387 |
-| blurail_monitor: search_dip | 3 | 265 |
-| blurail_monitor: trim | 3 | 242 |
-| blurail_monitor: fall | 2 | 140 |
-| blurail_monitor: flow | 1 | 116 |
-| blurail_monitor: iq | 1 | 57 |
-| bm_ref: ref_line | 3 | 12 |
-| blurail_monitor: logic | 1 | 9 |
+| bm_dac: cal | 60 | 12791 |
+| bm_comp: trip | 3 | 4085 |
+| blurail_monitor: cal | 60 | 3042 |
+| blurail_monitor: ramp_hold | 16 | 1719 |
+| blurail_monitor: pause | 11 | 1458 |
+| blurail_monitor: sim | 11 | 1096 |
+| blurail_monitor: trip | 3 | 595 |
+| blurail_monitor: recover | 3 | 477 |
+| blurail_monitor: model | 1 | 463 |
+| blurail_monitor: slow_ramp | 2 | 421 |
+| blurail_monitor: events | 3 | 389 |
+| blurail_monitor: search_dip | 3 | 388 |
+| blurail_monitor: trim | 3 | 234 |
+| blurail_monitor: flow | 1 | 125 |
+| blurail_monitor: iq | 1 | 108 |
+| blurail_monitor: fall | 2 | 105 |
+| bm_ref: ref_line | 3 | 22 |
+| blurail_monitor: logic | 1 | 11 |
 | blurail_monitor: ref_start | 3 | 6 |
-| blurail_monitor: vi_loop | 3 | 6 |
-| blurail_monitor: por | 3 | 5 |
+| blurail_monitor: vi_loop | 3 | 5 |
+| blurail_monitor: ref_line | 3 | 5 |
+| blurail_monitor: por | 3 | 4 |
 | blurail_monitor: ref_tc | 3 | 4 |
-| blurail_monitor: ref_line | 3 | 4 |
 | blurail_monitor: ref_loop | 3 | 1 |
-| total | 205 | 25353 |
+| total | 205 | 27554 |
 
 <!-- end of bench time -->
 

@@ -6,7 +6,7 @@ blurail-monitor is a supply supervisor for the SKY130 1.8 V core rail. It holds 
 
 The circuit is hand-written SPICE on the sky130A kit, and the sequencer is SystemVerilog for sky130_fd_sc_hd. The reference (bm_ref) and the comparator with its DAC (bm_comp, bm_dac) are drawn in Magic, and the other blocks are simulated from their schematics with estimated wire loads.
 
-Unless a table says otherwise, the figures come from the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c).
+Unless a table says otherwise, the figures come from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c).
 
 Main figures, over the three sign-off corners unless a corner is named:
 
@@ -63,7 +63,7 @@ The sign-off corners are the extremes of the operating range. Rows with mismatch
 
 While the coarse POR holds `por_ok` low, the sequencer stays in reset with `cal_en` and `cal_done` low and the DAC at code 16. Once `por_ok` and `ref_ok` are high and the uncalibrated comparator has reported a good rail on 8 consecutive clocks, the sequencer raises `cal_en`, which ties both comparator inputs to the reference, and searches the DAC code MSB first with 6 clocks a bit. It then restores the inputs and raises `cal_done`, which also switches the hysteresis on, and `rst_n` follows. For the first two clocks after `cal_done` the DAC sits at code 31, so that a rail still inside the hysteresis band reads low and reset waits for the rising trip. `cal_done` holds until the next power-on reset, so a brown-out that stays above the POR threshold releases reset on the comparator alone and keeps the calibration. A dip below the POR threshold clears `cal_done`, and the next power-up calibrates again.
 
-The diagram below is the `recover` bench at tt (extracted ref, comp, dac; schematic div, calsw, por, out), from the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c). The clock runs throughout, and every signal is plotted against its own rail level of 1.8 V.
+The diagram below is the `recover` bench at tt (extracted ref, comp, dac; schematic div, calsw, por, out), from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). The clock runs throughout, and every signal is plotted against its own rail level of 1.8 V.
 
 ![Power-up, brown-out and dip at tt](datasheet_timing.png)
 
@@ -75,7 +75,7 @@ The dip takes the rail to 0.80 V. `rst_n` falls 0.73 us and `por_ok` 0.72 us aft
 
 ![Brown-out at tt](datasheet_brownout.png)
 
-Timing rows over the corners, from the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c):
+Timing rows over the corners, from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c):
 
 | Row | Condition | Min | Typ (tt) | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Timing rows over the corners, from the CI run of 2026-12-26 (commit db8e33e, sig
 
 ## Electrical characteristics
 
-Every row of the specification (the locked rows) and of the project, from the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c). That run of `signoff/blurail_monitor.toml` ended SIGNOFF PASS. Min and Max run over every corner and mismatch sample a row names. Typ is the tt value, or the mean of the tt samples. A cell is left blank where the row gives one value only. From says which blocks the row's bench simulated from their Magic extraction (with wiring capacitance) and which from the schematic, or that the figure is the real-number model's or Icarus's. The nets between blocks keep estimated wire loads. Status is signoff's verdict on the row, and a stretch row gates nothing.
+Every row of the specification (the locked rows) and of the project, from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). That run of `signoff/blurail_monitor.toml` ended SIGNOFF PASS. Min and Max run over every corner and mismatch sample a row names. Typ is the tt value, or the mean of the tt samples. A cell is left blank where the row gives one value only. From says which blocks the row's bench simulated from their Magic extraction (with wiring capacitance) and which from the schematic, or that the figure is the real-number model's or Icarus's. The nets between blocks keep estimated wire loads. Status is signoff's verdict on the row, and a stretch row gates nothing.
 
 ### Specification
 
@@ -163,7 +163,7 @@ These rows stand for the cases found in the design review (`doc/design_review.rs
 
 ### Drawn blocks alone
 
-Each drawn block also has a configuration of its own, in which its row runs on its extracted layout with the other blocks' schematics around it, and signoff checks its DRC and LVS there. The verdict is that of the block's whole run, DRC and LVS included. From the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c):
+Each drawn block also has a configuration of its own, in which its row runs on its extracted layout with the other blocks' schematics around it, and signoff checks its DRC and LVS there. The verdict is that of the block's whole run, DRC and LVS included. From the CI run of 2026-12-26 (commit c407b99, signoff 1.6c):
 
 | Block | Verdict | Area (um2) | Row | Limit | Figure | Measured at | Status |
 |---|---|---|---|---|---|---|---|
@@ -173,7 +173,7 @@ Each drawn block also has a configuration of its own, in which its row runs on i
 
 ## Trip and trim
 
-The trip bench picks the divider code at 27 C from one run at code 8, aiming at 1.50 V, and then calibrates the whole circuit and sweeps the rail at the corner's temperature with that code held. Trips are read on `rst_n`. Figures from the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c), with the blocks extracted ref, comp, dac; schematic div, calsw, por, out:
+The trip bench picks the divider code at 27 C from one run at code 8, aiming at 1.50 V, and then calibrates the whole circuit and sweeps the rail at the corner's temperature with that code held. Trips are read on `rst_n`. Figures from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c), with the blocks extracted ref, comp, dac; schematic div, calsw, por, out:
 
 | Corner | Falling trip at code 8, 27 C (V) | Code | Falling trip (V) | Rising trip (V) | Hysteresis (mV) |
 |---|---|---|---|---|---|
@@ -181,7 +181,7 @@ The trip bench picks the divider code at 27 C from one run at code 8, aiming at 
 | ss_cold | 1.4926 | 8 | 1.4983 | 1.5349 | 36.6 |
 | ff_hot | 1.4646 | 10 | 1.5281 | 1.5588 | 30.7 |
 
-The divider's 16 codes come from one operating point of bm_div (schematic) at a 1.5 V rail, fitted as tap = vdd ratio / (1 + step (code - 8)). The model's falling trip at each code is anchored at the transistors' trip at the tt code (9, 1.4975 V), and it scales as 1 / (ratio - line) because vref follows the rail by 25.2 mV/V. Model figures are from the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c). The trim bench's trips come from the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c). That bench falls at 4 mV/us and reads `cmp` after one calibration, so its trips sit a few mV from the trip bench's.
+The divider's 16 codes come from one operating point of bm_div (schematic) at a 1.5 V rail, fitted as tap = vdd ratio / (1 + step (code - 8)). The model's falling trip at each code is anchored at the transistors' trip at the tt code (9, 1.4975 V), and it scales as 1 / (ratio - line) because vref follows the rail by 25.2 mV/V. Model figures are from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). The trim bench's trips come from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). That bench falls at 4 mV/us and reads `cmp` after one calibration, so its trips sit a few mV from the trip bench's.
 
 | Code | tap/rail (fit) | Falling trip, model (V) | Shift from code 8 (%) | Falling trip, transistors (V) |
 |---|---|---|---|---|
@@ -206,25 +206,25 @@ At tt the model puts code 15 at +10.70 % and code 0 at -12.10 % of code 8, again
 
 ![Falling trip against trim code](datasheet_trim.png)
 
-The model's spread of the trimmed trip over 2000 parts is below. Each part draws its mismatch of vref, divider, offset, DAC and hysteresis, is trimmed at 27 C as in the trip bench, and is then held at -40, 27 and 125 C. The dashed curve puts every part at code 9, which shows the spread that the trim removes. From the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c) (model).
+The model's spread of the trimmed trip over 2000 parts is below. Each part draws its mismatch of vref, divider, offset, DAC and hysteresis, is trimmed at 27 C as in the trip bench, and is then held at -40, 27 and 125 C. The dashed curve puts every part at code 9, which shows the spread that the trim removes. From the CI run of 2026-12-26 (commit c407b99, signoff 1.6c) (model).
 
 ![Modelled falling trip of 2000 parts](datasheet_yield.png)
 
 ## Reference
 
-vref against the rail at three temperatures, from DC sweeps of bm_ref (extracted) in the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c). The fit gives 0.8025 V at 27 C and 1.8 V, a slope of 25.2 mV/V above the headroom point, and headroom down to a rail of about 1.16 V at tt. The dashed line marks 1.40 V, the lowest rail of the line regulation row. Rails below the POR threshold (1.176 to 1.256 V over the corners, row por_falling_threshold) are held in reset by the POR whatever vref does, and the sweeps are plotted there as ngspice returned them.
+vref against the rail at three temperatures, from DC sweeps of bm_ref (extracted) in the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). The fit gives 0.8025 V at 27 C and 1.8 V, a slope of 25.2 mV/V above the headroom point, and headroom down to a rail of about 1.16 V at tt. The dashed line marks 1.40 V, the lowest rail of the line regulation row. Rails below the POR threshold (1.176 to 1.256 V over the corners, row por_falling_threshold) are held in reset by the POR whatever vref does, and the sweeps are plotted there as ngspice returned them.
 
 ![vref against rail](datasheet_vref.png)
 
 ## Comparator and offset DAC
 
-The offset DAC steers unit currents into the comparator's load. The plot gives the input-referred threshold (tap - vref at which `cmp` switches, hysteresis off) at each of the 32 codes beside the model's fit of one weight a bit. The thresholds were measured on the comparator path with bm_ref extracted, bm_calsw schematic, bm_comp extracted, bm_dac extracted, in the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c). The fit puts the LSB at 1.71 mV and the whole span at 52.4 mV, and it misses the measured thresholds by 0.39 mV at most.
+The offset DAC steers unit currents into the comparator's load. The plot gives the input-referred threshold (tap - vref at which `cmp` switches, hysteresis off) at each of the 32 codes beside the model's fit of one weight a bit. The thresholds were measured on the comparator path with bm_ref extracted, bm_calsw schematic, bm_comp extracted, bm_dac extracted, in the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). The fit puts the LSB at 1.71 mV and the whole span at 52.4 mV, and it misses the measured thresholds by 0.39 mV at most.
 
 ![DAC transfer](datasheet_dac.png)
 
 ## Real-number model
 
-The real-number SystemVerilog model (`model/blurail_monitor.sv`) takes its parameters from block simulations at the corner it runs at. Its falling and rising trips at the trimmed code, its falling trip at divider codes 0 and 15 and its power-up release are compared with the whole circuit's. The block runs used bm_ref extracted, bm_div schematic, bm_calsw schematic, bm_comp extracted, bm_dac extracted, bm_por schematic, bm_out schematic. The noise figure is an estimate from .noise, since the devices are silent in a transient. Figures printed by the model bench in the CI run of 2026-12-26 (commit db8e33e, signoff 1.6c):
+The real-number SystemVerilog model (`model/blurail_monitor.sv`) takes its parameters from block simulations at the corner it runs at. Its falling and rising trips at the trimmed code, its falling trip at divider codes 0 and 15 and its power-up release are compared with the whole circuit's. The block runs used bm_ref extracted, bm_div schematic, bm_calsw schematic, bm_comp extracted, bm_dac extracted, bm_por schematic, bm_out schematic. The noise figure is an estimate from .noise, since the devices are silent in a transient. Figures printed by the model bench in the CI run of 2026-12-26 (commit c407b99, signoff 1.6c):
 
 | Figure | Value | Unit |
 |---|---|---|
