@@ -4,9 +4,10 @@ blurail-monitor after calibration: steps inside the operating range, then a star
 
 * 1.98 V and calibrated by 130 us; 100 ns steps to 1.62 V and back;
 * a dip to 1.28 V and a return into the hysteresis band, a third of it above the falling trip
-* 1.28 V lies between the POR's fall and ref_ok's trip at ss_cold, so the reference
-* starves there with por_ok high. At tt and ff_hot ref_ok trips at or below the POR
-* and no such rail exists.
+* At ss_cold 1.28 V lies between the POR's fall and ref_ok's trip, so ref_ok falls with
+* por_ok high, while vref keeps its headroom (row starve_margin). cmp stays low through the
+* dip and holds reset after the return, since the rail is inside the band and the
+* hysteresis holds the low state. ref_ok's 30 us release delay holds reset there too.
 vrail rail 0 pwl(0 0 10u 1.98 130u 1.98 130.1u 1.62 160u 1.62 160.1u 1.98 190u 1.98
 + 191u 1.28 211u 1.28 212u {band_return} 260u {band_return})
 rrail rail vdd 10

@@ -3,9 +3,9 @@ blurail-monitor dip of the rail into a running calibration search
 .include bench/whole.spice
 
 * 10 us dip from 65 us, inside the search on the 10 us ramp
-* At ss_cold the dip goes to 1.28 V, where the reference starves with por_ok high. At tt and
-* ff_hot ref_ok trips at or below the POR, so the dip goes to 1.10 V, below both.
-* 1.28 V is only about 10 mV below ref_ok's trip at ss_cold, where ref_ok takes 5 to 6 us to
+* At ss_cold the dip goes to 1.28 V, below ref_ok's trip with por_ok high. At tt and
+* ff_hot ref_ok trips near or below the POR, so the dip goes to 1.10 V, below both.
+* 1.28 V is only a little below ref_ok's trip at ss_cold, where ref_ok takes 5 to 6 us to
 * fall (okfall_us), so the dip lasts 10 us. A 4.5 us dip restarted the search only because
 * ref_ok's fall, once begun, ran on after the rail was back.
 .param dip = {vdd < 1.7 ? 1.28 : 1.10}
