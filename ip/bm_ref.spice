@@ -39,11 +39,10 @@ xmd vgd vgd vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2
 xcv vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * headroom canary, a copy of the xm3-xm2 branch with extra drop in the drain
-* It leaves saturation before the loop does, so ref_ok falls with vref 2 to 2.5 %
-* low (6 mV of rail above the point where vref is 2 % low at ss_cold, 95 mV below
-* it at ff_hot), rather than after the loop current has halved. xcrx is long
-* because the mirror units at 0.25 uA have a small Vsg, and it holds the trip near
-* 1.30 V of rail at ss_cold.
+* It leaves saturation before the loop does, so ref_ok falls while vref is a few
+* percent low at most, rather than after the loop current has halved. xcrx is long
+* because the mirror units at 0.25 uA have a small Vsg, and its length sets the trip.
+* The measured trip at each corner is in doc/notes_whole_circuit.md.
 xcm3a canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcm3b canary canary vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcrx canary cdrain vss sky130_fd_pr__res_high_po_0p69 l=700

@@ -37,6 +37,13 @@ their tier and gates rise in metal1 to the channel above. A net listed twice in 
 two tracks, the lower one for gates and the upper one for columns (vdd between the load rows) or
 a bare shield (vss over the pair's gate tracks).
 
+The wiring inside that order is computed. Each `row` call collects its column drops and gate
+rises as taps. After the last row, every metal2 track is stretched over its own taps and out to
+each trunk of its net, and each metal3 trunk runs between the lowest and highest tracks it
+meets. So the rows, the track orders and the trunk positions are written by hand, while the
+lengths of tracks and trunks come from the collected taps. The script still routes by collected
+taps in that sense, within a floorplan fixed by hand.
+
 Vertical metal3 trunks join the channels. There are three groups of them, each listed by hand:
 
 | Trunks | Nets, left to right |

@@ -105,7 +105,7 @@ The second testbench, `bench/tb_bm_seq_model.sv`, drives bm_seq from the real-nu
 `blurail_monitor_model` instead. Six parts run side by side, each on its own rail and through
 every case below. Part 0 is the nominal part. Parts 1 to 5 draw mismatch with fixed seeds (offset
 3 mV, DAC unit 3 %, vref 4 mV, divider 0.2 %, each hysteresis 1 mV, no noise). Part 5 also has
-ref_ok tripping at 1.30 V, as bm_ref does at ss_cold, because the model's default thresholds
+ref_ok tripping at 1.30 V, near bm_ref's trip at ss_cold (`doc/notes_whole_circuit.md`), because the model's default thresholds
 put ref_ok and the POR at the same rail, where the reference cannot starve with por_ok high. Every
 expectation is computed from the instance's parameters and draws, so the bench follows a refit
 of the model. Trips are read on rst_n and compared after the lag of the comparator pole
