@@ -272,10 +272,55 @@ Figures marked (in CI) are in the README's results.
    * - R36
      - bm_comp's layout script had become a general tier placer and channel router
      - minor
-     - ``layout/bm_comp.tcl`` rewritten with one explicit call a row, hand-written track orders and trunk lists
+     - ``layout/bm_comp.tcl`` rewritten with one explicit call a row, hand-written track orders and trunk lists. It still computes the wiring within that order: each row's column drops and gate rises are collected as taps, every metal2 track is stretched over its taps and out to the trunks of its net, and each trunk spans the tracks it meets (R41)
      - LVS and DRC of the block (in CI)
    * - R37
      - ``make mc`` did not print the lowest rail at which reset holds
      - minor
      - The ramp bench prints ``floor_v``, the highest rail below the rising trip at which ``rst_n`` is still above 0.2 V, and ``low_rst_max_v``, the highest reset below a 1.0 V rail; ``make mc`` prints ``floor_v`` per sample
      - ``ramp_hold`` over 16 samples at ss_cold (in CI, printed). ``make mc CORNER=ss TEMP=-40`` was not run; two samples at ss_cold gave a floor of 0 (``rst_n`` never above 0.2 V)
+
+Review of the repairs
+---------------------
+
+One reader went through the landed repairs of R25 to R37 and ran some cases outside CI. Each
+finding below names its test. "Shown to fail" has the same meaning as above: the row was run
+once outside CI on a copy of the project with the mechanism taken out by the patch named
+(``tests/faults/``). Runs named "outside CI" are ``signoff sim`` runs of 2026-12-26 on the
+sources of commit a9a7ba6 (or its working tree with the same benches and blocks), with bm_ref,
+bm_comp and bm_dac extracted unless a patch puts one back on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R38
+     - The 1.28 V dip no longer starves the reference, so ``dip_release_hold`` rests on ``cmp``, and no row said how much headroom the reference keeps above the POR's fall
+     - serious
+     - New bench ``starve`` (``bench/starve.sp``): a calibrated part, the rail at 1.50 V and falling at 1 mV/us to 1.05 V. It prints the least of vref minus the tap from reset's assertion to por_ok's fall (``starve_margin_mv``), the rail where it lies, the margin at por_ok's fall, and the rails at which ref_ok and por_ok fall. The comments of ``bench/events.sp`` and the ``about`` of ``dip_release_hold`` now say that ``cmp``'s low state holds reset in the band. The rows that show ref_ok itself are ``dip_search_restart`` (ref_ok restarts a running search at ss_cold) and ``no_search_on_starved_ref`` with ``starved_pause_mismatch`` (the search waits for ref_ok), both shown to fail with ``seq_no_ref_restart.patch`` (R13), and the block bench ``ref_ok`` (``bench/extra.toml``, not in CI). ``dip_release_hold`` shows ``cmp``'s hold in the band (``out_no_cmp.patch``, 1.553 V, R26)
+     - Rows ``starve_margin`` at every corner and ``starve_margin_mismatch`` over 8 samples at ss_cold (in CI). Outside CI at tt, ss_cold and ff_hot the least was 9.25, 9.77 and 22.1 mV, right after reset's assertion, where vref minus the tap is the comparator's threshold on the falling side. It grew to 143, 123 and 176 mV at por_ok's fall, where vref was 1.0 to 1.5 % low (``doc/notes_whole_circuit.md``). The review's 18 to 40 mV are this margin at 1.47 V, where its window began. With ``ref_supply_filter.patch`` at ss_cold (nominal, other values by editing the resistor's length), 21 and 35 kohm moved ref_ok's trip from 1.299 to 1.338 and 1.362 V and cut the margin at por_ok's fall to 113 and 104 mV, and 42 and 46 kohm (the patch as committed) to 1.374 and 1.381 V and 99.6 and 96.9 mV. The least stayed at the assertion (9.43 to 9.63 mV, and 7.8 to 19.0 mV over the 8 samples at 21 and 35 kohm), so the row's figure did not fall. From 50 kohm on (50, 62, 80, 105 and 140 kohm were run, and 80 kohm at tt) ref_ok stayed low at the 1.62 V rail, no search ran and reset was held, so the row had no figure, which fails. With ref_ok also tied high at the top, 50 kohm gave 4.65 mV (missed, at the assertion, where the starving bias had moved the comparator's threshold) and 80 kohm 9.84 mV with 76 mV at por_ok's fall. So a calibrated part keeps about 95 mV at por_ok's fall before ref_ok stops it from leaving reset, and the row falls below 5 mV only with ref_ok taken out. Other headroom patches were run at ss_cold: every pfet of bm_ref as pfet_01v8_hvt gave ref_ok at 1.358 V, 98 mV at por_ok's fall and a least of 9.58 mV; four times the loop current (xrs at half length, xro at a quarter) raised vref to 0.85 V, so reset asserted before the fall began; the loop's nfets as nfet_01v8 left the part uncalibrated. Neither of the last two gave a figure
+   * - R39
+     - The re-ramp of ``reset_hold_on_ramp`` ran inside ref_ok's release delay, and its rising trip came from ``rst_n`` itself, so a part that released early would only move its own trip
+     - serious
+     - ``ramp_hold`` steps the rail to 1.40 V at 365 us, above ref_ok's trip and below the falling trip, so ``por_ok``, ``ref_ok`` and ``cal_done`` stay high and ``cmp`` alone holds reset, and brings it back at the sweep's 2 mV/us. ``cmp_release_v`` is the rail at the release on that re-ramp, and ``reramp_hyst_margin_mv`` is that rail less the part's falling trip and the least hysteresis of 20 mV. ``rst_max_v`` covers this re-ramp from 1 us after assertion to the part's rising trip
+     - Row ``reramp_least_hysteresis`` over 16 samples at ss_cold (in CI). Outside CI (``ramp_hold`` at ss_cold, 16 samples) it was 14.0 to 22.8 mV, and ``reset_hold_on_ramp`` 0.20 mV at most. Shown to fail with ``comp_hysteresis_inverted.patch`` (ss_cold, nominal, bm_comp from its patched schematic): -46.6 mV, against +16.6 mV for the same netlists without the patch. ``reset_hold_on_ramp`` stayed met under the patch (0.24 mV), because its window ends at the rising trip that the part itself shows
+   * - R40
+     - Extracted mismatch spreads larger than the schematic's
+     - checked
+     - None for the figures. ``dac_unit_sigma`` in ``signoff/pending`` now says what the unit spread is made of
+     - ``dac_steps`` at tt over 40 samples outside CI (``signoff sim bench/extra.toml dac_steps --samples 40``, sources of commit fe5cb4e): unit current 4.14 %, of which the DAC's own part (unit current over vref, per sample) 3.82 % and vref 0.99 %, the same as the review's run
+   * - R41
+     - ``layout/bm_comp.tcl`` still routes by collected taps, while a closing statement said it had no placer or router
+     - moderate
+     - R36's row above and ``doc/layout_bm_comp.md`` say what the script writes by hand (one call a row, the track orders, the trunk positions) and what it computes (the lengths of tracks and trunks from the collected taps). The blocks still to be drawn and the top level are to draw their nets explicitly
+     - Read. bm_div, bm_calsw, bm_por, bm_out and the top level are not drawn yet (``signoff/pending``)
+   * - R42
+     - Statements that the files contradicted: ref_ok's trip at ss_cold quoted as 1.302 V, about 1.29 V and near 1.30 V; two readings of ref_ok's trip in one comment of ``ip/bm_ref.spice``; vref's spread in ``signoff/pending``; ``doc/crossings.md`` not rerun after the redraws
+     - minor
+     - ref_ok's trip at each corner is measured by ``starve`` and quoted once, in ``doc/notes_whole_circuit.md``; ``ip/bm_ref.spice``, ``bench/ramp_hold.sp``, ``bench/search_dip.sp``, ``bench/events.sp`` and ``doc/notes_div_out_seq.md`` refer to it. ``signoff/pending`` quotes vref's spread from the 40-sample run (R40). ``doc/crossings.md`` is from a new run
+     - ``make crossings`` on the sources of commit fe5cb4e (22 minutes): every row met at ss 125 C and ff -40 C. The DAC's LSB at ff and -40 C was 2.02 mV in ``dac_sweep``, over the 2 mV of ``dac_lsb``, which is judged at tt only; it is listed as ``dac_lsb_crossed``
