@@ -3,17 +3,18 @@ blurail-monitor reset held on a 100 us ramp, and on re-ramps after brown-outs th
 .include bench/whole.spice
 
 * 18 mV/us (0 to 1.8 V in 100 us) up to the corner's rail, where calibration runs.
-* From 190 us the rail moves to 1.62 V and sweeps down to 1.45 V and back at 2 mV/us, which
-* gives this part's own falling and rising trips.
-* At 365 us it steps to 1.40 V, above ref_ok's trip and below the falling trip, so reset
-* rests on cmp alone, and comes back at the sweep's 2 mV/us. The release on that re-ramp
-* must lie at least the least hysteresis (20 mV) above the part's falling trip.
-* At 490 us it falls to 1.28 V, between the POR's fall and ref_ok's trip at ss_cold, so
+* From 190 us the rail sweeps down from 1.55 V to 1.40 V at 2 mV/us, which gives this part's
+* falling trip, and rests at 1.40 V, above ref_ok's trip and below the falling trip, so cmp
+* alone holds reset with cal_done kept. It comes back from 1.44 V at 2 mV/us. The release
+* there is this part's rising trip, and it must lie at least the least hysteresis (20 mV)
+* above its falling trip. The rail moves fast above 1.55 V and below 1.44 V, where no trip
+* of a working part lies.
+* At 367 us it falls to 1.28 V, between the POR's fall and ref_ok's trip at ss_cold, so
 * cal_done is kept while ref_ok is low, then ramps back at 18 mV/us.
 .param t_top = {100u * vdd / 1.8}
-.param t_back = {512u + 100u * (vdd - 1.28) / 1.8}
-vrail rail 0 pwl(0 0 {t_top} {vdd} 190u {vdd} 191u 1.62 276u 1.45 361u 1.62 365u 1.62
-+ 366u 1.40 376u 1.40 486u 1.62 490u 1.62 492u 1.28 512u 1.28 {t_back} {vdd} 565u {vdd})
+.param t_back = {389u + 100u * (vdd - 1.28) / 1.8}
+vrail rail 0 pwl(0 0 {t_top} {vdd} 190u {vdd} 191u 1.62 198u 1.55 273u 1.40 278u 1.40 282u 1.44
++ 362u 1.60 363u 1.62 367u 1.62 369u 1.28 389u 1.28 {t_back} {vdd} 442u {vdd})
 rrail rail vdd 10
 xclk vdd 0 clk bench_clock pulses=190
 xtrim vdd 0 trim3 trim2 trim1 trim0 bench_trim code={trimmed}
@@ -21,7 +22,7 @@ xdut vdd 0 vdd clk trim3 trim2 trim1 trim0 rst_n cmp cal_done bm_whole
 
 .control
 save v(vdd) v(rst_n) v(cmp) v(cal_done) v(xdut.ref_ok) v(xdut.por_ok)
-tran 50n 565u 0 100n
+tran 50n 442u 0 100n
 
 * first ramp, from 1.0 V to 1.60 V, and the release at the corner's rail
 meas tran t_low when v(vdd)=1.0 rise=1
@@ -32,33 +33,32 @@ meas tran t_release when v(rst_n)=0.8 rise=1
 let release_us = (t_release - t_high) * 1e6
 meas tran done_v find v(cal_done) at=189u
 
-* this part's trips, from rst_n on the 2 mV/us sweep
-meas tran t_fall when v(rst_n)=0.7 fall=1 from=191u to=276u
+* this part's falling trip on the sweep down, and its rising trip, the release on the
+* re-ramp from 1.40 V, both from rst_n at 2 mV/us
+meas tran t_fall when v(rst_n)=0.7 fall=1 from=191u to=278u
 meas tran fall_v find v(vdd) at=$&t_fall
-meas tran t_rise when v(rst_n)=0.8 rise=1 from=276u to=361u
+meas tran t_rise when v(rst_n)=0.8 rise=1 from=$&t_fall to=367u
 meas tran rise_v find v(vdd) at=$&t_rise
 let hyst_mv = (rise_v - fall_v) * 1e3
+let reramp_hyst_margin_mv = (rise_v - fall_v - 0.020) * 1e3
 
-* re-ramp from 1.40 V: hold from 1 us after assertion to this part's rising trip, and the
-* rail at release against the falling trip plus the least hysteresis
-meas tran t_cmp_assert when v(rst_n)=0.7 fall=1 from=365u to=376u
-let t_cmp_hold = t_cmp_assert + 1e-6
-meas tran t_cmp_high when v(vdd)=$&rise_v rise=1 from=376u
-meas tran m_cmp_reramp_rst_max_v max v(rst_n) from=$&t_cmp_hold to=$&t_cmp_high
-meas tran t_cmp_release when v(rst_n)=0.8 rise=1 from=$&t_cmp_assert
-meas tran cmp_release_v find v(vdd) at=$&t_cmp_release
-let reramp_hyst_margin_mv = (cmp_release_v - fall_v - 0.020) * 1e3
-meas tran m_cmp_reramp_por_min_v min v(xdut.por_ok) from=365u to=$&t_cmp_release
-meas tran m_cmp_reramp_ref_ok_min_v min v(xdut.ref_ok) from=365u to=$&t_cmp_release
-meas tran m_cmp_reramp_done_min_v min v(cal_done) from=365u to=$&t_cmp_release
+* Hold on the re-ramp from 1 us after assertion. It ends 2 mV (1 us) below the release,
+* because the release itself is the rising trip here.
+let t_cmp_hold = t_fall + 1e-6
+let below_v = rise_v - 0.002
+meas tran t_below when v(vdd)=$&below_v rise=1 from=278u
+meas tran m_cmp_reramp_rst_max_v max v(rst_n) from=$&t_cmp_hold to=$&t_below
+meas tran m_cmp_reramp_por_min_v min v(xdut.por_ok) from=$&t_fall to=$&t_rise
+meas tran m_cmp_reramp_ref_ok_min_v min v(xdut.ref_ok) from=$&t_fall to=$&t_rise
+meas tran m_cmp_reramp_done_min_v min v(cal_done) from=$&t_fall to=$&t_rise
 
 * re-ramp after the dip to 1.28 V, from its start to this part's rising trip
-meas tran t_rehigh when v(vdd)=$&rise_v rise=1 from=512u
-meas tran m_reramp_rst_max_v max v(rst_n) from=512u to=$&t_rehigh
-meas tran m_reramp_por_min_v min v(xdut.por_ok) from=492u to=$&t_rehigh
-meas tran m_reramp_ref_ok_max_v max v(xdut.ref_ok) from=512u to=$&t_rehigh
-meas tran m_reramp_cmp_max_v max v(cmp) from=512u to=$&t_rehigh
-meas tran m_reramp_done_min_v min v(cal_done) from=492u to=$&t_rehigh
+meas tran t_rehigh when v(vdd)=$&rise_v rise=1 from=389u
+meas tran m_reramp_rst_max_v max v(rst_n) from=389u to=$&t_rehigh
+meas tran m_reramp_por_min_v min v(xdut.por_ok) from=369u to=$&t_rehigh
+meas tran m_reramp_ref_ok_max_v max v(xdut.ref_ok) from=389u to=$&t_rehigh
+meas tran m_reramp_cmp_max_v max v(cmp) from=389u to=$&t_rehigh
+meas tran m_reramp_done_min_v min v(cal_done) from=369u to=$&t_rehigh
 let rst_max_v = m_ramp_rst_max_v
 if m_cmp_reramp_rst_max_v > rst_max_v
   let rst_max_v = m_cmp_reramp_rst_max_v
@@ -87,7 +87,6 @@ if done_v > 0.8
   echo "rise_v = $&rise_v"
   echo "hyst_mv = $&hyst_mv"
   echo "cmp_reramp_rst_max_v = $&m_cmp_reramp_rst_max_v"
-  echo "cmp_release_v = $&cmp_release_v"
   echo "reramp_hyst_margin_mv = $&reramp_hyst_margin_mv"
   echo "cmp_reramp_por_min_v = $&m_cmp_reramp_por_min_v"
   echo "cmp_reramp_ref_ok_min_v = $&m_cmp_reramp_ref_ok_min_v"
