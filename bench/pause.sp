@@ -67,6 +67,7 @@ if done_v > 0.8
   echo "least_at_v = $&m_least_v"
   echo "margin_at_por_mv = $&margin_at_por_mv"
   echo "vref_at_por_v = $&m_vref_por_v"
+  echo "vref_at_1v8_v = $&m_vref_top_v"
   echo "assert_v = $&m_assert_v"
   echo "ref_ok_fall_v = $&m_ref_ok_fall_v"
   echo "vref_low_at_ref_ok_pct = $&vref_low_at_ref_ok_pct"
