@@ -286,9 +286,9 @@ Review of the repairs
 One reader went through the landed repairs of R25 to R37 and ran some cases outside CI. Each
 finding below names its test. "Shown to fail" has the same meaning as above: the row was run
 once outside CI on a copy of the project with the mechanism taken out by the patch named
-(``tests/faults/``). Runs named "outside CI" are ``signoff sim`` runs of 2026-12-26 on the
-sources of commit a9a7ba6 (or its working tree with the same benches and blocks), with bm_ref,
-bm_comp and bm_dac extracted unless a patch puts one back on its schematic.
+(``tests/faults/``). Runs outside CI are ``signoff sim`` runs of 2026-12-26 on the sources of
+the commit named, or its working tree with the same benches and blocks, with bm_ref, bm_comp
+and bm_dac extracted unless a patch puts one back on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -302,13 +302,13 @@ bm_comp and bm_dac extracted unless a patch puts one back on its schematic.
    * - R38
      - The 1.28 V dip no longer starves the reference, so ``dip_release_hold`` rests on ``cmp``, and no row said how much headroom the reference keeps above the POR's fall
      - serious
-     - New bench ``starve`` (``bench/starve.sp``): a calibrated part, the rail at 1.50 V and falling at 1 mV/us to 1.05 V. It prints the least of vref minus the tap from reset's assertion to por_ok's fall (``starve_margin_mv``), the rail where it lies, the margin at por_ok's fall, and the rails at which ref_ok and por_ok fall. The comments of ``bench/events.sp`` and the ``about`` of ``dip_release_hold`` now say that ``cmp``'s low state holds reset in the band. The rows that show ref_ok itself are ``dip_search_restart`` (ref_ok restarts a running search at ss_cold) and ``no_search_on_starved_ref`` with ``starved_pause_mismatch`` (the search waits for ref_ok), both shown to fail with ``seq_no_ref_restart.patch`` (R13), and the block bench ``ref_ok`` (``bench/extra.toml``, not in CI). ``dip_release_hold`` shows ``cmp``'s hold in the band (``out_no_cmp.patch``, 1.553 V, R26)
-     - Rows ``starve_margin`` at every corner and ``starve_margin_mismatch`` over 8 samples at ss_cold (in CI). Outside CI at tt, ss_cold and ff_hot the least was 9.25, 9.77 and 22.1 mV, right after reset's assertion, where vref minus the tap is the comparator's threshold on the falling side. It grew to 143, 123 and 176 mV at por_ok's fall, where vref was 1.0 to 1.5 % low (``doc/notes_whole_circuit.md``). The review's 18 to 40 mV are this margin at 1.47 V, where its window began. With ``ref_supply_filter.patch`` at ss_cold (nominal, other values by editing the resistor's length), 21 and 35 kohm moved ref_ok's trip from 1.299 to 1.338 and 1.362 V and cut the margin at por_ok's fall to 113 and 104 mV, and 42 and 46 kohm (the patch as committed) to 1.374 and 1.381 V and 99.6 and 96.9 mV. The least stayed at the assertion (9.43 to 9.63 mV, and 7.8 to 19.0 mV over the 8 samples at 21 and 35 kohm), so the row's figure did not fall. From 50 kohm on (50, 62, 80, 105 and 140 kohm were run, and 80 kohm at tt) ref_ok stayed low at the 1.62 V rail, no search ran and reset was held, so the row had no figure, which fails. With ref_ok also tied high at the top, 50 kohm gave 4.65 mV (missed, at the assertion, where the starving bias had moved the comparator's threshold) and 80 kohm 9.84 mV with 76 mV at por_ok's fall. So a calibrated part keeps about 95 mV at por_ok's fall before ref_ok stops it from leaving reset, and the row falls below 5 mV only with ref_ok taken out. Other headroom patches were run at ss_cold: every pfet of bm_ref as pfet_01v8_hvt gave ref_ok at 1.358 V, 98 mV at por_ok's fall and a least of 9.58 mV; four times the loop current (xrs at half length, xro at a quarter) raised vref to 0.85 V, so reset asserted before the fall began; the loop's nfets as nfet_01v8 left the part uncalibrated. Neither of the last two gave a figure
+     - ``pause`` goes on after its calibrated power-up: the rail steps to 1.50 V and falls at 1 mV/us to 1.05 V. It prints the least of vref minus the tap from reset's assertion to por_ok's fall (``starve_margin_mv``), the rail where it lies, the margin at por_ok's fall, and the rails at which ref_ok and por_ok fall. The comments of ``bench/events.sp`` and the ``about`` of ``dip_release_hold`` now say that ``cmp``'s low state holds reset in the band. The rows that show ref_ok itself are ``dip_search_restart`` (ref_ok restarts a running search at ss_cold) and ``no_search_on_starved_ref`` with ``starved_pause_mismatch`` (the search waits for ref_ok), both shown to fail with ``seq_no_ref_restart.patch`` (R13), and the block bench ``ref_ok`` (``bench/extra.toml``, not in CI). ``dip_release_hold`` shows ``cmp``'s hold in the band (``out_no_cmp.patch``, 1.553 V, R26)
+     - Rows ``starve_margin`` at every corner and ``starve_margin_mismatch`` over 8 samples at ss_cold (in CI). The least lies just after reset's assertion at every corner, where vref minus the tap is the comparator's threshold on the falling side; the margin then grows to 123 to 176 mV at por_ok's fall (``doc/notes_whole_circuit.md``). The review's 18 to 40 mV are this margin at 1.47 V, where its window began, not a loss of headroom. Shown to fall with ``ref_supply_filter.patch`` (bm_ref fed through about 46 kohm; ``pause`` at ss_cold, nominal, commit ba01c1e): the least went from 10.21 to 7.75 mV and the margin at por_ok's fall from 123.3 to 96.9 mV, with ref_ok's trip up from 1.299 to 1.381 V and the release after 1.62 V from 44.6 to 71.6 us. Earlier runs of the same slow fall as a bench of its own (``bench/starve.sp`` of commit a9a7ba6, calibrated at the corner's rail, ss_cold, nominal unless named) with other lengths of the patch's resistor: 21, 35 and 42 kohm moved ref_ok's trip to 1.338, 1.362 and 1.374 V and the margin at por_ok's fall to 113, 104 and 99.6 mV, while the least stayed at 9.43 to 9.61 mV (9.77 mV without the patch; 7.8 to 19.0 mV over the 8 samples at 21 and 35 kohm). From 50 kohm on (50, 62, 80, 105 and 140 kohm at ss_cold, 80 kohm at tt) ref_ok stayed low at the corner's rail, no search ran and reset was held, so the row had no figure, which fails. With ref_ok also tied high at the top, 50 kohm gave 4.65 mV (missed) and 80 kohm 9.84 mV with 76 mV at por_ok's fall. So a calibrated part keeps about 95 mV at por_ok's fall before ref_ok stops it from leaving reset. Other headroom patches run on that bench at ss_cold: every pfet of bm_ref as pfet_01v8_hvt (ref_ok at 1.358 V, 98 mV at por_ok's fall, least 9.58 mV); four times the loop current (xrs at half length, xro at a quarter), which raised vref to 0.85 V so that reset asserted before the fall began; the loop's nfets as nfet_01v8, which left the part uncalibrated. Neither of the last two gave a figure
    * - R39
      - The re-ramp of ``reset_hold_on_ramp`` ran inside ref_ok's release delay, and its rising trip came from ``rst_n`` itself, so a part that released early would only move its own trip
      - serious
-     - ``ramp_hold`` steps the rail to 1.40 V at 365 us, above ref_ok's trip and below the falling trip, so ``por_ok``, ``ref_ok`` and ``cal_done`` stay high and ``cmp`` alone holds reset, and brings it back at the sweep's 2 mV/us. ``cmp_release_v`` is the rail at the release on that re-ramp, and ``reramp_hyst_margin_mv`` is that rail less the part's falling trip and the least hysteresis of 20 mV. ``rst_max_v`` covers this re-ramp from 1 us after assertion to the part's rising trip
-     - Row ``reramp_least_hysteresis`` over 16 samples at ss_cold (in CI). Outside CI (``ramp_hold`` at ss_cold, 16 samples) it was 14.0 to 22.8 mV, and ``reset_hold_on_ramp`` 0.20 mV at most. Shown to fail with ``comp_hysteresis_inverted.patch`` (ss_cold, nominal, bm_comp from its patched schematic): -46.6 mV, against +16.6 mV for the same netlists without the patch. ``reset_hold_on_ramp`` stayed met under the patch (0.24 mV), because its window ends at the rising trip that the part itself shows
+     - ``ramp_hold``'s sweep now goes down to 1.40 V at 2 mV/us, above ref_ok's trip and below the falling trip, so ``por_ok``, ``ref_ok`` and ``cal_done`` stay high and ``cmp`` alone holds reset, and comes back at 2 mV/us. The release on that re-ramp is the part's rising trip (``rise_v``), and ``reramp_hyst_margin_mv`` is that rail less the part's falling trip and the least hysteresis of 20 mV. ``rst_max_v`` covers the sweep and the re-ramp from 1 us after assertion to 2 mV below the release, as well as the first ramp and the re-ramp after the 1.28 V dip
+     - Row ``reramp_least_hysteresis`` over 16 samples at ss_cold (in CI). Shown to fail with ``comp_hysteresis_inverted.patch`` (ss_cold, nominal, bm_comp from its patched schematic, commit ba01c1e): -20.2 mV (falling trip 1.5245 V, release 1.5242 V), and ``reset_hold_on_ramp`` missed too (1.56 V, ``rst_n`` pulsed high just below the falling trip). Without the patch the same bench gave 19.4 mV and 0.20 mV with bm_comp extracted, and 16.4 mV and 0.12 mV with bm_comp from its schematic. An earlier form of the bench (commit a9a7ba6), with a separate re-ramp from 1.40 V after the sweep, gave 14.0 to 22.8 mV over the 16 samples and -46.6 mV under the patch, while ``reset_hold_on_ramp`` stayed met under the patch (0.24 mV), since its window began only after the step to 1.40 V
    * - R40
      - Extracted mismatch spreads larger than the schematic's
      - checked

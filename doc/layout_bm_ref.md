@@ -158,7 +158,8 @@ They are now two 10/4 units each, which keeps the bin, and the delay copy is two
 **ref_ok trip after the split.** With the mirror units at half current the canary's pfet diode
 has a smaller Vsg, so `ref_ok` tripped about 40 mV lower on a slow fall (1.170 V at tt
 extracted against 1.212 V). xcrx went from 500 to 700 um (28 segments), which put the trip back
-within 5 mV of main's at every corner.
+within 5 mV of main's at every corner. The trip measured at each corner is in
+`doc/notes_whole_circuit.md`.
 
 **Resistor implant slot.** With each snake its own cell, Magic made the poly-resistor implant
 cell by cell and left a 0.05 um slot between xcrs and xrs, whose ends line up (rpm.2). The row's
