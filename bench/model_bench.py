@@ -26,7 +26,7 @@ from model import fit  # noqa: E402
 import trip  # noqa: E402
 
 COPIES = 20               # as many as the cal bench's samples
-WORKERS = 8               # ngspice runs side by side, one folder and one thread each
+WORKERS = 4               # ngspice runs side by side, one folder and one thread each
 MISMATCH_SEED = 4711
 YIELD_SAMPLES = 2000
 YIELD_SEED = 9001
