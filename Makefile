@@ -60,9 +60,11 @@ drift: rtl layout
 	signoff sim $(EXTRA) cal_drift --corner ss_cold,ff_hot --samples 8
 
 # The configurations run side by side. The models configuration holds the longest chain (its
-# planted faults, the model bench among them, start only after its rows), so the three block
-# configurations run at a lower priority and fill the cores that it leaves idle. Each log is
-# printed once all have ended.
+# planted faults, the model bench among them, start only after its rows), so bm_ref and bm_dac
+# run at a lower priority and fill the cores that it leaves idle. bm_comp runs at normal
+# priority: its three trip runs are short in CPU but long chains, and at the lower priority they
+# came within a minute of signoff's 30-minute time-out in one CI run and passed it in the next.
+# Each log is printed once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The run record names the run in the README and the datasheet.
@@ -75,7 +77,7 @@ signoff: rtl layout
 	  > build/signoff/run.txt; \
 	pids=""; \
 	for config in $(CONFIGS); do \
-	  case $$config in */blurail_monitor.toml) priority=0;; *) priority=10;; esac; \
+	  case $$config in */blurail_monitor.toml|*/bm_comp.toml) priority=0;; *) priority=10;; esac; \
 	  nice -n $$priority signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
 	  pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
