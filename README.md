@@ -36,7 +36,7 @@ stand for the findings of the design review (`doc/design_review.rst`) and the DA
 step.
 
 <!-- results: typed out by doc/make_results.py -->
-Figures from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). A blank cell was not measured there.
+Figures from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c). A blank cell was not measured there.
 
 Configuration `signoff/blurail_monitor.toml`:
 
@@ -96,6 +96,9 @@ Configuration `signoff/blurail_monitor.toml`:
 | slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.485 | -2.582 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | slow_ramp_single_release | slow_ramp.released_min_share | at least 0.9 share of the rail | 0.9998 | 0.9998 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | slow_fall_hold | fall.rst_max_v | at most 0.2 V |  | 0.000438 to 0.0005813 (2 values) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| starve_margin | pause.starve_margin_mv | at least 5 mV | 9.249 | 10.21 | 19.41 | extracted ref, comp, dac; schematic div, calsw, por, out |
+| starve_margin_mismatch | pause.starve_margin_mv | at least 5 mV |  | 6.986 to 22.76 (8 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
+| reramp_least_hysteresis | ramp_hold.reramp_hyst_margin_mv | at least 0 mV |  | 14.07 to 22.75 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
 | vi_loop_stability_comp | vi_loop.pm_comp_deg | at least 45 deg | 68.72 | 75.88 | 60.49 | extracted ref, comp, dac; schematic div, calsw |
 | vi_loop_stability_dac | vi_loop.pm_dac_deg | at least 45 deg | 66.92 | 74.22 | 58.49 | extracted ref, comp, dac; schematic div, calsw |
 
@@ -165,52 +168,62 @@ CI (`.ci/run`) installs what it needs, runs `make test` and `make signoff`, and 
 
 ## CI time
 
-The CI run named above (`.ci/run` on a fresh clone with an empty HOME) took 28 minutes on 8
-cores, and the shell's `times` at its end reported 208 CPU minutes of user time for `make test`
-and `make signoff` together. The four
-configurations run side by side, each with as many runs as there are cores. The models
-configuration runs at normal priority and the three block configurations at a lower one, since
-the models configuration holds the longest chain: its planted faults, among them a second run of
-the `model` bench, start only once its rows are done. Its benches start longest
-first (`model`, `slow_ramp`, `trip`), so that the 60 short `cal` runs fill the cores at the end.
+The CI run named above (`.ci/run` on a fresh clone with an empty HOME) took 37 minutes on 8
+cores, and the shell's `times` at its end reported 269 CPU minutes of user time for `make test`
+and `make signoff` together. That is over the 35 minutes we aim for. The suite without the
+reference-margin and re-ramp rows took 28 minutes and 208 CPU minutes in the CI run of commit
+c407b99, on the machine of an earlier session. On this machine a run of commit e9d64da, with the
+slow fall in a bench of its own, took 37 minutes and 280 CPU minutes; moving the fall into
+`pause` saved 11 CPU minutes but no wall time. A run with eight of the `model` bench's block
+runs side by side instead of four (commit 5eb4c9f) took 43 minutes, since the extra runs slowed
+every other run at the start more than they shortened the end.
+
+The four configurations run side by side, each with as many runs as there are cores. The models configuration and bm_comp run at normal priority, and bm_ref and
+bm_dac at a lower one. The models configuration holds the longest chain: its planted faults,
+among them a second run of the `model` bench, start only once its rows are done. Its benches
+start longest first (`model`, `slow_ramp`, `trip`), so that the 60 short `cal` runs fill the
+cores at the end. bm_comp's three `trip` runs need little CPU but each is a chain of two
+simulations. At the lower priority they took 29 minutes each in one CI run and passed signoff's
+30-minute time-out in the next, so bm_comp now runs at normal priority and is done in about
+4 minutes.
 
 The table below gives, for each bench, the number of run folders and their summed wall-clock
 seconds, read from the file times of each run's deck and log. A command bench such as `trip`
 makes two simulator runs in one folder, and `model` about sixty. Since more runs than cores
 were going at once, each run's wall time is longer than its CPU time, and the sum is larger
 than the CPU minutes above. The shares are still a fair guide: the two calibration benches, with
-60 runs each, take about three fifths of the time.
+60 runs each, take about two thirds of the time.
 
 <!-- bench time: typed out by doc/make_results.py -->
-Run folders of the CI run of 2026-12-26 (commit c407b99, signoff 1.6c); 29 minutes from the start of the signoff runs to the last report, verdicts SIGNOFF PASS for `blurail_monitor`, SIGNOFF PASS for `bm_comp`, SIGNOFF PASS for `bm_dac`, SIGNOFF PASS for `bm_ref`.
+Run folders of the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c); 37 minutes from the start of the signoff runs to the last report, verdicts SIGNOFF PASS for `blurail_monitor`, SIGNOFF PASS for `bm_comp`, SIGNOFF PASS for `bm_dac`, SIGNOFF PASS for `bm_ref`.
 
 | Configuration: bench | Runs | Seconds |
 |---|---|---|
-| bm_dac: cal | 60 | 12791 |
-| bm_comp: trip | 3 | 4085 |
-| blurail_monitor: cal | 60 | 3042 |
-| blurail_monitor: ramp_hold | 16 | 1719 |
-| blurail_monitor: pause | 11 | 1458 |
-| blurail_monitor: sim | 11 | 1096 |
-| blurail_monitor: trip | 3 | 595 |
-| blurail_monitor: recover | 3 | 477 |
-| blurail_monitor: model | 1 | 463 |
-| blurail_monitor: slow_ramp | 2 | 421 |
-| blurail_monitor: events | 3 | 389 |
-| blurail_monitor: search_dip | 3 | 388 |
-| blurail_monitor: trim | 3 | 234 |
-| blurail_monitor: flow | 1 | 125 |
-| blurail_monitor: iq | 1 | 108 |
-| blurail_monitor: fall | 2 | 105 |
-| bm_ref: ref_line | 3 | 22 |
-| blurail_monitor: logic | 1 | 11 |
-| blurail_monitor: ref_start | 3 | 6 |
-| blurail_monitor: vi_loop | 3 | 5 |
+| bm_dac: cal | 60 | 15583 |
+| blurail_monitor: cal | 60 | 4171 |
+| blurail_monitor: pause | 11 | 2090 |
+| blurail_monitor: ramp_hold | 16 | 1544 |
+| blurail_monitor: sim | 11 | 1403 |
+| blurail_monitor: slow_ramp | 2 | 817 |
+| bm_comp: trip | 3 | 666 |
+| blurail_monitor: recover | 3 | 611 |
+| blurail_monitor: model | 1 | 566 |
+| blurail_monitor: events | 3 | 502 |
+| blurail_monitor: trip | 3 | 468 |
+| blurail_monitor: search_dip | 3 | 408 |
+| blurail_monitor: trim | 3 | 354 |
+| blurail_monitor: fall | 2 | 203 |
+| blurail_monitor: flow | 1 | 133 |
+| blurail_monitor: iq | 1 | 98 |
+| bm_ref: ref_line | 3 | 19 |
+| blurail_monitor: logic | 1 | 10 |
+| blurail_monitor: ref_start | 3 | 9 |
+| blurail_monitor: ref_tc | 3 | 8 |
+| blurail_monitor: por | 3 | 8 |
+| blurail_monitor: vi_loop | 3 | 7 |
 | blurail_monitor: ref_line | 3 | 5 |
-| blurail_monitor: por | 3 | 4 |
-| blurail_monitor: ref_tc | 3 | 4 |
-| blurail_monitor: ref_loop | 3 | 1 |
-| total | 205 | 27554 |
+| blurail_monitor: ref_loop | 3 | 2 |
+| total | 205 | 29687 |
 
 <!-- end of bench time -->
 

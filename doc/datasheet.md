@@ -6,7 +6,7 @@ blurail-monitor is a supply supervisor for the SKY130 1.8 V core rail. It holds 
 
 The circuit is hand-written SPICE on the sky130A kit, and the sequencer is SystemVerilog for sky130_fd_sc_hd. The reference (bm_ref) and the comparator with its DAC (bm_comp, bm_dac) are drawn in Magic, and the other blocks are simulated from their schematics with estimated wire loads.
 
-Unless a table says otherwise, the figures come from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c).
+Unless a table says otherwise, the figures come from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c).
 
 Main figures, over the three sign-off corners unless a corner is named:
 
@@ -63,7 +63,7 @@ The sign-off corners are the extremes of the operating range. Rows with mismatch
 
 While the coarse POR holds `por_ok` low, the sequencer stays in reset with `cal_en` and `cal_done` low and the DAC at code 16. Once `por_ok` and `ref_ok` are high and the uncalibrated comparator has reported a good rail on 8 consecutive clocks, the sequencer raises `cal_en`, which ties both comparator inputs to the reference, and searches the DAC code MSB first with 6 clocks a bit. It then restores the inputs and raises `cal_done`, which also switches the hysteresis on, and `rst_n` follows. For the first two clocks after `cal_done` the DAC sits at code 31, so that a rail still inside the hysteresis band reads low and reset waits for the rising trip. `cal_done` holds until the next power-on reset, so a brown-out that stays above the POR threshold releases reset on the comparator alone and keeps the calibration. A dip below the POR threshold clears `cal_done`, and the next power-up calibrates again.
 
-The diagram below is the `recover` bench at tt (extracted ref, comp, dac; schematic div, calsw, por, out), from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). The clock runs throughout, and every signal is plotted against its own rail level of 1.8 V.
+The diagram below is the `recover` bench at tt (extracted ref, comp, dac; schematic div, calsw, por, out), from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c). The clock runs throughout, and every signal is plotted against its own rail level of 1.8 V.
 
 ![Power-up, brown-out and dip at tt](datasheet_timing.png)
 
@@ -75,7 +75,7 @@ The dip takes the rail to 0.80 V. `rst_n` falls 0.73 us and `por_ok` 0.72 us aft
 
 ![Brown-out at tt](datasheet_brownout.png)
 
-Timing rows over the corners, from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c):
+Timing rows over the corners, from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c):
 
 | Row | Condition | Min | Typ (tt) | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Timing rows over the corners, from the CI run of 2026-12-26 (commit c407b99, sig
 
 ## Electrical characteristics
 
-Every row of the specification (the locked rows) and of the project, from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). That run of `signoff/blurail_monitor.toml` ended SIGNOFF PASS. Min and Max run over every corner and mismatch sample a row names. Typ is the tt value, or the mean of the tt samples. A cell is left blank where the row gives one value only. From says which blocks the row's bench simulated from their Magic extraction (with wiring capacitance) and which from the schematic, or that the figure is the real-number model's or Icarus's. The nets between blocks keep estimated wire loads. Status is signoff's verdict on the row, and a stretch row gates nothing.
+Every row of the specification (the locked rows) and of the project, from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c). That run of `signoff/blurail_monitor.toml` ended SIGNOFF PASS. Min and Max run over every corner and mismatch sample a row names. Typ is the tt value, or the mean of the tt samples. A cell is left blank where the row gives one value only. From says which blocks the row's bench simulated from their Magic extraction (with wiring capacitance) and which from the schematic, or that the figure is the real-number model's or Icarus's. The nets between blocks keep estimated wire loads. Status is signoff's verdict on the row, and a stretch row gates nothing.
 
 ### Specification
 
@@ -128,7 +128,7 @@ These rows stand for the cases found in the design review (`doc/design_review.rs
 | Row | Condition | Limit | Min | Typ (tt) | Max | Unit | Measured at | From | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | range_step_no_reset | lowest reset output through 100 ns rail steps from 1.98 to 1.62 V and back, after calibration (transistors) | at least 1.4 | 1.62 | 1.62 | 1.62 | V | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
-| dip_release_hold | highest reset output after a dip to 1.28 V that starves the reference, with the rail back inside the hysteresis band, a third of it above the falling trip (transistors) | at most 0.2 | 1.038e-05 | 1.038e-05 | 0.0002912 | V | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
+| dip_release_hold | highest reset output after a dip to 1.28 V, below ref_ok's trip at ss_cold, with the rail back inside the hysteresis band, a third of it above the falling trip, where cmp's low state holds reset (transistors) | at most 0.2 | 1.038e-05 | 1.038e-05 | 0.0002912 | V | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | dip_return_in_band | rail to which events returns after the starving dip, above the falling trip at the held code, as a share of the hysteresis (transistors) | 0.2 to 0.8 | 0.323 | 0.349 | 0.349 | share of the hysteresis | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | trim_code_held | trim code that the trip bench picks at 27 C, less the code that bench/whole.spice holds for the corner (transistors) | 0 to 0 | 0 | 0 | 0 | codes | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | no_search_on_starved_ref | lowest rail while the calibration search runs, on a power-up that pauses at 1.35 V for 100 us (transistors) | at least 1.45 | 1.795 | 1.795 | 1.796 | V | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
@@ -158,12 +158,15 @@ These rows stand for the cases found in the design review (`doc/design_review.rs
 | slow_ramp_release | rail at the first release minus the rising trip of the same part, on a 0.18 V/ms ramp through the band (transistors) | at least -5 | -2.582 | -2.485 | -2.485 | mV | tt, ss_cold | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | slow_ramp_single_release | lowest rst_n over the rail after the first release, to the end of the slow ramp (transistors) | at least 0.9 | 0.9998 | 0.9998 | 0.9998 | share of the rail | tt, ss_cold | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | slow_fall_hold | highest reset output from 1 us after assertion on a 4 mV/us fall from 1.5 to 0.9 V (transistors) | at most 0.2 | 0.000438 |  | 0.0005813 | V | ss_cold temp=-40, ss_cold temp=27 | extracted ref, comp, dac; schematic div, calsw, por, out | met |
+| starve_margin | least of vref minus the tap while por_ok is high and the rail below the falling trip, on a 1 mV/us fall from 1.50 V after the calibrated power-up of pause (transistors) | at least 5 | 9.249 | 9.249 | 19.41 | mV | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw, por, out | met |
+| starve_margin_mismatch | least of vref minus the tap while por_ok is high and the rail below the falling trip, on a 1 mV/us fall from 1.50 V after the calibrated power-up of pause, every mismatch sample (transistors) | at least 5 | 6.986 |  | 22.76 | mV | 8 samples at ss_cold | extracted ref, comp, dac; schematic div, calsw, por, out | met |
+| reramp_least_hysteresis | rail at which reset is released on the 2 mV/us re-ramp from 1.40 V (the part's rising trip), less the same part's falling trip and the least hysteresis of 20 mV, every mismatch sample (transistors) | at least 0 | 14.07 |  | 22.75 | mV | 16 samples at ss_cold | extracted ref, comp, dac; schematic div, calsw, por, out | met |
 | vi_loop_stability_comp | phase margin of the hysteresis current's vref-to-current loop in bm_comp, on bm_ref's bias (transistors) | at least 45 | 60.49 | 68.72 | 75.88 | deg | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw | met |
 | vi_loop_stability_dac | phase margin of the DAC's vref-to-current loop in bm_dac, on bm_ref's bias (transistors) | at least 45 | 58.49 | 66.92 | 74.22 | deg | tt, ss_cold, ff_hot | extracted ref, comp, dac; schematic div, calsw | met |
 
 ### Drawn blocks alone
 
-Each drawn block also has a configuration of its own, in which its row runs on its extracted layout with the other blocks' schematics around it, and signoff checks its DRC and LVS there. The verdict is that of the block's whole run, DRC and LVS included. From the CI run of 2026-12-26 (commit c407b99, signoff 1.6c):
+Each drawn block also has a configuration of its own, in which its row runs on its extracted layout with the other blocks' schematics around it, and signoff checks its DRC and LVS there. The verdict is that of the block's whole run, DRC and LVS included. From the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c):
 
 | Block | Verdict | Area (um2) | Row | Limit | Figure | Measured at | Status |
 |---|---|---|---|---|---|---|---|
@@ -173,7 +176,7 @@ Each drawn block also has a configuration of its own, in which its row runs on i
 
 ## Trip and trim
 
-The trip bench picks the divider code at 27 C from one run at code 8, aiming at 1.50 V, and then calibrates the whole circuit and sweeps the rail at the corner's temperature with that code held. Trips are read on `rst_n`. Figures from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c), with the blocks extracted ref, comp, dac; schematic div, calsw, por, out:
+The trip bench picks the divider code at 27 C from one run at code 8, aiming at 1.50 V, and then calibrates the whole circuit and sweeps the rail at the corner's temperature with that code held. Trips are read on `rst_n`. Figures from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c), with the blocks extracted ref, comp, dac; schematic div, calsw, por, out:
 
 | Corner | Falling trip at code 8, 27 C (V) | Code | Falling trip (V) | Rising trip (V) | Hysteresis (mV) |
 |---|---|---|---|---|---|
@@ -181,7 +184,7 @@ The trip bench picks the divider code at 27 C from one run at code 8, aiming at 
 | ss_cold | 1.4926 | 8 | 1.4983 | 1.5349 | 36.6 |
 | ff_hot | 1.4646 | 10 | 1.5281 | 1.5588 | 30.7 |
 
-The divider's 16 codes come from one operating point of bm_div (schematic) at a 1.5 V rail, fitted as tap = vdd ratio / (1 + step (code - 8)). The model's falling trip at each code is anchored at the transistors' trip at the tt code (9, 1.4975 V), and it scales as 1 / (ratio - line) because vref follows the rail by 25.2 mV/V. Model figures are from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). The trim bench's trips come from the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). That bench falls at 4 mV/us and reads `cmp` after one calibration, so its trips sit a few mV from the trip bench's.
+The divider's 16 codes come from one operating point of bm_div (schematic) at a 1.5 V rail, fitted as tap = vdd ratio / (1 + step (code - 8)). The model's falling trip at each code is anchored at the transistors' trip at the tt code (9, 1.4975 V), and it scales as 1 / (ratio - line) because vref follows the rail by 25.2 mV/V. Model figures are from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c). The trim bench's trips come from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c). That bench falls at 4 mV/us and reads `cmp` after one calibration, so its trips sit a few mV from the trip bench's.
 
 | Code | tap/rail (fit) | Falling trip, model (V) | Shift from code 8 (%) | Falling trip, transistors (V) |
 |---|---|---|---|---|
@@ -206,25 +209,25 @@ At tt the model puts code 15 at +10.70 % and code 0 at -12.10 % of code 8, again
 
 ![Falling trip against trim code](datasheet_trim.png)
 
-The model's spread of the trimmed trip over 2000 parts is below. Each part draws its mismatch of vref, divider, offset, DAC and hysteresis, is trimmed at 27 C as in the trip bench, and is then held at -40, 27 and 125 C. The dashed curve puts every part at code 9, which shows the spread that the trim removes. From the CI run of 2026-12-26 (commit c407b99, signoff 1.6c) (model).
+The model's spread of the trimmed trip over 2000 parts is below. Each part draws its mismatch of vref, divider, offset, DAC and hysteresis, is trimmed at 27 C as in the trip bench, and is then held at -40, 27 and 125 C. The dashed curve puts every part at code 9, which shows the spread that the trim removes. From the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c) (model).
 
 ![Modelled falling trip of 2000 parts](datasheet_yield.png)
 
 ## Reference
 
-vref against the rail at three temperatures, from DC sweeps of bm_ref (extracted) in the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). The fit gives 0.8025 V at 27 C and 1.8 V, a slope of 25.2 mV/V above the headroom point, and headroom down to a rail of about 1.16 V at tt. The dashed line marks 1.40 V, the lowest rail of the line regulation row. Rails below the POR threshold (1.176 to 1.256 V over the corners, row por_falling_threshold) are held in reset by the POR whatever vref does, and the sweeps are plotted there as ngspice returned them.
+vref against the rail at three temperatures, from DC sweeps of bm_ref (extracted) in the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c). The fit gives 0.8025 V at 27 C and 1.8 V, a slope of 25.2 mV/V above the headroom point, and headroom down to a rail of about 1.16 V at tt. The dashed line marks 1.40 V, the lowest rail of the line regulation row. Rails below the POR threshold (1.176 to 1.256 V over the corners, row por_falling_threshold) are held in reset by the POR whatever vref does, and the sweeps are plotted there as ngspice returned them.
 
 ![vref against rail](datasheet_vref.png)
 
 ## Comparator and offset DAC
 
-The offset DAC steers unit currents into the comparator's load. The plot gives the input-referred threshold (tap - vref at which `cmp` switches, hysteresis off) at each of the 32 codes beside the model's fit of one weight a bit. The thresholds were measured on the comparator path with bm_ref extracted, bm_calsw schematic, bm_comp extracted, bm_dac extracted, in the CI run of 2026-12-26 (commit c407b99, signoff 1.6c). The fit puts the LSB at 1.71 mV and the whole span at 52.4 mV, and it misses the measured thresholds by 0.39 mV at most.
+The offset DAC steers unit currents into the comparator's load. The plot gives the input-referred threshold (tap - vref at which `cmp` switches, hysteresis off) at each of the 32 codes beside the model's fit of one weight a bit. The thresholds were measured on the comparator path with bm_ref extracted, bm_calsw schematic, bm_comp extracted, bm_dac extracted, in the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c). The fit puts the LSB at 1.71 mV and the whole span at 52.4 mV, and it misses the measured thresholds by 0.39 mV at most.
 
 ![DAC transfer](datasheet_dac.png)
 
 ## Real-number model
 
-The real-number SystemVerilog model (`model/blurail_monitor.sv`) takes its parameters from block simulations at the corner it runs at. Its falling and rising trips at the trimmed code, its falling trip at divider codes 0 and 15 and its power-up release are compared with the whole circuit's. The block runs used bm_ref extracted, bm_div schematic, bm_calsw schematic, bm_comp extracted, bm_dac extracted, bm_por schematic, bm_out schematic. The noise figure is an estimate from .noise, since the devices are silent in a transient. Figures printed by the model bench in the CI run of 2026-12-26 (commit c407b99, signoff 1.6c):
+The real-number SystemVerilog model (`model/blurail_monitor.sv`) takes its parameters from block simulations at the corner it runs at. Its falling and rising trips at the trimmed code, its falling trip at divider codes 0 and 15 and its power-up release are compared with the whole circuit's. The block runs used bm_ref extracted, bm_div schematic, bm_calsw schematic, bm_comp extracted, bm_dac extracted, bm_por schematic, bm_out schematic. The noise figure is an estimate from .noise, since the devices are silent in a transient. Figures printed by the model bench in the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c):
 
 | Figure | Value | Unit |
 |---|---|---|
@@ -268,6 +271,6 @@ The three drawn blocks are Magic Tcl scripts in `layout/` that place the kit's d
 ## Not met and not measured
 
 - Every measured row is met.
-- Open in `signoff/pending`, each with its reason: dac_unit_sigma, comp_offset_sigma, bm_div, bm_calsw, bm_por, bm_out, blurail_monitor_top.
+- Open in `signoff/pending`, each with its reason: dac_unit_sigma, comp_offset_sigma, bm_div, bm_calsw, bm_por, bm_out, blurail_monitor_top, dac_lsb_crossed.
 - The timing diagram, the reference curves, the trim table and the DAC transfer are at tt only.
 - bm_div, bm_calsw, bm_por and bm_out are not drawn, so every whole-circuit figure uses their schematics, and the nets between blocks carry estimated wire loads.

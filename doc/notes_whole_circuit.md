@@ -39,23 +39,44 @@ to ref_ok's at ss_cold). Run: `signoff sim ... trim` at the three corners.
 | ss_cold | 1.6553 V | 1.4952 V | 1.3080 V | +10.71 % / -12.51 % |
 | ff_hot | 1.6220 V | 1.4659 V | 1.2879 V | +10.66 % / -12.14 % |
 
-## Falling rail and brown-out
+## Falling rail and the reference's margin
 
-The `fall` bench calibrates and then lets the rail fall from 1.5 to 0.9 V at 4 mV/us, printing
-the rail at which each flag falls. Run: `signoff sim ... fall --corner ss_cold,ff_hot --samples 0`
-(the row itself runs at ss_cold, at -40 C and 27 C).
+The `pause` bench goes on after its calibrated power-up. With the clock stopped, the rail steps
+to 1.50 V and falls at 1 mV/us to 1.05 V, slowly enough that vref follows its static curve. The
+bench prints the rail at which reset asserts, ref_ok falls and por_ok falls, and vref minus the
+tap from the assertion to por_ok's fall. ref_ok's trip is quoted here once, from this bench, and
+the other files refer to this table. Figures are from the CI run of 2026-12-26 on commit
+c6c66a8, with bm_ref, bm_comp and bm_dac extracted and the other blocks from their schematics.
 
-| Corner, temperature | rst_n | cmp | ref_ok | por_ok | vref at ref_ok's fall |
-|---|---|---|---|---|---|
-| ss, -40 C | 1.4956 V | 1.4957 V | 1.2961 V | 1.2479 V | 0.7982 V |
-| ss, 27 C | 1.4941 V | 1.4942 V | 1.2124 V | 1.2419 V | 0.7929 V |
-| ff, -40 C | 1.4958 V | 1.4958 V | 1.2950 V | 1.1990 V | 0.7734 V |
-| ff, 27 C | 1.4964 V | 1.4965 V | 1.2167 V | 1.1914 V | 0.7724 V |
+| Corner | Reset asserts | ref_ok falls | vref at ref_ok's fall, below its value at 1.8 V | por_ok falls | Least vref - tap | vref - tap at por_ok's fall |
+|---|---|---|---|---|---|---|
+| tt | 1.4982 V | 1.2152 V | 2.17 % | 1.2226 V | 9.25 mV | 142.6 mV |
+| ss_cold | 1.4980 V | 1.2989 V | 1.93 % | 1.2587 V | 10.21 mV | 123.3 mV |
+| ff_hot | 1.4989 V | 1.1056 V | 2.56 % | 1.1791 V | 19.41 mV | 176.3 mV |
 
-So a rail that starves the reference while the POR still holds `por_ok` high exists only at
-ss_cold (1.248 to 1.296 V). The `events` dip goes to 1.28 V, inside that window. At ss_cold
-ref_ok fell to -12 mV during the dip while por_ok stayed at 1.276 V, and `rst_n` stayed below
-0.41 mV from 1 us after assertion to the end. At tt and ff_hot the same dip leaves ref_ok high.
+Over the 8 mismatch samples at ss_cold the least was 6.99 to 22.76 mV and the margin at
+por_ok's fall 112.8 to 140.0 mV, with ref_ok falling at 1.2915 to 1.3164 V and por_ok at
+1.2439 to 1.2765 V, so ref_ok fell first in every sample.
+
+At ff_hot the falling trip (1.528 V) lies above 1.50 V, so reset asserts during the step and
+the window starts about 29 mV below the trip. vref minus the tap is least just after the
+assertion at every corner. There it is the comparator's input threshold on the falling side,
+about half the input hysteresis plus the calibrated residual, and it moves with the
+comparator's bias, which the reference supplies. As the rail falls, the tap falls with it
+(0.53 V/V), while vref ends only 2.1 to 2.5 % below its value at 1.8 V at por_ok's fall. So the
+margin grows to 123 to 176 mV there. The reference keeps its headroom down to the POR at every
+corner, and row `starve_margin` (with `starve_margin_mismatch` over 8 samples at ss_cold)
+holds the least above 5 mV.
+
+ref_ok falls 40 mV above por_ok at ss_cold, and 7 mV and 74 mV below it at tt and ff_hot. So the
+1.28 V dips of `events` and `search_dip` at ss_cold take ref_ok low with por_ok high while vref
+stays within 2.5 % of its value at 1.8 V. There `cmp` reads the rail correctly and
+holds reset, and ref_ok restarts a running search (row `dip_search_restart`).
+
+Since the least lies near the assertion, the row fails outright only when the reference
+starves steeply enough above por_ok's fall to take 15 % or more off vref. A milder loss of
+headroom shows as a lower margin at por_ok's fall and, through the comparator's bias, as a
+smaller least. The runs with less headroom are in the review table (R38).
 
 ## Recovery
 
@@ -152,9 +173,9 @@ back. A smaller time step (20 ns) failed the same way. With the sequencer's outp
 100 ns, which is the largest step of most benches, d_cosim passes each output on without cutting
 the step, and every bench runs through.
 
-**A dip that ref_ok only just saw.** `search_dip` first dipped to 1.28 V for 4.5 us. At ss_cold
-that rail lies about 10 mV below ref_ok's trip, and at so small an overdrive ref_ok took 5.4 us
-to fall (bm_ref before its redraw) and 5.8 us after it. The earlier block still restarted the
+**A dip that ref_ok only just saw.** `search_dip` first dipped to 1.28 V for 4.5 us. At
+ss_cold that rail lies only a little below ref_ok's trip (table above), and at so small an
+overdrive ref_ok took 5.4 us to fall (bm_ref before its redraw) and 5.8 us after it. The earlier block still restarted the
 search, because its fall, once begun, ran on after the rail was back. After the redraw it did
 not, and the CI run of commit edf9367 missed `dip_search_restart` at ss_cold with no figure.
 The dip now lasts 10 us and the bench prints `okfall_us`, so the margin can be seen.
