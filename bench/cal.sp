@@ -23,7 +23,12 @@ vprobe delta 0 pwl(0 0 20u -16m 52u 16m 84u -16m 85u 50m 149u 50m 150u 22m 194u 
 * sequencer held in reset until 86 us
 vpor porsrc 0 pwl(0 0 86u 0 86.1u {vdd})
 rpor porsrc por_ok 1k
-xclk vdd 0 clk bench_clock pulses=150
+
+* The clock runs from 85.5 us, half a period before the release, to 150.5 us, on the same
+* edges as a clock from 0.5 us. While por_ok holds the sequencer its edges only cost time
+* steps: in one tt mismatch sample a run with them from 0.5 us took 64 s against 36 s, with
+* the calibrated offset 0.1 uV and the raw offset 0.4 uV apart.
+xclk vdd 0 clk bench_clock pulses=65 start=85.5u
 .include bench/whole.spice
 
 .control

@@ -28,10 +28,13 @@ vdelta tapsrc tapx pwl(0 0 20u -25m 45u 25m 70u -25m 71u 50m 140u 50m 141u 25m 1
 rtap tapsrc tap 300k
 vprobe delta 0 pwl(0 0 20u -25m 45u 25m 70u -25m 71u 50m 140u 50m 141u 25m 191u -25m 241u 25m)
 
-* sequencer held in reset until 70 us, clock stopped once calibration is over
+* sequencer held in reset until 70 us; the clock runs from half a period before the release
+* until calibration is over (69.5 to 140.5 us), as in bench/cal.sp (in one tt mismatch sample
+* a run with it from 0.5 us took 48 s against 32 s, the calibrated offsets 1 nV apart and the
+* raw ones 18 uV)
 vpor porsrc 0 pwl(0 0 70u 0 70.1u {vdd})
 rpor porsrc por_ok 1k
-xclk vdd 0 clk bench_clock pulses=140
+xclk vdd 0 clk bench_clock pulses=71 start=69.5u
 
 .control
 save v(vdd) v(cmp) v(delta) v(cal_done)

@@ -23,7 +23,8 @@ vprobe delta 0 pwl(0 0 20u -16m 52u 16m 84u -16m 85u 50m 149u 50m 150u 22m 194u 
 * sequencer held in reset until 86 us
 vpor porsrc 0 pwl(0 0 86u 0 86.1u {vdd})
 rpor porsrc por_ok 1k
-xclk vdd 0 clk bench_clock pulses=150
+* clock from half a period before the release, as in bench/cal.sp
+xclk vdd 0 clk bench_clock pulses=65 start=85.5u
 .include bench/whole.spice
 .include bench/seq_cosim_gate.spice
 

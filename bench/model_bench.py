@@ -4,6 +4,7 @@
 Everything is simulated at the corner the bench runs at, in its own folder, from the header
 and netlist that signoff supplies. The comparator's mismatch and the reference's and
 divider's come from 20-copy decks of their own with the kit's mismatch switched on.
+With --codes it runs only the DAC's code triangles and prints the DAC's spans and step.
 """
 
 import json
@@ -277,11 +278,8 @@ def window(code):
 SLOW_SLOPE = 50.0         # V/s, a near-static ramp
 
 
-def run_comparator(folder, header, netlist, ratio, line):
-    """Thresholds at every DAC code, the calibration shift, hysteresis, pole and step delay."""
-    bench_slope = (ratio - line) * BENCH_RATE  # V/s of tap - vref on the trip bench
-
-    # code triangles, hysteresis off, then code 16 with the calibration shift
+def run_transfer(folder, header, netlist):
+    """Threshold at every DAC code, hysteresis off, then code 16's with the calibration shift."""
     transfer = Schedule()
     for code in range(32):
         transfer.triangle(*window(code), TRANSFER_SLOPE, **code_levels(code, cdcal=0.0))
@@ -294,6 +292,13 @@ def run_comparator(folder, header, netlist, ratio, line):
         up, down = trips(waves, "v(cmp0)", period)
         thresholds.append(0.5 * (up + down))
     th_cal = thresholds.pop()
+    return thresholds, th_cal
+
+
+def run_comparator(folder, header, netlist, ratio, line):
+    """Thresholds at every DAC code, the calibration shift, hysteresis, pole and step delay."""
+    bench_slope = (ratio - line) * BENCH_RATE  # V/s of tap - vref on the trip bench
+    thresholds, th_cal = run_transfer(folder, header, netlist)
 
     # code 16, hysteresis on: a near-static triangle, one at the trip bench's slope, then
     # 50 mV steps each way
@@ -681,6 +686,19 @@ def source_of(netlist):
                     else "schematic") for block in BLOCKS}
 
 
+def dac_figures(thresholds, origin):
+    """The DAC's spans and mean step, input-referred, from the thresholds at its 32 codes."""
+    _, misfit = fit.fit_dac(list(range(32)), thresholds)
+    span_high = thresholds[31] - thresholds[16]
+    span_low = thresholds[16] - thresholds[0]
+    return [
+        ("dac_misfit_mv", f"{misfit * 1e3:.3f}", "model's binary DAC against " + origin),
+        ("dac_span_high_mv", f"{span_high * 1e3:.2f}", origin),
+        ("dac_span_low_mv", f"{span_low * 1e3:.2f}", origin),
+        ("lsb_mv", f"{(span_high + span_low) / 31 * 1e3:.3f}", origin),
+    ]
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -696,6 +714,15 @@ def main():
     def source(*names):
         kinds = sorted({blocks[n] for n in names})
         return " and ".join(kinds) + " (" + ", ".join(names) + ")"
+
+    comparator = source("bm_ref", "bm_calsw", "bm_comp", "bm_dac")
+
+    # --codes: the code triangles alone, for the DAC's rows without the fit around them
+    if "--codes" in sys.argv[1:]:
+        thresholds, _ = run_transfer(folder, header, netlist)
+        for name, value, _ in dac_figures(thresholds, comparator):
+            print(f"{name} = {value}")
+        return 0
 
     params, origin = {}, {}
 
@@ -715,7 +742,7 @@ def main():
     ratio_mid = params["DIV_RATIO"]
     thresholds, comp, bench_slope = run_comparator(folder, header, netlist, ratio_mid,
                                                     params["VREF_LINE"])
-    dac, dac_misfit = fit.fit_dac(list(range(32)), thresholds)
+    dac, _ = fit.fit_dac(list(range(32)), thresholds)
     params.update(dac)
     params["CAL_SHIFT"] = comp["th_cal"] - thresholds[16]
     slow_rate = SLOW_SLOPE
@@ -815,10 +842,7 @@ def main():
     lines = [f"{name:16s} {value:12.6g}   {origin[name]}" for name, value in params.items()]
     (folder / "fits.txt").write_text("\n".join(lines) + "\n")
 
-    span_high = thresholds[31] - thresholds[16]
-    span_low = thresholds[16] - thresholds[0]
     whole = source(*BLOCKS)
-    comparator = source("bm_ref", "bm_calsw", "bm_comp", "bm_dac")
     figures = [
         ("code", f"{code}", "model, trim search at 27 C"),
         ("fall_model_v", f"{model_part['fall']:.4f}", "model"),
@@ -844,10 +868,7 @@ def main():
          f"whole circuit, after {RELEASE_RAIL} V on the 10 us ramp, {whole}"),
         ("release_err_us", f"{abs(model_release - release_tr):.2f}", "model against the whole circuit"),
         ("divider_misfit_pct", f"{div_misfit * 100:.3f}", "model's divider equation against " + source("bm_div")),
-        ("dac_misfit_mv", f"{dac_misfit * 1e3:.3f}", "model's binary DAC against " + comparator),
-        ("dac_span_high_mv", f"{span_high * 1e3:.2f}", comparator),
-        ("dac_span_low_mv", f"{span_low * 1e3:.2f}", comparator),
-        ("lsb_mv", f"{(span_high + span_low) / 31 * 1e3:.3f}", comparator),
+        *dac_figures(thresholds, comparator),
         ("noise_uv", f"{noise * 1e6:.1f}", "estimate from .noise, " + comparator),
         ("delay_rise_us", f"{comp['delay_rise'] * 1e6:.3f}", comparator + ", 50 mV step"),
         ("delay_fall_us", f"{comp['delay_fall'] * 1e6:.3f}", comparator + ", 50 mV step"),

@@ -11,9 +11,10 @@ xload rst_n vss vss vbench vbench rst_load sky130_fd_sc_hd__buf_2
 cw_rst rst_n vss 50f
 .ends bm_whole
 
-* 1 MHz bench clock at rail level, 2 ns edges, count pulses then stop
-.subckt bench_clock vdd vss clk params: pulses=130
-vsrc src vss pulse(0 1.8 0.5u 2n 2n 498n 1u {pulses})
+* 1 MHz bench clock at rail level, 2 ns edges, count pulses from the first edge then stop
+* (start stays on the 0.5 us phase of the 1 us grid, so every bench's edges fall alike)
+.subckt bench_clock vdd vss clk params: pulses=130 start=0.5u
+vsrc src vss pulse(0 1.8 {start} 2n 2n 498n 1u {pulses})
 xbuf src vss vss vdd vdd drive sky130_fd_sc_hd__buf_2
 rsrc drive clk 1k
 .ends bench_clock
