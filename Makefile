@@ -60,11 +60,11 @@ drift: rtl layout
 	signoff sim $(EXTRA) cal_drift --corner ss_cold,ff_hot --samples 8
 
 # The configurations run side by side. The models configuration holds the longest chain (its
-# planted faults, the model bench among them, start only after its rows), so bm_ref and bm_dac
-# run at a lower priority and fill the cores that it leaves idle. bm_comp runs at normal
-# priority: its three trip runs are short in CPU but long chains, and at the lower priority they
-# came within a minute of signoff's 30-minute time-out in one CI run and passed it in the next.
-# Each log is printed once all have ended.
+# planted faults start only after its rows), so the drawn blocks' own configurations run at a
+# lower priority and fill the cores that it leaves idle. bm_comp and bm_div run at normal
+# priority: their three trip runs are short in CPU but long chains, and at the lower priority
+# bm_comp's came within a minute of signoff's 30-minute time-out in one CI run and passed it in
+# the next. Each log is printed once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The run record names the run in the README and the datasheet.
@@ -77,7 +77,7 @@ signoff: rtl layout
 	  > build/signoff/run.txt; \
 	pids=""; \
 	for config in $(CONFIGS); do \
-	  case $$config in */blurail_monitor.toml|*/bm_comp.toml) priority=0;; *) priority=10;; esac; \
+	  case $$config in */blurail_monitor.toml|*/bm_comp.toml|*/bm_div.toml) priority=0;; *) priority=10;; esac; \
 	  nice -n $$priority signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
 	  pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
@@ -86,10 +86,13 @@ signoff: rtl layout
 	exit $$status
 
 # drawn core: Magic scripts into build/layout, then signoff's DRC and LVS, then the extracted rows
-DRAWN := bm_ref bm_comp bm_dac
+DRAWN := bm_ref bm_div bm_calsw bm_comp bm_dac bm_por bm_out
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/blurail_monitor.gds
+
+# the top level places the seven block GDS as they were written
+build/layout/blurail_monitor.gds: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout

@@ -1,5 +1,12 @@
 blurail-monitor power-up on a 10 us ramp, step to 1.40 V, fall to 0.9 V
 .include ip/blurail_monitor.spice
+.include ip/bm_ref.spice
+.include ip/bm_div.spice
+.include ip/bm_calsw.spice
+.include ip/bm_comp.spice
+.include ip/bm_dac.spice
+.include ip/bm_por.spice
+.include ip/bm_out.spice
 .include bench/whole.spice
 
 * rail through its source resistance

@@ -1,11 +1,14 @@
-blurail-monitor comparator offset before and after calibration, bm_dac drawn, the other blocks as schematics
-* The other blocks are the fixture, so they come in as schematics. Compared with bench/cal.sp
-* the sweeps are faster and the sequencer is released earlier, for the same figures: the
-* midpoint of the two input trips before calibration (hysteresis off) and after it (hysteresis on).
+blurail-monitor comparator offset before and after calibration, one drawn block, the others as schematics
+* All four blocks of the comparator path come in as schematics. signoff drops the copy of the
+* block that the configuration lists and supplies its extraction, so the same deck serves
+* bm_dac and bm_calsw. Compared with bench/cal.sp the sweeps are faster and the sequencer is
+* released earlier, for the same figures: the midpoint of the two input trips before
+* calibration (hysteresis off) and after it (hysteresis on).
 
 .include ip/bm_ref.spice
 .include ip/bm_calsw.spice
 .include ip/bm_comp.spice
+.include ip/bm_dac.spice
 .include bench/whole.spice
 
 * rail, from zero current

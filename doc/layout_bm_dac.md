@@ -124,7 +124,7 @@ The wiring grew from 1,024 fF (`signoff run signoff/bm_dac.toml --only drc,lvs,p
 from 86 to 213 fF, bit 4 from 101 to 202 fF) and `ngate` (227 to 464 fF), while `trim_l` and
 `trim_r` keep 46 and 44 fF. These nodes only move when the code changes or at power-up.
 
-The row's bench is `bench/cal_dac.sp`, which holds bm_dac as its only listed cell and includes
+The row's bench is `bench/cal_block.sp`, which holds bm_dac as its only listed cell and takes
 bm_ref, bm_calsw and bm_comp as schematics. It runs the sequencer in co-simulation, so
 `make rtl` must have built `build/rtl/bm_seq.vvp` first, or the row gives no value. Density and
 antenna rules were not run (the tool runs neither on a block like this).

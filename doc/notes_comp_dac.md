@@ -217,10 +217,11 @@ not drawn, so bm_dac and its layout are unchanged.
 
 ### Calibrated offset with bm_dac drawn
 
-`bench/cal_dac.sp` is the `cal` bench of `signoff/bm_dac.toml`. It is `bench/cal.sp` with bm_dac
-as the only listed cell, the other blocks included as schematics, the raw sweep at 2 mV/us and
-the calibrated sweep at 1 mV/us, and the sequencer released at 70 us, so the transient is 241 us
-instead of 400 us. A run without `cal_done` prints no calibrated figure.
+`bench/cal_block.sp` is the `cal` bench of `signoff/bm_dac.toml` and `signoff/bm_calsw.toml`. It is
+`bench/cal.sp` with one listed cell (bm_dac or bm_calsw), the other blocks of the comparator path
+included as schematics, the raw sweep at 2 mV/us, the calibrated sweep at 1 mV/us and the
+sequencer released at 70 us instead of 86 us. A run without `cal_done` prints no calibrated
+figure.
 
 The figures below are from the extracted bm_dac, 20 samples at each corner, from
 `signoff run signoff/bm_dac.toml -j 3 --out build/signoff_bm_dac` (SIGNOFF PASS), with the
