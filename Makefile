@@ -99,12 +99,15 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
+# each drawn block's configuration, then the macro's
+CHECKED := $(DRAWN) blurail_monitor_top
+
 lvs: layout
-	@status=0; for cell in $(DRAWN); do \
+	@status=0; for cell in $(CHECKED); do \
 	  signoff run signoff/$$cell.toml --only drc,lvs || status=1; done; exit $$status
 
 pex: layout rtl
-	@status=0; for cell in $(DRAWN); do \
+	@status=0; for cell in $(CHECKED); do \
 	  signoff run signoff/$$cell.toml --only pex,spec || status=1; done; exit $$status
 
 # routed sequencer, the stock ORFS flow into build/flow

@@ -36,11 +36,11 @@ def other_end(temp):
 
 
 def deck(header, netlist, temp, rail, stop_us, name, trim):
+    top = "" if trip.drawn_top(netlist) else f".include {ROOT}/ip/blurail_monitor.spice\n"
     return f"""{name} at {temp} C
 .include {header}
 .include {netlist}
-.include {ROOT}/ip/blurail_monitor.spice
-.include whole.spice
+{top}.include whole.spice
 .temp {temp}
 
 vrail rail 0 pwl({rail})

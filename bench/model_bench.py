@@ -842,7 +842,7 @@ def main():
     lines = [f"{name:16s} {value:12.6g}   {origin[name]}" for name, value in params.items()]
     (folder / "fits.txt").write_text("\n".join(lines) + "\n")
 
-    whole = source(*BLOCKS)
+    whole = "extracted top level" if trip.drawn_top(netlist) else source(*BLOCKS)
     figures = [
         ("code", f"{code}", "model, trim search at 27 C"),
         ("fall_model_v", f"{model_part['fall']:.4f}", "model"),

@@ -8,8 +8,8 @@ run the whole circuit around it.
 """
 
 import argparse
-
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -37,6 +37,11 @@ SWEEPS = {
 CAL_END_US = 120.0
 
 
+def drawn_top(netlist):
+    """Whether the netlist holds the drawn top as its flat extraction, to stand in for ip/'s."""
+    return re.search(r"(?mi)^\.subckt blurail_monitor\s", Path(netlist).read_text()) is not None
+
+
 def deck(header, netlist, code, temp, sweep, schematics):
     high, low, rate = sweep["high"], sweep["low"], sweep["rate_mv_us"]
     fall_us = (high - low) * 1e3 / rate
@@ -46,11 +51,12 @@ def deck(header, netlist, code, temp, sweep, schematics):
     pins = code_pins(code)
     trim_nodes = " ".join("vdd" if pin else "0" for pin in pins)
     fixture = "".join(f".include {ROOT}/ip/{name}.spice\n" for name in schematics)
+    if not drawn_top(netlist):
+        fixture += f".include {ROOT}/ip/blurail_monitor.spice\n"
     return f"""trip at trim code {code}, {temp} C
 .include {header}
 .include {netlist}
-{fixture}.include {ROOT}/ip/blurail_monitor.spice
-.include whole.spice
+{fixture}.include whole.spice
 .temp {temp}
 
 vrail rail 0 pwl(0 0 10u 1.8 {CAL_END_US}u 1.8 {t_top}u {high} {t_low:.1f}u {low} {t_end:.1f}u {high})

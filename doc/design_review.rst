@@ -139,7 +139,7 @@ same rows on the current sources.
      - Codes 0 and 15 moved the trip by -11.3 % and +9.8 %
      - serious
      - Trim segments sized for steps of 1/69 of the code 8 trip
-     - Rows ``trim_span_high`` and ``trim_span_low`` at every corner (in CI). Planted fault ``div_short_span.patch`` (the lengths of 1/75 steps) gave +9.82 % at tt and is a ``[[fault]]`` in CI
+     - Rows ``trim_span_high`` and ``trim_span_low`` at every corner (in CI). Planted fault ``div_short_span.patch`` (the lengths of 1/75 steps) gave +9.82 % at tt on the schematic divider. Since bm_div is drawn, the same slip in ``layout/bm_div.tcl`` (``div_short_span_drawn.patch``) is the ``[[fault]]`` of the models configuration, +9.03 to +9.76 % at the three corners on a patched copy (``signoff sim ... trim``, sources of this change), and ``div_short_span.patch`` fails LVS in ``signoff/bm_div.toml`` (both in CI)
    * - R19
      - A change of temperature after calibration is untested
      - moderate
@@ -247,8 +247,8 @@ Figures marked (in CI) are in the README's results.
    * - R31
      - The wiring between blocks is not extracted
      - moderate
-     - The top level drawn
-     - Open: ``blurail_monitor_top`` in ``signoff/pending``
+     - The four other blocks and the top level drawn (``layout/blurail_monitor.tcl``, ``doc/layout_blurail_monitor.md``). The top's wire estimates left ``ip/blurail_monitor.spice``, and every deck of the models configuration that holds the top simulates its flat extraction, blocks and wiring together
+     - DRC, LVS and extraction of the top in ``signoff/blurail_monitor_top.toml`` with ``function_corners`` on it, and every whole-circuit row of the models configuration on the extracted top (in CI; the README's From column). Planted layout fault ``top_inputs_crossed.patch`` (inp and inn crossed at bm_comp's spines) fails LVS (in CI)
    * - R32
      - The model met the transistors at one point, and the yield drew its offset from 12 copies while labelled 20
      - moderate
@@ -318,7 +318,7 @@ and bm_dac extracted unless a patch puts one back on its schematic.
      - ``layout/bm_comp.tcl`` still routes by collected taps, while a closing statement said it had no placer or router
      - moderate
      - R36's row above and ``doc/layout_bm_comp.md`` say what the script writes by hand (one call a row, the track orders, the trunk positions) and what it computes (the lengths of tracks and trunks from the collected taps). The blocks still to be drawn and the top level are to draw their nets explicitly
-     - Read. bm_div, bm_calsw, bm_por, bm_out and the top level are not drawn yet (``signoff/pending``)
+     - Read. The scripts of bm_div, bm_calsw, bm_por, bm_out and the top level draw each net explicitly, with no collected taps
    * - R42
      - Statements that the files contradicted: ref_ok's trip at ss_cold quoted as 1.302 V, about 1.29 V and near 1.30 V; two readings of ref_ok's trip in one comment of ``ip/bm_ref.spice``; vref's spread in ``signoff/pending``; ``doc/crossings.md`` not rerun after the redraws
      - minor

@@ -639,9 +639,9 @@ class Sheet:
             "where the reference has no headroom. At every power-up a small sequencer cancels the "
             "comparator's offset with a 5-bit current DAC before it lets reset go.", "",
             "The circuit is hand-written SPICE on the sky130A kit, and the sequencer is "
-            "SystemVerilog for sky130_fd_sc_hd. The reference (bm_ref) and the comparator with "
-            "its DAC (bm_comp, bm_dac) are drawn in Magic, and the other blocks are simulated "
-            "from their schematics with estimated wire loads.", "")
+            "SystemVerilog for sky130_fd_sc_hd. All seven blocks and the macro's top level are "
+            "drawn in Magic, and every whole-circuit figure comes from the flat extraction of the "
+            "macro, its blocks and the wiring between them together.", "")
         self.add(f"Unless a table says otherwise, the figures come from {self.run}.", "")
         features = []
         for name, words in FEATURES:
@@ -794,9 +794,8 @@ class Sheet:
             "is the tt value, or the mean of the tt samples. A cell is left blank where the row "
             "gives one value only. From says which blocks the row's bench simulated from their "
             "Magic extraction (with wiring capacitance) and which from the schematic, or that "
-            "the figure is the real-number model's or Icarus's. The nets between blocks keep "
-            "estimated wire loads. Status is signoff's verdict on the row, and a stretch row "
-            "gates nothing.", "")
+            "the figure is the real-number model's or Icarus's. Status is signoff's verdict on "
+            "the row, and a stretch row gates nothing.", "")
         self.add("### Specification", "",
                  *spec_table(self.rows[:self.locked], self.measured, self.statuses, self.folders),
                  "")
@@ -823,7 +822,8 @@ class Sheet:
             report = self.folder / config.stem / "report.json"
             if report.is_file():
                 record = json.loads(report.read_text())
-                figure = record.get("figures", {}).get(f"{config.stem}.area_um2")
+                figure = next((value for key, value in record.get("figures", {}).items()
+                               if key.endswith(".area_um2")), None)
                 area = f"{figure:,.0f}" if isinstance(figure, (int, float)) else ""
                 verdict = f"SIGNOFF {record['verdict']}" if record.get("verdict") else ""
             for row in rows(config):
@@ -839,7 +839,9 @@ class Sheet:
         self.add("### Drawn blocks alone", "",
                  "Each drawn block also has a configuration of its own, in which its row runs on "
                  "its extracted layout with the other blocks' schematics around it, and signoff "
-                 "checks its DRC and LVS there. The verdict is that of the block's whole run, "
+                 "checks its DRC and LVS there. The macro's own configuration, "
+                 "`blurail_monitor_top`, runs its row on the extracted macro and checks its LEF "
+                 "as well. The verdict is that of the block's whole run, "
                  f"DRC and LVS included. From {self.run}:", "",
                  "| Block | Verdict | Area (um2) | Row | Limit | Figure | Measured at | Status |",
                  "|---|---|---|---|---|---|---|---|", *lines, "")
@@ -1010,13 +1012,18 @@ class Sheet:
 
     def layout(self):
         self.add("## Layout", "",
-                 "The three drawn blocks are Magic Tcl scripts in `layout/` that place the kit's "
-                 "device generators and draw their own wiring. The pictures are drawn by "
-                 "`layout/png.py` from the layouts and are not tied to a run. The block notes "
-                 "are in `doc/layout_*.md`.", "",
-                 "| bm_ref | bm_comp | bm_dac |", "|---|---|---|",
-                 "| ![bm_ref](layout_bm_ref.png) | ![bm_comp](layout_bm_comp.png) | "
-                 "![bm_dac](layout_bm_dac.png) |", "")
+                 "The macro and its seven blocks are Magic Tcl scripts in `layout/` that place "
+                 "the kit's device generators, or the drawn blocks, and draw their own wiring. "
+                 "The pictures are drawn by `layout/png.py` from the layouts and are not tied to "
+                 "a run. The notes are in `doc/layout_*.md`, the macro's floorplan and pins in "
+                 "`doc/layout_blurail_monitor.md`.", "",
+                 "![blurail_monitor](layout_blurail_monitor.png)", "",
+                 "| bm_ref | bm_div | bm_calsw | bm_comp |", "|---|---|---|---|",
+                 "| ![bm_ref](layout_bm_ref.png) | ![bm_div](layout_bm_div.png) | "
+                 "![bm_calsw](layout_bm_calsw.png) | ![bm_comp](layout_bm_comp.png) |", "",
+                 "| bm_dac | bm_por | bm_out |", "|---|---|---|",
+                 "| ![bm_dac](layout_bm_dac.png) | ![bm_por](layout_bm_por.png) | "
+                 "![bm_out](layout_bm_out.png) |", "")
 
     def open_items(self):
         missed, absent = [], []
@@ -1046,8 +1053,6 @@ class Sheet:
         lines += [
             "- The timing diagram, the reference curves, the trim table and the DAC transfer are "
             "at tt only.",
-            "- bm_div, bm_calsw, bm_por and bm_out are not drawn, so every whole-circuit figure "
-            "uses their schematics, and the nets between blocks carry estimated wire loads.",
         ]
         self.add(*lines, "")
 

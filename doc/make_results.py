@@ -17,7 +17,10 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 MARKS = {
     "results": ("<!-- results: typed out by doc/make_results.py -->", "<!-- end of results -->"),
     "time": ("<!-- bench time: typed out by doc/make_results.py -->", "<!-- end of bench time -->"),
+    "area": ("<!-- areas: typed out by doc/make_results.py -->", "<!-- end of areas -->"),
 }
+# cells in the order of the floorplan's table, the macro last
+AREA_CELLS = ("bm_ref", "bm_div", "bm_calsw", "bm_comp", "bm_dac", "bm_por", "bm_out", "blurail_monitor")
 
 
 def run_record(folder):
@@ -106,9 +109,12 @@ def source(spec_folder, bench):
         return None
     extracted, schematic = [], []
     for line in found[0].read_text().splitlines():
-        match = re.match(r"\* (bm_\w+)(, extracted by Magic)?$", line)
+        match = re.match(r"\* (bm_\w+|blurail_monitor)(, extracted by Magic)?$", line)
         if match:
-            (extracted if match.group(2) else schematic).append(match.group(1)[3:])
+            name = "top level" if match.group(1) == "blurail_monitor" else match.group(1)[3:]
+            (extracted if match.group(2) else schematic).append(name)
+    if "top level" in extracted and not schematic:
+        return "extracted top level" + (" and blocks" if len(extracted) > 1 else "")
     if extracted and schematic:
         return f"extracted {', '.join(extracted)}; schematic {', '.join(schematic)}"
     if extracted or schematic:
@@ -192,6 +198,22 @@ def bench_time(folder):
     return "\n".join(lines)
 
 
+def areas(folder):
+    """Each drawn cell's area and wiring, as its configuration's report gives them."""
+    _, reports = run_record(folder)
+    figures = {}
+    for report in reports.values():
+        figures.update(report.get("figures", {}))
+    lines = ["| Cell | Area (um2) | Wiring (fF) |", "|---|---:|---:|"]
+    for name in AREA_CELLS:
+        if f"{name}.area_um2" not in figures:
+            sys.exit(f"no report in {folder} gives {name}.area_um2")
+        wiring = figures.get(f"{name}.wiring_fF")
+        lines.append(f"| {name} | {figures[f'{name}.area_um2']:,.0f} | "
+                     + (f"{wiring:,.0f}" if wiring is not None else "not reported") + " |")
+    return "\n".join(lines)
+
+
 def replace(text, key, body):
     begin, end = MARKS[key]
     if begin not in text or end not in text:
@@ -211,6 +233,7 @@ def main():
     text = replace(text, "results", f"Figures from {run}. A blank cell was not measured there.\n\n{tables}\n")
     text = replace(text, "time", f"Run folders of {run}; {run_summary(folder)}.\n\n"
                                  f"{bench_time(folder)}\n")
+    text = replace(text, "area", f"Areas and extracted wiring from {run}.\n\n{areas(folder)}\n")
     readme.write_text(text)
 
 

@@ -16,10 +16,4 @@ xdac vdd vss nbias vref cal_en dac4 dac3 dac2 dac1 dac0 trim_l trim_r bm_dac
 * coarse power-on reset and reset output
 xpor vdd vss por_ok bm_por
 xout vdd vss por_ok ref_ok cmp cal_done rst_n bm_out
-
-* wire estimates on the long analog nets between blocks
-* Only the blocks are drawn, so the top level keeps these estimates.
-cw_vref vref vss 20f
-cw_tap tap vss 15f
-cw_nbias nbias vss 20f
 .ends blurail_monitor

@@ -22,18 +22,20 @@ cancels the comparator's offset with a 5-bit current DAC before it releases rese
 
 ## Results
 
-Every row of the four configurations in `signoff/`, at the three sign-off corners. The "From"
-column says, for each row's bench, which blocks came from their Magic extraction (with
-wiring capacitance) and which from the hand-written schematics, as read from the cells that
-the run simulated. The nets between blocks keep estimated wire loads, since only bm_ref,
-bm_comp and bm_dac are drawn. In the configurations of the three drawn blocks, the benches
-include the other blocks' schematics from `ip/` themselves, so "extracted" there means that
-block alone. "Icarus" marks the logic benches, and the flow rows come from OpenROAD. The
-`model` rows compare the real-number model with the whole circuit, or estimate the yield from
-it, and the DAC rows after them are transistor figures that the same bench measures. The rows
-after `flow_route_violations` are the project's own, in `signoff/blurail_monitor.toml`, and
-stand for the findings of the design review (`doc/design_review.rst`) and the DAC's span and
-step.
+Every row of the configurations in `signoff/`, at the three sign-off corners. The "From"
+column says, for each row's bench, which cells came from their Magic extraction (with wiring
+capacitance) and which from the hand-written schematics, as read from the cells that the run
+simulated. In the models configuration, `signoff/blurail_monitor.toml`, every bench that holds
+the whole circuit simulates the flat extraction of the drawn macro ("extracted top level"), the
+seven blocks and the wiring between them together, and a bench that holds blocks alone gets
+their own extractions. In the configuration of each drawn block, the bench includes the other
+blocks' schematics from `ip/` itself, so "extracted" there means that block alone, and
+`signoff/blurail_monitor_top.toml` runs its row on the extracted macro. "Icarus" marks the logic
+benches, and the flow rows come from OpenROAD. The `model` rows compare the real-number model
+with the whole circuit, or estimate the yield from it, and the DAC rows after them are
+transistor figures from the DAC's code triangles. The rows after `flow_route_violations` are the
+project's own, in `signoff/blurail_monitor.toml`, and stand for the findings of the design review
+(`doc/design_review.rst`) and the DAC's span and step.
 
 <!-- results: typed out by doc/make_results.py -->
 Figures from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c). A blank cell was not measured there.
@@ -134,12 +136,55 @@ and from the model. The datasheet is `doc/datasheet.md`, written by `doc/make_da
 
 ## Layout
 
-The three blocks of the core are drawn by short Magic scripts in `layout/`, which place the
-kit's device generators and draw their own wires. Notes on each are in `doc/layout_*.md`.
+The IP is one analog macro, `blurail_monitor`, 461 um by 380 um. Each of its seven blocks is
+drawn by a short Magic script in `layout/`, which places the kit's device generators and draws
+its own wires, and `layout/blurail_monitor.tcl` places the seven blocks and draws the nets between
+them. `make layout` builds them all into `build/layout`. The notes on each drawing are in
+`doc/layout_*.md`, the macro's in `doc/layout_blurail_monitor.md`. The macro's area includes an
+empty reserve of 43,078 um2 above bm_comp for the second comparator channel of a planned
+early-warning mode.
 
-| bm_ref | bm_comp | bm_dac |
+![blurail_monitor](doc/layout_blurail_monitor.png)
+
+<!-- areas: typed out by doc/make_results.py -->
+<!-- end of areas -->
+
+| bm_ref | bm_div | bm_calsw | bm_comp |
+|---|---|---|---|
+| ![bm_ref](doc/layout_bm_ref.png) | ![bm_div](doc/layout_bm_div.png) | ![bm_calsw](doc/layout_bm_calsw.png) | ![bm_comp](doc/layout_bm_comp.png) |
+
+| bm_dac | bm_por | bm_out |
 |---|---|---|
-| ![bm_ref](doc/layout_bm_ref.png) | ![bm_comp](doc/layout_bm_comp.png) | ![bm_dac](doc/layout_bm_dac.png) |
+| ![bm_dac](doc/layout_bm_dac.png) | ![bm_por](doc/layout_bm_por.png) | ![bm_out](doc/layout_bm_out.png) |
+
+## Using the macro
+
+The macro comes as the GDS and the LEF abstract that `make layout` writes
+(`build/layout/blurail_monitor.gds` and `build/layout/blurail_monitor.lef`), the SPICE
+subcircuit `ip/blurail_monitor.spice` with the blocks in `ip/`, and a Verilog stub of its ports,
+`ip/blurail_monitor.v`, for the digital flow. The sequencer is a separate block. It is placed
+either as RTL (`rtl/bm_seq.sv`, synthesised with the rest of the logic) or as its routed block
+from `make flow` (`build/flow/results/sky130hd/bm_seq/base/6_final.gds`, with its netlist
+`6_final.v`), and is joined to the macro at the pins below.
+
+| Pin | Direction | Edge, layer | Joins |
+|---|---|---|---|
+| vdd | supply | left, metal3 | the 1.8 V rail that is watched; the sequencer runs from the same rail |
+| vss | ground | left, metal3 | ground; the macro's p-taps tie the substrate to it along its bottom and left edges |
+| trim3 to trim0 | input | bottom, metal2 | static divider code, tied to vdd or vss (the code that the trim search picks at 27 C) |
+| rst_n | output | bottom, metal4 | the chip's active-low reset |
+| por_ok, ref_ok, cmp | output | bottom, metal4 | the sequencer's inputs of the same names |
+| cal_en, dac4 to dac0, cal_done | input | bottom, metal4 | the sequencer's outputs of the same names |
+
+The sequencer's pins sit together on the bottom edge at x = 300.6 to 335.0 um, right of
+bm_ref, so that the sequencer is best placed below the macro's right half. Its clock is the
+chip's 1 MHz clock, and it must run from the same vdd as the macro, because it holds its state
+down to the POR's fall. The pins are logic levels of that rail and need no shielding of their
+own. The nodes that do (vref, nbias, tap, and the inp/inn and trim_l/trim_r pairs) are inside the
+macro, shielded there, and carry labels for probing. The LEF obstructs every layer up to metal4
+over the macro and leaves metal5 free. Chip wiring on metal5 should still keep switching nets
+off the comparator band (x = 5 to 444 um, y = 99 to 232 um), where the pairs run on metal3 and
+metal4.
 
 ## Getting started
 
@@ -231,13 +276,13 @@ Run folders of the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c); 37 minut
 
 | Target | What it does |
 |---|---|
-| `make sim CORNER=ss TEMP=-40` | Whole circuit on the 10 us ramp, the 100 ns step to 1.40 V and the fall to 0.9 V, then the 1 ms ramp; prints reset timing and trip points. Both runs take bm_ref, bm_comp and bm_dac from their extraction and the other blocks from their schematics, as signoff's closing line says |
+| `make sim CORNER=ss TEMP=-40` | Whole circuit on the 10 us ramp, the 100 ns step to 1.40 V and the fall to 0.9 V, then the 1 ms ramp; prints reset timing and trip points. Both runs simulate the extracted macro, as signoff's closing line says |
 | `make mc CORNER=ss TEMP=-40` | Fixed-seed mismatch set: offset before and after calibration (20 samples), then, on the 100 us ramp, the highest reset and the reset-valid floor `floor_v`, the rail above which reset stays below 0.2 V up to the rising trip (16 samples) |
 | `make test` | pytest of the measurement code, after building the RTL for d_cosim |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
-| `make layout` | Builds `build/layout/CELL.gds` of bm_ref, bm_comp and bm_dac from `layout/CELL.tcl` with Magic |
-| `make lvs` | DRC and LVS of the three blocks (`signoff run signoff/CELL.toml --only drc,lvs`) |
-| `make pex` | Extraction of the three blocks and each one's row on its extracted layout |
+| `make layout` | Builds `build/layout/CELL.gds` of the seven blocks from `layout/CELL.tcl` with Magic, then the macro `blurail_monitor.gds` and its LEF |
+| `make lvs` | DRC and LVS of the seven blocks and the macro (`signoff run signoff/CELL.toml --only drc,lvs`, the macro's in `signoff/blurail_monitor_top.toml`) |
+| `make pex` | Extraction of the seven blocks and the macro, and each one's row on its extracted layout |
 | `make crossings` | The blocks' shortest benches at ss 125 C and ff -40 C, and the POR over 16 samples there (results in `doc/crossings.md`) |
 | `make drift` | Trip after a change of temperature with the offset code held, 8 samples at ss and ff (results in `doc/notes_whole_circuit.md`) |
 | `make model` | The `model` bench at tt: block runs, fitted parameters, agreement with the whole circuit and the 2000-part yield, each figure with its source |

@@ -166,8 +166,9 @@ place.
 
 `tests/faults/dac_unit_resistor.patch` draws the DAC's unit resistor string with segments of
 l = 51 instead of 102, in the layout script and the schematic, so the unit current and the LSB
-double. The fault is aimed at the model bench's `dac_lsb` row; the calibration rows were not
-run with it. On a scratch copy with the patch (the same bench at tt, sources of commit 1e1fa39)
+double. The fault is aimed at the `dac_lsb` row, whose figure comes from the same code triangles
+that the model's fit uses (bench `dac_codes`, `bench/model_bench.py --codes`, which runs only that
+deck); the calibration rows were not run with it. On a scratch copy with the patch (the same bench at tt, sources of commit 1e1fa39)
 the mean LSB read 3.72 mV against the 2 mV of `dac_lsb`, and the spans +54.5 / -60.9 mV.
 
 **A copy's hysteresis trip outside the coarse window.** The coarse pass reached 12 mV beyond
