@@ -59,12 +59,16 @@ crossings: rtl layout
 drift: rtl layout
 	signoff sim $(EXTRA) cal_drift --corner ss_cold,ff_hot --samples 8
 
-# The configurations run side by side. The models configuration holds the longest chain (its
-# planted faults start only after its rows), so the drawn blocks' own configurations run at a
-# lower priority and fill the cores that it leaves idle. bm_comp and bm_div run at normal
-# priority: their three trip runs are short in CPU but long chains, and at the lower priority
-# bm_comp's came within a minute of signoff's 30-minute time-out in one CI run and passed it in
-# the next. Each log is printed once all have ended.
+# The configurations run side by side, with their run counts set so that about as many
+# simulations run at once as there are cores: 24 calibration runs on 8 cores took 1.5 times the
+# CPU of each run that 8 took, so a run of every configuration at full width lost a third of the
+# machine. The models configuration holds the longest chain (its planted faults start only after
+# its rows) and runs 7 at a time. bm_comp, bm_div, bm_out and the macro have three long
+# whole-circuit runs each and run them one at a time at normal priority (at the lower priority
+# bm_comp's trip runs and the macro's sim runs passed signoff's 30-minute time-out). bm_calsw and
+# bm_dac, with 60 calibration runs each, run 4 at a time at a lower priority and fill the cores
+# that the models configuration leaves idle; bm_ref and bm_por take seconds. Each log is printed
+# once all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The run record names the run in the README and the datasheet.
@@ -77,8 +81,13 @@ signoff: rtl layout
 	  > build/signoff/run.txt; \
 	pids=""; \
 	for config in $(CONFIGS); do \
-	  case $$config in */blurail_monitor.toml|*/bm_comp.toml|*/bm_div.toml) priority=0;; *) priority=10;; esac; \
-	  nice -n $$priority signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	  case $$config in \
+	    */blurail_monitor.toml) priority=0 width=7;; \
+	    */bm_calsw.toml|*/bm_dac.toml) priority=10 width=4;; \
+	    */bm_ref.toml|*/bm_por.toml) priority=10 width=1;; \
+	    *) priority=0 width=1;; \
+	  esac; \
+	  nice -n $$priority signoff run -j $$width $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
 	  pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

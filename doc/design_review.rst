@@ -139,7 +139,7 @@ same rows on the current sources.
      - Codes 0 and 15 moved the trip by -11.3 % and +9.8 %
      - serious
      - Trim segments sized for steps of 1/69 of the code 8 trip
-     - Rows ``trim_span_high`` and ``trim_span_low`` at every corner (in CI). Planted fault ``div_short_span.patch`` (the lengths of 1/75 steps) gave +9.82 % at tt on the schematic divider. Since bm_div is drawn, the same slip in ``layout/bm_div.tcl`` (``div_short_span_drawn.patch``) is the ``[[fault]]`` of the models configuration, +9.03 to +9.76 % at the three corners on a patched copy (``signoff sim ... trim``, sources of this change), and ``div_short_span.patch`` fails LVS in ``signoff/bm_div.toml`` (both in CI)
+     - Rows ``trim_span_high`` and ``trim_span_low`` at every corner (in CI). Planted fault ``div_short_span.patch`` (the lengths of 1/75 steps) gave +9.82 % at tt on the schematic divider. Since bm_div is drawn, the same slip in ``layout/bm_div.tcl`` (``div_short_span_drawn.patch``) is the ``[[fault]]`` of the models configuration, +9.03 to +9.76 % at the three corners on a patched copy (``signoff sim ... trim``, sources of commit a20aca1), and ``div_short_span.patch`` fails LVS in ``signoff/bm_div.toml`` (both in CI)
    * - R19
      - A change of temperature after calibration is untested
      - moderate
