@@ -38,7 +38,7 @@ project's own, in `signoff/blurail_monitor.toml`, and stand for the findings of 
 (`doc/design_review.rst`) and the DAC's span and step.
 
 <!-- results: typed out by doc/make_results.py -->
-Figures from the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c). A blank cell was not measured there.
+Figures from the CI run of 2026-12-26 (commit 6bc8c22, signoff 1.6c). A blank cell was not measured there.
 
 Configuration `signoff/blurail_monitor.toml`:
 
@@ -49,72 +49,102 @@ Configuration `signoff/blurail_monitor.toml`:
 | ref_settle_slow_ramp | ref_start.settle_slow_us | at most 20 us | 0 | 0 | 0 | extracted |
 | ref_loop_stability | ref_loop.gain_peak_db | at most -1 dB | -6.029 | -6.147 | -5.939 | extracted |
 | ref_drift | ref_tc.drift_ppm | at most 150 ppm/C (stretch) | 34.7 | 23.68 | 67.92 | extracted |
-| por_falling_threshold | por.fall_v | 1.05 to 1.35 V | 1.22 | 1.256 | 1.176 | schematic |
-| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.7356 to 0.9421 (20 samples) | -1.032 to 1.135 (20 samples) | -0.6232 to 0.9456 (20 samples) | extracted ref, comp, dac; schematic calsw |
-| offset_before_cal | cal.offset_raw_mv | printed mV (stretch) | -9.794 to 3.042 (20 samples) | -9.618 to 4.643 (20 samples) | -9.08 to 3.162 (20 samples) | extracted ref, comp, dac; schematic calsw |
-| trip_falling | trip.fall_v | 1.45 to 1.55 V | 1.498 | 1.498 | 1.528 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.87 | 36.65 | 30.66 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| reset_hold_on_ramp | ramp_hold.rst_max_v | at most 0.2 V |  | 1.313e-05 to 0.0002046 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_assert_delay | sim.assert_us | at most 10 us | 1.105 | 1.233 | 0.7612 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_hold | sim.hold_max_v | at most 0.2 V | 0.0006651 | 0.0003956 | 0.0007556 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| function_typical | sim.release_fast_us | at most 100 us | 82.61 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| function_corners | sim.release_fast_us | at most 100 us | 82.61 | 85.61 | 77.6 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| quiescent_current | iq.idd_ua | at most 20 uA | 9.134 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| model_agreement | model.trip_err_mv | at most 10 mV | 0.42 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
-| trip_yield | model.yield_pct | at least 99.9 % (stretch) | 100 |  |  | model, fitted on extracted ref, comp, dac; schematic div, calsw, por, out |
+| por_falling_threshold | por.fall_v | 1.05 to 1.35 V | 1.21 | 1.247 | 1.166 | extracted |
+| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.5921 to 1.173 (20 samples) | -0.9321 to 1.662 (20 samples) | -0.6246 to 0.9252 (20 samples) | extracted |
+| offset_before_cal | cal.offset_raw_mv | printed mV (stretch) | -4.306 to 3.343 (20 samples) | -3.918 to 5.173 (20 samples) | -3.352 to 3.105 (20 samples) | extracted |
+| trip_falling | trip.fall_v | 1.45 to 1.55 V | 1.497 | 1.498 | 1.528 | extracted top level |
+| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.96 | 36.74 | 30.72 | extracted top level |
+| reset_hold_on_ramp | ramp_hold.rst_max_v | at most 0.2 V |  | 1.331e-05 to 3.872e-05 (16 samples) |  | extracted top level |
+| brownout_assert_delay | sim.assert_us | at most 10 us | 1.144 | 1.311 | 0.8149 | extracted top level |
+| brownout_hold | sim.hold_max_v | at most 0.2 V | 0.0002786 | 0.0001916 | 0.0004314 | extracted top level |
+| function_typical | sim.release_fast_us | at most 100 us | 82.61 |  |  | extracted top level |
+| function_corners | sim.release_fast_us | at most 100 us | 82.61 | 85.61 | 77.6 | extracted top level |
+| quiescent_current | iq.idd_ua | at most 20 uA | 9.118 |  |  | extracted top level |
+| model_agreement | model.trip_err_mv | at most 10 mV | 0.44 |  |  | model against the whole circuit (extracted top level and blocks) |
+| trip_yield | model.yield_pct | at least 99.9 % (stretch) | 100 |  |  | model, fitted on extracted top level and blocks |
 | logic_bench | logic.failures | at most 0 | 0 |  |  | Icarus |
 | logic_reset_unknowns | logic.reset_unknowns | at most 0 | 0 |  |  | Icarus |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 3.124 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1586 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
 | flow_route_violations | flow.route_violations | at most 0 | 0 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
-| range_step_no_reset | events.step_rst_min_v | at least 1.4 V | 1.62 | 1.62 | 1.62 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_release_hold | events.dip_rst_max_v | at most 0.2 V | 1.038e-05 | 0.0002912 | 1.314e-05 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_return_in_band | trip.band_return_share | 0.2 to 0.8 share of the hysteresis | 0.349 | 0.346 | 0.323 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| trim_code_held | trip.code_diff | 0 to 0 codes | 0 | 0 | 0 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| no_search_on_starved_ref | pause.cal_rail_min_v | at least 1.45 V | 1.795 | 1.796 | 1.795 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| pause_release | pause.release_us | at most 100 us | 43.6 | 44.6 | 44.6 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| step_vref_margin | sim.vref_margin_mv | at least 0 mV |  |  | 65.4 to 88.94 (8 samples) | extracted ref, comp, dac; schematic div, calsw, por, out |
-| starved_pause_mismatch | pause.cal_rail_min_v | at least 1.45 V |  | 1.796 to 1.796 (8 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_search_hit | search_dip.cal_en_at_dip_v | at least 1.0 V | 1.8 | 1.8 | 1.8 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_search_restart | search_dip.recal_start_us | at least 0 us | 43.1 | 46.1 | 38.1 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_search_release | search_dip.release_us | at most 100 us | 79.23 | 82.28 | 74.23 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| ramp_1v62_release | ramp_hold.release_us | at most 100 us |  | 73.71 to 80.71 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_recovery_hold | recover.bo_rst_max_v | at most 0.2 V | 1.107e-05 | 5.478e-06 | 1.399e-05 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_recovery_release | recover.bo_release_us | at most 10 us | 0.2274 | 0.2816 | 0.2222 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| brownout_no_recalibration | recover.bo_cal_en_max_v | at most 0.2 V | 0.0001828 | 0.0001745 | 0.0002354 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_recovery_hold | recover.dip_rst_max_v | at most 0.2 V | 0.0002279 | 2.308e-05 | 0.0002956 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_recalibrates | recover.dip_cal_en_max_v | at least 1.0 V | 1.892 | 1.873 | 1.872 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dip_recovery_release | recover.dip_release_us | at most 100 us | 81.79 | 85.79 | 74.78 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| trim_span_high | trim.span_high_pct | at least 10 % | 10.7 | 10.76 | 10.65 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| trim_span_low | trim.span_low_pct | at most -10 % | -12.2 | -12.34 | -12.12 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| model_rise_agreement | model.rise_err_mv | at most 10 mV | 0.58 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
-| model_code0_agreement | model.fall_code0_err_mv | at most 10 mV | 1.21 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
-| model_code15_agreement | model.fall_code15_err_mv | at most 10 mV | 0.8 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
-| model_release_agreement | model.release_err_us | at most 10 us | 1.11 |  |  | model against the whole circuit (extracted ref, comp, dac; schematic div, calsw, por, out) |
-| dac_span_high | model.dac_span_high_mv | at least 20 mV | 25.39 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dac_span_low | model.dac_span_low_mv | at least 20 mV | 27.37 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| dac_lsb | model.lsb_mv | at most 2 mV | 1.702 |  |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| hyst_mismatch | cal.hyst_rail_mv | 20 to 50 mV | 29.34 to 36.99 (20 samples) | 32.01 to 42.73 (20 samples) | 27.55 to 33.03 (20 samples) | extracted ref, comp, dac; schematic calsw |
-| slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.485 | -2.582 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| slow_ramp_single_release | slow_ramp.released_min_share | at least 0.9 share of the rail | 0.9998 | 0.9998 |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| slow_fall_hold | fall.rst_max_v | at most 0.2 V |  | 0.000438 to 0.0005813 (2 values) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| starve_margin | pause.starve_margin_mv | at least 5 mV | 9.249 | 10.21 | 19.41 | extracted ref, comp, dac; schematic div, calsw, por, out |
-| starve_margin_mismatch | pause.starve_margin_mv | at least 5 mV |  | 6.986 to 22.76 (8 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| reramp_least_hysteresis | ramp_hold.reramp_hyst_margin_mv | at least 0 mV |  | 14.07 to 22.75 (16 samples) |  | extracted ref, comp, dac; schematic div, calsw, por, out |
-| vi_loop_stability_comp | vi_loop.pm_comp_deg | at least 45 deg | 68.72 | 75.88 | 60.49 | extracted ref, comp, dac; schematic div, calsw |
-| vi_loop_stability_dac | vi_loop.pm_dac_deg | at least 45 deg | 66.92 | 74.22 | 58.49 | extracted ref, comp, dac; schematic div, calsw |
+| slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.462 | -2.668 |  | extracted top level |
+| slow_ramp_single_release | slow_ramp.released_min_share | at least 0.9 share of the rail | 0.9998 | 0.9998 |  | extracted top level |
+| range_step_no_reset | events.step_rst_min_v | at least 1.4 V | 1.62 | 1.62 | 1.62 | extracted top level |
+| dip_release_hold | events.dip_rst_max_v | at most 0.2 V | 3.846e-05 | 0.0001738 | 1.473e-05 | extracted top level |
+| dip_return_in_band | trip.band_return_share | 0.2 to 0.8 share of the hysteresis | 0.356 | 0.349 | 0.335 | extracted top level |
+| trim_code_held | trip.code_diff | 0 to 0 codes | 0 | 0 | 0 | extracted top level |
+| no_search_on_starved_ref | pause.cal_rail_min_v | at least 1.45 V | 1.795 | 1.796 | 1.795 | extracted top level |
+| pause_release | pause.release_us | at most 100 us | 43.6 | 44.6 | 44.6 | extracted top level |
+| step_vref_margin | sim.vref_margin_mv | at least 0 mV |  |  | 45.57 to 81.51 (8 samples) | extracted top level |
+| starved_pause_mismatch | pause.cal_rail_min_v | at least 1.45 V |  | 1.796 to 1.796 (8 samples) |  | extracted top level |
+| dip_search_hit | search_dip.cal_en_at_dip_v | at least 1.0 V | 1.8 | 1.8 | 1.8 | extracted top level |
+| dip_search_restart | search_dip.recal_start_us | at least 0 us | 43.1 | 46.1 | 38.1 | extracted top level |
+| dip_search_release | search_dip.release_us | at most 100 us | 79.23 | 82.28 | 74.23 | extracted top level |
+| ramp_1v62_release | ramp_hold.release_us | at most 100 us |  | 74.72 to 80.72 (16 samples) |  | extracted top level |
+| brownout_recovery_hold | recover.bo_rst_max_v | at most 0.2 V | 1.355e-05 | 6.847e-06 | 1.653e-05 | extracted top level |
+| brownout_recovery_release | recover.bo_release_us | at most 10 us | 0.2516 | 0.3046 | 0.2535 | extracted top level |
+| brownout_no_recalibration | recover.bo_cal_en_max_v | at most 0.2 V | 0.0002993 | 0.0002899 | 0.0003717 | extracted top level |
+| dip_recovery_hold | recover.dip_rst_max_v | at most 0.2 V | 0.000131 | 2.845e-05 | 0.0001576 | extracted top level |
+| dip_recalibrates | recover.dip_cal_en_max_v | at least 1.0 V | 1.903 | 1.864 | 1.893 | extracted top level |
+| dip_recovery_release | recover.dip_release_us | at most 100 us | 81.79 | 85.79 | 74.79 | extracted top level |
+| trim_span_high | trim.span_high_pct | at least 10 % | 10.64 | 10.69 | 10.59 | extracted top level |
+| trim_span_low | trim.span_low_pct | at most -10 % | -12.14 | -12.28 | -12.06 | extracted top level |
+| model_rise_agreement | model.rise_err_mv | at most 10 mV | 0.13 |  |  | model against the whole circuit (extracted top level and blocks) |
+| model_code0_agreement | model.fall_code0_err_mv | at most 10 mV | 1.31 |  |  | model against the whole circuit (extracted top level and blocks) |
+| model_code15_agreement | model.fall_code15_err_mv | at most 10 mV | 0.92 |  |  | model against the whole circuit (extracted top level and blocks) |
+| model_release_agreement | model.release_err_us | at most 10 us | 0.11 |  |  | model against the whole circuit (extracted top level and blocks) |
+| dac_span_high | dac_codes.dac_span_high_mv | at least 20 mV | 25.39 |  |  | extracted |
+| dac_span_low | dac_codes.dac_span_low_mv | at least 20 mV | 27.51 |  |  | extracted |
+| dac_lsb | dac_codes.lsb_mv | at most 2 mV | 1.706 |  |  | extracted |
+| hyst_mismatch | cal.hyst_rail_mv | 20 to 50 mV | 28.49 to 37.3 (20 samples) | 30.85 to 42.93 (20 samples) | 26.94 to 33.24 (20 samples) | extracted |
+| slow_fall_hold | fall.rst_max_v | at most 0.2 V |  | 0.0001944 to 0.0002646 (2 values) |  | extracted top level |
+| starve_margin | pause.starve_margin_mv | at least 5 mV | 9.127 | 10.15 | 20.06 | extracted top level |
+| starve_margin_mismatch | pause.starve_margin_mv | at least 5 mV |  | 8.45 to 21.47 (8 samples) |  | extracted top level |
+| reramp_least_hysteresis | ramp_hold.reramp_hyst_margin_mv | at least 0 mV |  | 15.34 to 27.66 (16 samples) |  | extracted top level |
+| vi_loop_stability_comp | vi_loop.pm_comp_deg | at least 45 deg | 68.72 | 75.88 | 60.49 | extracted |
+| vi_loop_stability_dac | vi_loop.pm_dac_deg | at least 45 deg | 66.92 | 74.22 | 58.49 | extracted |
+
+Configuration `signoff/blurail_monitor_top.toml`:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| function_corners | sim.release_fast_us | at most 100 us | 82.61 | 85.61 | 77.6 | extracted top level |
+
+Configuration `signoff/bm_calsw.toml`:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.4697 to 0.8981 (20 samples) | -0.6189 to 1.202 (20 samples) | -0.4124 to 0.9651 (20 samples) | extracted |
 
 Configuration `signoff/bm_comp.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.57 | 36.24 | 30.49 | extracted |
+| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.53 | 36.23 | 30.34 | extracted |
 
 Configuration `signoff/bm_dac.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.3517 to 1.084 (20 samples) | -1.268 to 1.527 (20 samples) | -0.653 to 1.056 (20 samples) | extracted |
+| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.3516 to 1.085 (20 samples) | -1.266 to 1.524 (20 samples) | -0.653 to 1.054 (20 samples) | extracted |
+
+Configuration `signoff/bm_div.toml`:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| trip_falling | trip.fall_v | 1.45 to 1.55 V | 1.498 | 1.499 | 1.528 | extracted |
+
+Configuration `signoff/bm_out.toml`:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| brownout_assert_delay | sim.assert_us | at most 10 us | 0.6297 | 0.6823 | 0.4566 | extracted |
+
+Configuration `signoff/bm_por.toml`:
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| por_falling_threshold | por.fall_v | 1.05 to 1.35 V | 1.21 | 1.247 | 1.166 | extracted |
 
 Configuration `signoff/bm_ref.toml`:
 
@@ -147,6 +177,19 @@ early-warning mode.
 ![blurail_monitor](doc/layout_blurail_monitor.png)
 
 <!-- areas: typed out by doc/make_results.py -->
+Areas and extracted wiring from the CI run of 2026-12-26 (commit 6bc8c22, signoff 1.6c).
+
+| Cell | Area (um2) | Wiring (fF) |
+|---|---:|---:|
+| bm_ref | 24,982 | 869 |
+| bm_div | 9,569 | 308 |
+| bm_calsw | 613 | 57 |
+| bm_comp | 19,938 | 976 |
+| bm_dac | 23,407 | 1,486 |
+| bm_por | 13,281 | 339 |
+| bm_out | 220 | 25 |
+| blurail_monitor | 175,180 | 4,459 |
+
 <!-- end of areas -->
 
 | bm_ref | bm_div | bm_calsw | bm_comp |
@@ -213,62 +256,77 @@ CI (`.ci/run`) installs what it needs, runs `make test` and `make signoff`, and 
 
 ## CI time
 
-The CI run named above (`.ci/run` on a fresh clone with an empty HOME) took 37 minutes on 8
-cores, and the shell's `times` at its end reported 269 CPU minutes of user time for `make test`
-and `make signoff` together. That is over the 35 minutes we aim for. The suite without the
-reference-margin and re-ramp rows took 28 minutes and 208 CPU minutes in the CI run of commit
-c407b99, on the machine of an earlier session. On this machine a run of commit e9d64da, with the
-slow fall in a bench of its own, took 37 minutes and 280 CPU minutes; moving the fall into
-`pause` saved 11 CPU minutes but no wall time. A run with eight of the `model` bench's block
-runs side by side instead of four (commit 5eb4c9f) took 43 minutes, since the extra runs slowed
-every other run at the start more than they shortened the end.
+The CI run named above (`.ci/run` on a fresh clone with an empty HOME, commit 6bc8c22) took
+52 minutes on 8 cores (51.8 from the first to the last line of `.ci/run`), and the shell's
+`times` reported 384 CPU minutes of user time for `make test` and `make signoff` together. That
+is over the 50 minutes we aim for with the drawn macro. Every one of the nine configurations
+ended in SIGNOFF PASS.
 
-The four configurations run side by side, each with as many runs as there are cores. The models configuration and bm_comp run at normal priority, and bm_ref and
-bm_dac at a lower one. The models configuration holds the longest chain: its planted faults,
-among them a second run of the `model` bench, start only once its rows are done. Its benches
-start longest first (`model`, `slow_ramp`, `trip`), so that the 60 short `cal` runs fill the
-cores at the end. bm_comp's three `trip` runs need little CPU but each is a chain of two
-simulations. At the lower priority they took 29 minutes each in one CI run and passed signoff's
-30-minute time-out in the next, so bm_comp now runs at normal priority and is done in about
-4 minutes.
+| Run on this machine | Configurations | Time | CPU (user) | Note |
+|---|---|---|---|---|
+| commit c6c66a8 | 4 | 37 min | 269 min | three blocks drawn |
+| commit 8dd26d8 | 4 | 35.0 min | 267 min | calibration clock only from the release, DAC rows from the code triangles |
+| commit a20aca1 | 9 | 51.2 min | not printed | macro drawn, every configuration 8 runs wide; the macro's `sim` runs passed the 30-minute time-out at the lower priority |
+| commit 6bc8c22 | 9 | 51.8 min | 384 min | the run counts of the Makefile below |
+
+Two measurements set the present schedule. First, the machine loses throughput when it runs
+many more simulations than it has cores. Copies of one `cal` run (tt, sample 1, 37 s alone)
+took 41.5 s of CPU each when 8 ran at once, and 62.3 s each when 24 did; the 24 took 193 s in
+all, 8.0 s a run, against 6.0 s a run for the 8. Second, a long run at the lower priority can
+pass signoff's 30-minute time-out, as bm_comp's `trip` runs once did and the macro's `sim` runs
+did in the run of commit a20aca1. So the models configuration runs 7 simulations at once, bm_comp,
+bm_div, bm_out and the macro run theirs one at a time at normal priority, and bm_calsw and
+bm_dac run 4 at a time at the lower priority (the Makefile's `signoff` target). In the run of
+commit 6bc8c22 the models configuration still finished last, its planted faults taking 441 s
+at the end, while bm_calsw and bm_dac had finished 2 to 4 minutes earlier.
+
+The calibration benches hold the sequencer's clock until half a period before its release,
+since edges during its reset only cost time steps (`bench/cal.sp`), and the DAC's rows take their
+figures from the DAC's code triangles alone (bench `dac_codes`), so that its planted fault no
+longer reruns the whole model bench.
 
 The table below gives, for each bench, the number of run folders and their summed wall-clock
 seconds, read from the file times of each run's deck and log. A command bench such as `trip`
 makes two simulator runs in one folder, and `model` about sixty. Since more runs than cores
-were going at once, each run's wall time is longer than its CPU time, and the sum is larger
-than the CPU minutes above. The shares are still a fair guide: the two calibration benches, with
-60 runs each, take about two thirds of the time.
+were going at once, and bm_calsw's and bm_dac's at the lower priority, each run's wall time is
+longer than its CPU time, and the sum is larger than the CPU minutes above.
 
 <!-- bench time: typed out by doc/make_results.py -->
-Run folders of the CI run of 2026-12-26 (commit c6c66a8, signoff 1.6c); 37 minutes from the start of the signoff runs to the last report, verdicts SIGNOFF PASS for `blurail_monitor`, SIGNOFF PASS for `bm_comp`, SIGNOFF PASS for `bm_dac`, SIGNOFF PASS for `bm_ref`.
+Run folders of the CI run of 2026-12-26 (commit 6bc8c22, signoff 1.6c); 51 minutes from the start of the signoff runs to the last report, verdicts SIGNOFF PASS for `blurail_monitor`, SIGNOFF PASS for `blurail_monitor_top`, SIGNOFF PASS for `bm_calsw`, SIGNOFF PASS for `bm_comp`, SIGNOFF PASS for `bm_dac`, SIGNOFF PASS for `bm_div`, SIGNOFF PASS for `bm_out`, SIGNOFF PASS for `bm_por`, SIGNOFF PASS for `bm_ref`.
 
 | Configuration: bench | Runs | Seconds |
 |---|---|---|
-| bm_dac: cal | 60 | 15583 |
-| blurail_monitor: cal | 60 | 4171 |
-| blurail_monitor: pause | 11 | 2090 |
-| blurail_monitor: ramp_hold | 16 | 1544 |
-| blurail_monitor: sim | 11 | 1403 |
-| blurail_monitor: slow_ramp | 2 | 817 |
-| bm_comp: trip | 3 | 666 |
-| blurail_monitor: recover | 3 | 611 |
-| blurail_monitor: model | 1 | 566 |
-| blurail_monitor: events | 3 | 502 |
-| blurail_monitor: trip | 3 | 468 |
-| blurail_monitor: search_dip | 3 | 408 |
-| blurail_monitor: trim | 3 | 354 |
-| blurail_monitor: fall | 2 | 203 |
-| blurail_monitor: flow | 1 | 133 |
-| blurail_monitor: iq | 1 | 98 |
-| bm_ref: ref_line | 3 | 19 |
-| blurail_monitor: logic | 1 | 10 |
+| bm_dac: cal | 60 | 11796 |
+| bm_calsw: cal | 60 | 11261 |
+| blurail_monitor: cal | 60 | 4477 |
+| blurail_monitor: pause | 11 | 3013 |
+| blurail_monitor: ramp_hold | 16 | 2398 |
+| blurail_monitor: sim | 11 | 1695 |
+| bm_comp: trip | 3 | 1450 |
+| blurail_monitor: slow_ramp | 2 | 1320 |
+| bm_div: trip | 3 | 1277 |
+| blurail_monitor_top: sim | 3 | 1245 |
+| blurail_monitor: recover | 3 | 994 |
+| blurail_monitor: trip | 3 | 876 |
+| bm_out: sim | 3 | 737 |
+| blurail_monitor: model | 1 | 625 |
+| blurail_monitor: search_dip | 3 | 617 |
+| blurail_monitor: events | 3 | 615 |
+| blurail_monitor: trim | 3 | 511 |
+| blurail_monitor: fall | 2 | 323 |
+| bm_por: por | 3 | 283 |
+| bm_ref: ref_line | 3 | 235 |
+| blurail_monitor: iq | 1 | 158 |
+| blurail_monitor: flow | 1 | 120 |
+| blurail_monitor: dac_codes | 1 | 66 |
+| blurail_monitor: logic | 1 | 12 |
+| blurail_monitor: por | 3 | 11 |
 | blurail_monitor: ref_start | 3 | 9 |
-| blurail_monitor: ref_tc | 3 | 8 |
-| blurail_monitor: por | 3 | 8 |
-| blurail_monitor: vi_loop | 3 | 7 |
-| blurail_monitor: ref_line | 3 | 5 |
+| blurail_monitor: vi_loop | 3 | 9 |
+| blurail_monitor: ref_tc | 3 | 7 |
+| blurail_monitor: ref_line | 3 | 6 |
 | blurail_monitor: ref_loop | 3 | 2 |
-| total | 205 | 29687 |
+| total | 278 | 46149 |
 
 <!-- end of bench time -->
 
@@ -303,13 +361,13 @@ after calibration `cal_drift`.
 
 | Folder | Contents |
 |---|---|
-| `ip/` | One SPICE subcircuit a block and the top `blurail_monitor`, hand-written except `bm_dac`, which `ip/gen_bm_dac.py` types out |
+| `ip/` | One SPICE subcircuit a block and the top `blurail_monitor`, hand-written except `bm_dac`, which `ip/gen_bm_dac.py` types out, and the macro's Verilog stub `blurail_monitor.v` |
 | `rtl/` | The sequencer `bm_seq.sv` |
 | `model/` | The real-number model of the analog part and the fitting code |
 | `flow/` | ORFS configuration, SDC and the flow script of the sequencer |
 | `bench/` | ngspice decks, the d_cosim harness, the trim search, the model bench and the Icarus benches |
 | `meas/` | Measurement code used by the command benches |
-| `signoff/` | The sign-off configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | The sign-off configurations (the models configuration, one for each drawn block and one for the macro), the copy of the locked limits, and the pending list |
 | `tests/` | pytest of the measurement code, with its inputs in `tests/cases/` |
-| `layout/` | Magic scripts of the drawn blocks and the script that draws their pictures |
+| `layout/` | Magic scripts of the seven blocks and of the macro's top level, and the script that draws their pictures |
 | `doc/` | The datasheet, design notes, the device survey, layout notes and the design review table |
