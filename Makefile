@@ -100,6 +100,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: $(DRAWN:%=build/layout/%.gds) build/layout/blurail_monitor.gds
 
+# the newer block scripts share their drawing procedures
+$(patsubst %,build/layout/%.gds,bm_div bm_calsw bm_por bm_out): layout/draw.tcl
+
 # the top level places the seven block GDS as they were written
 build/layout/blurail_monitor.gds: $(DRAWN:%=build/layout/%.gds)
 

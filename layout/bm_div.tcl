@@ -6,12 +6,7 @@ snap internal
 drc off
 
 # drawing procedures, all coordinates in um
-proc u {x} { return [expr {int(round($x * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
+source layout/draw.tcl
 
 # one generator cell with its own origin at (x, y), turned by orient
 proc place {name gen orient x y args} {
@@ -29,30 +24,11 @@ proc place {name gen orient x y args} {
     select clear
 }
 
-# via1 on a vertical m1 stripe or pad
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# via1 on a horizontal m1 bar or gate contact
-proc via1h {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # via2 with its metal2 pad long in x, for horizontal metal2
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect m3contact [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc hwire {layer x1 x2 y {w 0.3}} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
 }
 
 proc vwire {layer x y1 y2 {w 0.26}} {

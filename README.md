@@ -369,5 +369,5 @@ after calibration `cal_drift`.
 | `meas/` | Measurement code used by the command benches |
 | `signoff/` | The sign-off configurations (the models configuration, one for each drawn block and one for the macro), the copy of the locked limits, and the pending list |
 | `tests/` | pytest of the measurement code, with its inputs in `tests/cases/` |
-| `layout/` | Magic scripts of the seven blocks and of the macro's top level, and the script that draws their pictures |
+| `layout/` | Magic scripts of the seven blocks and of the macro's top level, the drawing procedures that four of them share (`draw.tcl`), and the script that draws their pictures |
 | `doc/` | The datasheet, design notes, the device survey, layout notes and the design review table |
