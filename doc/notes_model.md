@@ -201,3 +201,10 @@ commit a510979 caught the first one as a planted fault too.
 With the hysteresis left out, `trip_yield` still read 100 %, because each part is trimmed on the
 model itself. The yield row therefore shows the spread of trimmed parts about their own model,
 and `model_agreement` is the row that ties the model to the transistors.
+
+**An agreement too close for the unit check.** With the macro extracted, the model's rising trip
+met the transistors' within 0.13 mV at tt (`signoff sim signoff/blurail_monitor.toml model
+--corner tt`, sources of commit a20aca1). signoff read a figure that far under its 10 mV limit
+as one printed without its unit's prefix and left the row unmeasured. The figures are in mV and
+us as printed, so the model bench's `as_printed` now lists every agreement figure, not only
+the falling trip's.
