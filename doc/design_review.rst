@@ -324,3 +324,8 @@ and bm_dac extracted unless a patch puts one back on its schematic.
      - minor
      - ref_ok's trip at each corner is measured by ``pause`` on its slow fall and quoted once, in ``doc/notes_whole_circuit.md``; ``ip/bm_ref.spice``, ``bench/ramp_hold.sp``, ``bench/search_dip.sp``, ``bench/events.sp`` and ``doc/notes_div_out_seq.md`` refer to it. ``signoff/pending`` quotes vref's spread from the 40-sample run (R40). ``doc/crossings.md`` is from a new run
      - ``make crossings`` on the sources of commit fe5cb4e (22 minutes): every row met at ss 125 C and ff -40 C. The DAC's LSB at ff and -40 C was 2.02 mV in ``dac_sweep``, over the 2 mV of ``dac_lsb``, which is judged at tt only; it is listed as ``dac_lsb_crossed``
+   * - ``ref_settle_*_cold``
+     - Consumer leakage into vref held off the start-up: 27.0 us after 1.40 V, 1 ms ramp, ff, -40 C
+     - serious
+     - The kick pulls pbias to vss, not into nbias
+     - Both ramps at -40 C, macro (in CI). ``ref_kick_into_nbias.patch``: 27.0 us

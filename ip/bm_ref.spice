@@ -25,9 +25,12 @@ xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * start-up
 * The pull-up is gated by vref, so it shuts off once the output branch runs. It is
 * long to keep its leak small at ff_hot, and xms2 is wide enough to win against it.
+* The kick pulls pbias to vss rather than into nbias, so it never ties pbias to nbias,
+* and its drive is the start node itself. Leakage of vref's consumers can hold vref near
+* 0.4 V at -40 C, which leaves the start node at about 0.5 V until the loop runs.
 xms1 start vref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xms2 start nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms3 pbias start nbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3 pbias start vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference output
 * The loop current rises with temperature, so the diode runs below its fixed-current

@@ -280,7 +280,7 @@ set cursor [expr {$cursor + 1.5}]
 nrow 1
 mos xms2 sky130_fd_pr__nfet_01v8_lvt 1 2 1 {vss start} nbias vss
 set cursor [expr {$cursor + $gap}]
-mos xms3 sky130_fd_pr__nfet_01v8_lvt 1 1 1 {nbias pbias} start vss
+mos xms3 sky130_fd_pr__nfet_01v8_lvt 1 1 1 {vss pbias} start vss
 set cursor [expr {$cursor + $gap}]
 nrow 0.42
 mos xdst sky130_fd_pr__nfet_01v8_lvt 0.42 0.5 1 {vss dly} start vss

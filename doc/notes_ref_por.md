@@ -12,7 +12,8 @@ and its resistor. At 1.40 V and ss_cold xm2 still has 0.21 V across it.
 `pbias` is bypassed to vdd and `nbias` to vss with about 0.5 pF of MIM each, and `vref` has an
 nfet MOS capacitor to vss. A 100 ns rail step therefore leaves every gate-source voltage in
 place. The start-up pull-up is a long pfet gated by `vref`, so it is off once the output branch
-runs. It drives an nfet that injects current from `pbias` into `nbias`.
+runs. It drives an nfet that pulls `pbias` towards vss, and an nfet on `nbias` turns it off once
+the loop carries current.
 
 The output branch is a pair of 10/4 pfet units from `pbias` into a res_high_po_0p69 of 380 um in series with
 an nfet_01v8 1/6 diode. We first placed a bare diode at the fixed-current zero-TC density
@@ -119,6 +120,19 @@ lowers `vref` to 0.80 V, and the divider ratio has to follow.
 **Start-up that never ended at ff_hot.** Once `vref` fell to 0.80 V, the vref-gated pull-up saw
 a gate-source voltage of 1.18 V against a threshold of 0.84 V at ff_hot and stayed on, so the
 kick kept injecting. We lengthened the pull-up to 20 um and widened the nfet that turns it off.
+
+**Start-up held off by leakage into vref.** In the macro, the reference settled 27.0 us after the
+rail reached 1.40 V on the 1 ms ramp at ff and -40 C (limit 20 us). While the loop is off, the
+consumers of `vref` leak about 0.1 nA into it, which only the subthreshold current of xmd sinks at
+-40 C. So `vref` floated to 0.39 V, and the vref-gated pull-up raised the start node only to 0.66 to
+0.81 V. The kick then injected from `pbias` into `nbias`, so its drive was the start node less
+`nbias`, and it tied `pbias` to `nbias`. The loop stayed at a few nA until the rail reached 1.42 V.
+The kick now pulls `pbias` to vss. At ff and -40 C the loop then runs from a 1.24 V rail, and with
+an extra 1, 5 and 20 nA forced into `vref` from 1.30, 1.36 and 1.42 V (probe runs of the macro
+with bm_ref from its schematic, outside CI). In the extracted macro `vref` is within 2 % from a
+1.29 V rail there (`ref_start`). We first tried a sink on the diode node, gated by the start node. It held
+`vref` down, so the pull-up never let go, and the start-up latched on at a 1.98 V rail. The lumped
+loads of the earlier `ref_start` deck leaked nothing into `vref`, which is why it had passed.
 
 **ref_ok tripped too late.** Sensing against half the loop current put the trip at 1.09 V at
 tt, where `vref` was already 12 % low. The headroom canary and the 0.8 I0 replica now trip when
