@@ -35,30 +35,32 @@ benches, and the flow rows come from OpenROAD. The `model` rows compare the real
 with the whole circuit, or estimate the yield from it, and the DAC rows after them are
 transistor figures from the DAC's code triangles. The rows after `flow_route_violations` are the
 project's own, in `signoff/blurail_monitor.toml`, and stand for the findings of the design review
-(`doc/design_review.rst`) and the DAC's span and step.
+(`doc/design_review.rst`), the DAC's span and step, and the reference's start-up at -40 C. The
+two `_cold` rows run at -40 C, so their tt and ff_hot columns are the typical and fast process
+at that temperature (ss_cold is at -40 C already).
 
 <!-- results: typed out by doc/make_results.py -->
-Figures from the CI run of 2026-12-26 (commit 6bc8c22, signoff 1.6c). A blank cell was not measured there.
+Figures from the CI run of 2026-12-27 (commit a859647, signoff 1.6c). A blank cell was not measured there.
 
 Configuration `signoff/blurail_monitor.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| ref_line_regulation | ref_line.dev_pct | at most 2 % | 1.304 | 1.38 | 1.251 | extracted |
-| ref_settle_fast_ramp | ref_start.settle_fast_us | at most 20 us | 3.902 | 4.258 | 3.088 | extracted |
-| ref_settle_slow_ramp | ref_start.settle_slow_us | at most 20 us | 0 | 0 | 0 | extracted |
-| ref_loop_stability | ref_loop.gain_peak_db | at most -1 dB | -6.029 | -6.147 | -5.939 | extracted |
-| ref_drift | ref_tc.drift_ppm | at most 150 ppm/C (stretch) | 34.7 | 23.68 | 67.92 | extracted |
+| ref_line_regulation | ref_line.dev_pct | at most 2 % | 1.304 | 1.38 | 1.252 | extracted |
+| ref_settle_fast_ramp | ref_start.settle_fast_us | at most 20 us | 2.718 | 2.657 | 2.493 | extracted top level |
+| ref_settle_slow_ramp | ref_start.settle_slow_us | at most 20 us | 0 | 0 | 0 | extracted top level |
+| ref_loop_stability | ref_loop.gain_peak_db | at most -1 dB | -6.029 | -6.148 | -5.941 | extracted |
+| ref_drift | ref_tc.drift_ppm | at most 150 ppm/C (stretch) | 35.03 | 23.87 | 68.55 | extracted |
 | por_falling_threshold | por.fall_v | 1.05 to 1.35 V | 1.21 | 1.247 | 1.166 | extracted |
-| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.5921 to 1.173 (20 samples) | -0.9321 to 1.662 (20 samples) | -0.6246 to 0.9252 (20 samples) | extracted |
-| offset_before_cal | cal.offset_raw_mv | printed mV (stretch) | -4.306 to 3.343 (20 samples) | -3.918 to 5.173 (20 samples) | -3.352 to 3.105 (20 samples) | extracted |
+| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.5921 to 1.173 (20 samples) | -0.9321 to 1.662 (20 samples) | -0.6258 to 0.924 (20 samples) | extracted |
+| offset_before_cal | cal.offset_raw_mv | printed mV (stretch) | -4.32 to 3.355 (20 samples) | -3.977 to 5.196 (20 samples) | -3.35 to 3.1 (20 samples) | extracted |
 | trip_falling | trip.fall_v | 1.45 to 1.55 V | 1.497 | 1.498 | 1.528 | extracted top level |
-| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.96 | 36.74 | 30.72 | extracted top level |
-| reset_hold_on_ramp | ramp_hold.rst_max_v | at most 0.2 V |  | 1.331e-05 to 3.872e-05 (16 samples) |  | extracted top level |
-| brownout_assert_delay | sim.assert_us | at most 10 us | 1.144 | 1.311 | 0.8149 | extracted top level |
-| brownout_hold | sim.hold_max_v | at most 0.2 V | 0.0002786 | 0.0001916 | 0.0004314 | extracted top level |
-| function_typical | sim.release_fast_us | at most 100 us | 82.61 |  |  | extracted top level |
-| function_corners | sim.release_fast_us | at most 100 us | 82.61 | 85.61 | 77.6 | extracted top level |
+| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.97 | 36.74 | 30.7 | extracted top level |
+| reset_hold_on_ramp | ramp_hold.rst_max_v | at most 0.2 V |  | 1.247e-05 to 3.704e-05 (16 samples) |  | extracted top level |
+| brownout_assert_delay | sim.assert_us | at most 10 us | 1.144 | 1.311 | 0.814 | extracted top level |
+| brownout_hold | sim.hold_max_v | at most 0.2 V | 0.0002809 | 0.0001916 | 0.0004249 | extracted top level |
+| function_typical | sim.release_fast_us | at most 100 us | 77.61 |  |  | extracted top level |
+| function_corners | sim.release_fast_us | at most 100 us | 77.61 | 79.61 | 72.6 | extracted top level |
 | quiescent_current | iq.idd_ua | at most 20 uA | 9.118 |  |  | extracted top level |
 | model_agreement | model.trip_err_mv | at most 10 mV | 0.44 |  |  | model against the whole circuit (extracted top level and blocks) |
 | trip_yield | model.yield_pct | at least 99.9 % (stretch) | 100 |  |  | model, fitted on extracted top level and blocks |
@@ -67,78 +69,80 @@ Configuration `signoff/blurail_monitor.toml`:
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 3.124 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1586 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
 | flow_route_violations | flow.route_violations | at most 0 | 0 |  |  | OpenROAD flow, sky130_fd_sc_hd slow and fast Liberty |
-| slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.462 | -2.668 |  | extracted top level |
+| slow_ramp_release | slow_ramp.release_margin_mv | at least -5 mV | -2.506 | -2.669 |  | extracted top level |
 | slow_ramp_single_release | slow_ramp.released_min_share | at least 0.9 share of the rail | 0.9998 | 0.9998 |  | extracted top level |
 | range_step_no_reset | events.step_rst_min_v | at least 1.4 V | 1.62 | 1.62 | 1.62 | extracted top level |
-| dip_release_hold | events.dip_rst_max_v | at most 0.2 V | 3.846e-05 | 0.0001738 | 1.473e-05 | extracted top level |
-| dip_return_in_band | trip.band_return_share | 0.2 to 0.8 share of the hysteresis | 0.356 | 0.349 | 0.335 | extracted top level |
+| dip_release_hold | events.dip_rst_max_v | at most 0.2 V | 3.853e-05 | 0.0001839 | 3.695e-05 | extracted top level |
+| dip_return_in_band | trip.band_return_share | 0.2 to 0.8 share of the hysteresis | 0.356 | 0.349 | 0.331 | extracted top level |
 | trim_code_held | trip.code_diff | 0 to 0 codes | 0 | 0 | 0 | extracted top level |
 | no_search_on_starved_ref | pause.cal_rail_min_v | at least 1.45 V | 1.795 | 1.796 | 1.795 | extracted top level |
 | pause_release | pause.release_us | at most 100 us | 43.6 | 44.6 | 44.6 | extracted top level |
-| step_vref_margin | sim.vref_margin_mv | at least 0 mV |  |  | 45.57 to 81.51 (8 samples) | extracted top level |
+| step_vref_margin | sim.vref_margin_mv | at least 0 mV |  |  | 45.63 to 81.58 (8 samples) | extracted top level |
 | starved_pause_mismatch | pause.cal_rail_min_v | at least 1.45 V |  | 1.796 to 1.796 (8 samples) |  | extracted top level |
 | dip_search_hit | search_dip.cal_en_at_dip_v | at least 1.0 V | 1.8 | 1.8 | 1.8 | extracted top level |
 | dip_search_restart | search_dip.recal_start_us | at least 0 us | 43.1 | 46.1 | 38.1 | extracted top level |
 | dip_search_release | search_dip.release_us | at most 100 us | 79.23 | 82.28 | 74.23 | extracted top level |
-| ramp_1v62_release | ramp_hold.release_us | at most 100 us |  | 74.72 to 80.72 (16 samples) |  | extracted top level |
+| ramp_1v62_release | ramp_hold.release_us | at most 100 us |  | 62.71 to 66.71 (16 samples) |  | extracted top level |
 | brownout_recovery_hold | recover.bo_rst_max_v | at most 0.2 V | 1.355e-05 | 6.847e-06 | 1.653e-05 | extracted top level |
-| brownout_recovery_release | recover.bo_release_us | at most 10 us | 0.2516 | 0.3046 | 0.2535 | extracted top level |
+| brownout_recovery_release | recover.bo_release_us | at most 10 us | 0.2516 | 0.3046 | 0.2537 | extracted top level |
 | brownout_no_recalibration | recover.bo_cal_en_max_v | at most 0.2 V | 0.0002993 | 0.0002899 | 0.0003717 | extracted top level |
-| dip_recovery_hold | recover.dip_rst_max_v | at most 0.2 V | 0.000131 | 2.845e-05 | 0.0001576 | extracted top level |
+| dip_recovery_hold | recover.dip_rst_max_v | at most 0.2 V | 0.0001304 | 2.845e-05 | 0.0001577 | extracted top level |
 | dip_recalibrates | recover.dip_cal_en_max_v | at least 1.0 V | 1.903 | 1.864 | 1.893 | extracted top level |
-| dip_recovery_release | recover.dip_release_us | at most 100 us | 81.79 | 85.79 | 74.79 | extracted top level |
-| trim_span_high | trim.span_high_pct | at least 10 % | 10.64 | 10.69 | 10.59 | extracted top level |
+| dip_recovery_release | recover.dip_release_us | at most 100 us | 78.79 | 82.79 | 74.79 | extracted top level |
+| trim_span_high | trim.span_high_pct | at least 10 % | 10.64 | 10.69 | 10.6 | extracted top level |
 | trim_span_low | trim.span_low_pct | at most -10 % | -12.14 | -12.28 | -12.06 | extracted top level |
-| model_rise_agreement | model.rise_err_mv | at most 10 mV | 0.13 |  |  | model against the whole circuit (extracted top level and blocks) |
-| model_code0_agreement | model.fall_code0_err_mv | at most 10 mV | 1.31 |  |  | model against the whole circuit (extracted top level and blocks) |
-| model_code15_agreement | model.fall_code15_err_mv | at most 10 mV | 0.92 |  |  | model against the whole circuit (extracted top level and blocks) |
-| model_release_agreement | model.release_err_us | at most 10 us | 0.11 |  |  | model against the whole circuit (extracted top level and blocks) |
+| model_rise_agreement | model.rise_err_mv | at most 10 mV | 0.65 |  |  | model against the whole circuit (extracted top level and blocks) |
+| model_code0_agreement | model.fall_code0_err_mv | at most 10 mV | 1.32 |  |  | model against the whole circuit (extracted top level and blocks) |
+| model_code15_agreement | model.fall_code15_err_mv | at most 10 mV | 0.91 |  |  | model against the whole circuit (extracted top level and blocks) |
+| model_release_agreement | model.release_err_us | at most 10 us | 1.11 |  |  | model against the whole circuit (extracted top level and blocks) |
 | dac_span_high | dac_codes.dac_span_high_mv | at least 20 mV | 25.39 |  |  | extracted |
-| dac_span_low | dac_codes.dac_span_low_mv | at least 20 mV | 27.51 |  |  | extracted |
-| dac_lsb | dac_codes.lsb_mv | at most 2 mV | 1.706 |  |  | extracted |
-| hyst_mismatch | cal.hyst_rail_mv | 20 to 50 mV | 28.49 to 37.3 (20 samples) | 30.85 to 42.93 (20 samples) | 26.94 to 33.24 (20 samples) | extracted |
-| slow_fall_hold | fall.rst_max_v | at most 0.2 V |  | 0.0001944 to 0.0002646 (2 values) |  | extracted top level |
-| starve_margin | pause.starve_margin_mv | at least 5 mV | 9.127 | 10.15 | 20.06 | extracted top level |
+| dac_span_low | dac_codes.dac_span_low_mv | at least 20 mV | 27.64 |  |  | extracted |
+| dac_lsb | dac_codes.lsb_mv | at most 2 mV | 1.711 |  |  | extracted |
+| hyst_mismatch | cal.hyst_rail_mv | 20 to 50 mV | 28.49 to 37.3 (20 samples) | 30.85 to 42.93 (20 samples) | 26.93 to 33.21 (20 samples) | extracted |
+| slow_fall_hold | fall.rst_max_v | at most 0.2 V |  | 0.0002138 to 0.0002646 (2 values) |  | extracted top level |
+| starve_margin | pause.starve_margin_mv | at least 5 mV | 9.126 | 10.15 | 20.09 | extracted top level |
 | starve_margin_mismatch | pause.starve_margin_mv | at least 5 mV |  | 8.45 to 21.47 (8 samples) |  | extracted top level |
-| reramp_least_hysteresis | ramp_hold.reramp_hyst_margin_mv | at least 0 mV |  | 15.34 to 27.66 (16 samples) |  | extracted top level |
-| vi_loop_stability_comp | vi_loop.pm_comp_deg | at least 45 deg | 68.72 | 75.88 | 60.49 | extracted |
-| vi_loop_stability_dac | vi_loop.pm_dac_deg | at least 45 deg | 66.92 | 74.22 | 58.49 | extracted |
+| reramp_least_hysteresis | ramp_hold.reramp_hyst_margin_mv | at least 0 mV |  | 15.29 to 27.67 (16 samples) |  | extracted top level |
+| vi_loop_stability_comp | vi_loop.pm_comp_deg | at least 45 deg | 68.72 | 75.88 | 60.48 | extracted |
+| vi_loop_stability_dac | vi_loop.pm_dac_deg | at least 45 deg | 66.92 | 74.22 | 58.48 | extracted |
+| ref_settle_fast_ramp_cold | ref_start.settle_fast_us | at most 20 us | 2.586 |  | 2.531 | extracted top level |
+| ref_settle_slow_ramp_cold | ref_start.settle_slow_us | at most 20 us | 0 |  | 0 | extracted top level |
 
 Configuration `signoff/blurail_monitor_top.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| function_corners | sim.release_fast_us | at most 100 us | 82.61 | 85.61 | 77.6 | extracted top level |
+| function_corners | sim.release_fast_us | at most 100 us | 77.61 | 79.61 | 72.6 | extracted top level |
 
 Configuration `signoff/bm_calsw.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.4697 to 0.8981 (20 samples) | -0.6189 to 1.202 (20 samples) | -0.4124 to 0.9651 (20 samples) | extracted |
+| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.4555 to 0.9018 (20 samples) | -0.6436 to 1.201 (20 samples) | -0.4124 to 0.963 (20 samples) | extracted |
 
 Configuration `signoff/bm_comp.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.53 | 36.23 | 30.34 | extracted |
+| hysteresis | trip.hyst_mv | 20 to 50 mV | 32.52 | 36.24 | 30.44 | extracted |
 
 Configuration `signoff/bm_dac.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.3516 to 1.085 (20 samples) | -1.266 to 1.524 (20 samples) | -0.653 to 1.054 (20 samples) | extracted |
+| offset_after_cal | cal.offset_mv | -2 to 2 mV | -0.3518 to 1.087 (20 samples) | -1.25 to 1.528 (20 samples) | -0.6408 to 1.049 (20 samples) | extracted |
 
 Configuration `signoff/bm_div.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| trip_falling | trip.fall_v | 1.45 to 1.55 V | 1.498 | 1.499 | 1.528 | extracted |
+| trip_falling | trip.fall_v | 1.45 to 1.55 V | 1.498 | 1.499 | 1.529 | extracted |
 
 Configuration `signoff/bm_out.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| brownout_assert_delay | sim.assert_us | at most 10 us | 0.6297 | 0.6823 | 0.4566 | extracted |
+| brownout_assert_delay | sim.assert_us | at most 10 us | 0.6297 | 0.6825 | 0.4557 | extracted |
 
 Configuration `signoff/bm_por.toml`:
 
@@ -150,7 +154,7 @@ Configuration `signoff/bm_ref.toml`:
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| ref_line_regulation | ref_line.dev_pct | at most 2 % | 1.304 | 1.38 | 1.251 | extracted |
+| ref_line_regulation | ref_line.dev_pct | at most 2 % | 1.304 | 1.38 | 1.252 | extracted |
 
 <!-- end of results -->
 
@@ -177,18 +181,18 @@ early-warning mode.
 ![blurail_monitor](doc/layout_blurail_monitor.png)
 
 <!-- areas: typed out by doc/make_results.py -->
-Areas and extracted wiring from the CI run of 2026-12-26 (commit 6bc8c22, signoff 1.6c).
+Areas and extracted wiring from the CI run of 2026-12-27 (commit a859647, signoff 1.6c).
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---:|---:|
-| bm_ref | 24,982 | 869 |
+| bm_ref | 24,982 | 868 |
 | bm_div | 9,569 | 308 |
 | bm_calsw | 613 | 57 |
 | bm_comp | 19,938 | 976 |
 | bm_dac | 23,407 | 1,486 |
 | bm_por | 13,281 | 339 |
 | bm_out | 220 | 25 |
-| blurail_monitor | 175,180 | 4,459 |
+| blurail_monitor | 175,180 | 4,458 |
 
 <!-- end of areas -->
 
@@ -256,11 +260,12 @@ CI (`.ci/run`) installs what it needs, runs `make test` and `make signoff`, and 
 
 ## CI time
 
-The CI run named above (`.ci/run` on a fresh clone with an empty HOME, commit 6bc8c22) took
-52 minutes on 8 cores (51.8 from the first to the last line of `.ci/run`), and the shell's
-`times` reported 384 CPU minutes of user time for `make test` and `make signoff` together. That
+The CI run named above (`.ci/run` on a fresh clone with an empty HOME, commit a859647) took
+55 minutes on 8 cores (55.4 from the first to the last line of `.ci/run`), and the shell's
+`times` reported 421 CPU minutes of user time for `make test` and `make signoff` together. That
 is over the 50 minutes we aim for with the drawn macro. Every one of the nine configurations
-ended in SIGNOFF PASS.
+ended in SIGNOFF PASS. Since commit 6bc8c22, `ref_start` simulates the whole extracted macro
+rather than bm_ref alone, and it runs at two more corners for the rows at -40 C.
 
 | Run on this machine | Configurations | Time | CPU (user) | Note |
 |---|---|---|---|---|
@@ -268,6 +273,7 @@ ended in SIGNOFF PASS.
 | commit 8dd26d8 | 4 | 35.0 min | 267 min | calibration clock only from the release, DAC rows from the code triangles |
 | commit a20aca1 | 9 | 51.2 min | not printed | macro drawn, every configuration 8 runs wide; the macro's `sim` runs passed the 30-minute time-out at the lower priority |
 | commit 6bc8c22 | 9 | 51.8 min | 384 min | the run counts of the Makefile below |
+| commit a859647 | 9 | 55.4 min | 421 min | `ref_start` on the macro, start-up rows at -40 C |
 
 Two measurements set the present schedule. First, the machine loses throughput when it runs
 many more simulations than it has cores. Copies of one `cal` run (tt, sample 1, 37 s alone)
@@ -277,8 +283,8 @@ pass signoff's 30-minute time-out, as bm_comp's `trip` runs once did and the mac
 did in the run of commit a20aca1. So the models configuration runs 7 simulations at once, bm_comp,
 bm_div, bm_out and the macro run theirs one at a time at normal priority, and bm_calsw and
 bm_dac run 4 at a time at the lower priority (the Makefile's `signoff` target). In the run of
-commit 6bc8c22 the models configuration still finished last, its planted faults taking 441 s
-at the end, while bm_calsw and bm_dac had finished 2 to 4 minutes earlier.
+commit a859647 the models configuration still finished last, its planted faults taking 471 s
+at the end.
 
 The calibration benches hold the sequencer's clock until half a period before its release,
 since edges during its reset only cost time steps (`bench/cal.sp`), and the DAC's rows take their
@@ -292,41 +298,41 @@ were going at once, and bm_calsw's and bm_dac's at the lower priority, each run'
 longer than its CPU time, and the sum is larger than the CPU minutes above.
 
 <!-- bench time: typed out by doc/make_results.py -->
-Run folders of the CI run of 2026-12-26 (commit 6bc8c22, signoff 1.6c); 51 minutes from the start of the signoff runs to the last report, verdicts SIGNOFF PASS for `blurail_monitor`, SIGNOFF PASS for `blurail_monitor_top`, SIGNOFF PASS for `bm_calsw`, SIGNOFF PASS for `bm_comp`, SIGNOFF PASS for `bm_dac`, SIGNOFF PASS for `bm_div`, SIGNOFF PASS for `bm_out`, SIGNOFF PASS for `bm_por`, SIGNOFF PASS for `bm_ref`.
+Run folders of the CI run of 2026-12-27 (commit a859647, signoff 1.6c); 55 minutes from the start of the signoff runs to the last report, verdicts SIGNOFF PASS for `blurail_monitor`, SIGNOFF PASS for `blurail_monitor_top`, SIGNOFF PASS for `bm_calsw`, SIGNOFF PASS for `bm_comp`, SIGNOFF PASS for `bm_dac`, SIGNOFF PASS for `bm_div`, SIGNOFF PASS for `bm_out`, SIGNOFF PASS for `bm_por`, SIGNOFF PASS for `bm_ref`.
 
 | Configuration: bench | Runs | Seconds |
 |---|---|---|
-| bm_dac: cal | 60 | 11796 |
-| bm_calsw: cal | 60 | 11261 |
-| blurail_monitor: cal | 60 | 4477 |
-| blurail_monitor: pause | 11 | 3013 |
-| blurail_monitor: ramp_hold | 16 | 2398 |
-| blurail_monitor: sim | 11 | 1695 |
-| bm_comp: trip | 3 | 1450 |
-| blurail_monitor: slow_ramp | 2 | 1320 |
-| bm_div: trip | 3 | 1277 |
-| blurail_monitor_top: sim | 3 | 1245 |
-| blurail_monitor: recover | 3 | 994 |
-| blurail_monitor: trip | 3 | 876 |
-| bm_out: sim | 3 | 737 |
-| blurail_monitor: model | 1 | 625 |
-| blurail_monitor: search_dip | 3 | 617 |
-| blurail_monitor: events | 3 | 615 |
-| blurail_monitor: trim | 3 | 511 |
-| blurail_monitor: fall | 2 | 323 |
-| bm_por: por | 3 | 283 |
-| bm_ref: ref_line | 3 | 235 |
-| blurail_monitor: iq | 1 | 158 |
-| blurail_monitor: flow | 1 | 120 |
-| blurail_monitor: dac_codes | 1 | 66 |
-| blurail_monitor: logic | 1 | 12 |
-| blurail_monitor: por | 3 | 11 |
-| blurail_monitor: ref_start | 3 | 9 |
-| blurail_monitor: vi_loop | 3 | 9 |
+| bm_dac: cal | 60 | 12870 |
+| bm_calsw: cal | 60 | 12354 |
+| blurail_monitor: cal | 60 | 4900 |
+| blurail_monitor: ramp_hold | 16 | 3398 |
+| blurail_monitor: pause | 11 | 2695 |
+| blurail_monitor: sim | 11 | 1752 |
+| bm_comp: trip | 3 | 1659 |
+| bm_div: trip | 3 | 1496 |
+| blurail_monitor_top: sim | 3 | 1433 |
+| blurail_monitor: slow_ramp | 2 | 1330 |
+| blurail_monitor: trip | 3 | 1197 |
+| blurail_monitor: recover | 3 | 815 |
+| bm_out: sim | 3 | 812 |
+| blurail_monitor: model | 1 | 702 |
+| blurail_monitor: events | 3 | 601 |
+| bm_por: por | 3 | 530 |
+| blurail_monitor: search_dip | 3 | 514 |
+| blurail_monitor: trim | 3 | 450 |
+| bm_ref: ref_line | 3 | 355 |
+| blurail_monitor: fall | 2 | 282 |
+| blurail_monitor: ref_start | 5 | 232 |
+| blurail_monitor: iq | 1 | 164 |
+| blurail_monitor: flow | 1 | 140 |
+| blurail_monitor: dac_codes | 1 | 43 |
+| blurail_monitor: por | 3 | 17 |
+| blurail_monitor: logic | 1 | 15 |
+| blurail_monitor: ref_line | 3 | 8 |
+| blurail_monitor: vi_loop | 3 | 7 |
 | blurail_monitor: ref_tc | 3 | 7 |
-| blurail_monitor: ref_line | 3 | 6 |
 | blurail_monitor: ref_loop | 3 | 2 |
-| total | 278 | 46149 |
+| total | 280 | 50781 |
 
 <!-- end of bench time -->
 
